@@ -1,0 +1,88 @@
+# MOOPA build and sign-off
+
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+
+VENV := .venv
+VENV_STAMP := $(VENV)/.installed
+SIZES := moopa/sizing/first_cut.json
+SPEC := signoff/amp_classab.toml
+
+# Newest first. Set BASE_PYTHON to use one interpreter instead.
+PYTHON_CANDIDATES := python3.13 python3.12 python3.11 python3
+BASE_PYTHON ?=
+
+DEBIAN_PACKAGES := python3-venv
+
+.PHONY: setup layout netlist signoff test clean debian-packages
+
+setup: $(VENV_STAMP)
+
+# Check Debian packages
+debian-packages:
+	@command -v dpkg-query >/dev/null || { echo "error: dpkg-query not found, so the Debian packages $(DEBIAN_PACKAGES) cannot be checked" >&2; exit 1; }
+	@missing=""; \
+	for package in $(DEBIAN_PACKAGES); do \
+	  dpkg-query -W -f='$${Status}' "$$package" 2>/dev/null | grep -q 'install ok installed' || missing="$$missing $$package"; \
+	done; \
+	if [ -n "$$missing" ]; then \
+	  if [ "$$(id -u)" != 0 ]; then \
+	    echo "error: Debian packages missing:$$missing (install them with: apt-get install$$missing)" >&2; \
+	    exit 1; \
+	  fi; \
+	  echo "Installing Debian packages:$$missing"; \
+	  DEBIAN_FRONTEND=noninteractive apt-get update; \
+	  DEBIAN_FRONTEND=noninteractive apt-get install -y --no-install-recommends $$missing; \
+	fi
+
+# Create the virtual environment and install the package
+# Every match on PATH is run in turn, because a pyenv shim that comes first
+# can fail when HOME is empty while a working interpreter lies behind it.
+$(VENV_STAMP): pyproject.toml | debian-packages
+	@if ! $(VENV)/bin/python -c '' 2>/dev/null; then \
+	  python=""; \
+	  for candidate in $$(type -ap $(or $(BASE_PYTHON),$(PYTHON_CANDIDATES))); do \
+	    if "$$candidate" -c 'import sys, venv, ensurepip; sys.exit(sys.version_info < (3, 11))' 2>/dev/null; then \
+	      python=$$("$$candidate" -c 'import sys; print(sys.executable)'); \
+	      break; \
+	    fi; \
+	  done; \
+	  if [ -z "$$python" ]; then \
+	    echo "error: no Python 3.11 or newer with venv found (tried: $(or $(BASE_PYTHON),$(PYTHON_CANDIDATES)))" >&2; \
+	    exit 1; \
+	  fi; \
+	  echo "Creating $(VENV) with $$python ($$("$$python" -c 'import platform; print(platform.python_version())'))"; \
+	  "$$python" -m venv --clear $(VENV) || { \
+	    echo "error: $$python could not create $(VENV); on Debian install the venv package of that Python" >&2; \
+	    exit 1; \
+	  }; \
+	fi
+	$(VENV)/bin/python -m pip install --disable-pip-version-check --no-input -e .
+	touch $@
+
+# Draw the matched pairs with the kit's PCells
+# Bytecode goes under build/ to keep the kit's folders clean.
+layout:
+	@[ -n "$${PDK_ROOT:-}" ] || { echo "error: PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2" >&2; exit 1; }
+	@[ -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout" ] || { echo "error: $$PDK_ROOT/ihp-sg13g2/libs.tech/klayout not found; PDK_ROOT must hold ihp-sg13g2" >&2; exit 1; }
+	@command -v klayout >/dev/null || { echo "error: klayout not found on PATH" >&2; exit 1; }
+	mkdir -p build/gds build/pycache
+	PYTHONPYCACHEPREFIX="$(CURDIR)/build/pycache" \
+	KLAYOUT_PATH="$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout" \
+	klayout -zz -r moopa/layout/build.py -rd sizes=$(SIZES) -rd out=build/gds
+
+# Write the matching SPICE netlists
+netlist: setup
+	mkdir -p build/netlist
+	$(VENV)/bin/python -m moopa.netlist --sizes $(SIZES) --out build/netlist
+
+# Run sign-off on the fresh views
+signoff: setup layout netlist
+	@command -v signoff >/dev/null || { echo "error: signoff not found on PATH; it is installed on the machine, not in this repository" >&2; exit 1; }
+	signoff run $(SPEC)
+
+test: setup
+	$(VENV)/bin/python -m pytest
+
+clean:
+	rm -rf build $(VENV) .pytest_cache *.egg-info

@@ -1,0 +1,199 @@
+Design review
+=============
+
+This table keeps the failing cases that the design review of the MOOPA plan
+found in the plan (MOOPA architecture). Each row gives the case in brief, its
+severity, how the plan was changed and the test or run that must show the
+change holds. A row stays open until that test or run exists and passes in CI.
+When you add the test or run that a row names, change its status in the same
+landing.
+
+The status column shows the project with the differential pair generator
+drawn in both styles and its two test cells passing DRC, LVS and extraction in
+``signoff run``. No sizing script, amplifier netlist, bench, own layout check
+or planted fault exists yet.
+
+Cases of the design review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 28 26 10
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - DR1
+     - high
+     - The doublet of the mirror M10, M11 and the gate capacitance of MOP
+       cost so much phase that plain Miller compensation meets neither the
+       phase-margin row nor the unity-gain row, so ``miller_quarter`` could
+       never be caught.
+     - Cascoded Miller compensation. Mirror pole at 4 times the unity-gain
+       frequency or more at ``ff_cold``. The sizing script counts the
+       gate-node capacitance and the doublet, and the schematic must show
+       60 deg at tt before layout.
+     - ``loop`` bench at three corners (``spec:phase_margin``), the sizing
+       budget report, the schematic gate before layout
+     - open
+   * - DR2
+     - high
+     - The PMOS loop of the class-AB control asks for about 80 uA and the
+       NMOS loop for about 40 uA, so MAP and MAN split the branch unevenly and
+       the output current settles near 60 uA.
+     - The sizing script solves both loops together and prints the output
+       current and the MAP and MAN split at every corner.
+     - Sizing test with unequal loops in both orders, ``supply`` bench,
+       operating-point report
+     - open
+   * - DR3
+     - high
+     - M5 and M7 only have VSG of MOP as headroom, and M9 and M11 only VGS of
+       MON. At ff, 125 C and 1.14 V, VGS of MON is about 0.30 V, so M11 leaves
+       saturation, the cascode gain is lost and a systematic offset appears.
+     - VDSAT of 0.12 V or less on M5, M7, M9 and M11, with the budgets taken
+       at ff, 125 C and 1.14 V. The NMOS cascode is dropped if the mirror
+       still does not fit.
+     - Sizing margins at every corner and crossing, ``offset`` row, the fast
+       and hot crossing
+     - open
+   * - DR4
+     - medium
+     - At 20 um2 a side the pair alone gives 1.23 mV sigma and the total is
+       1.31 to 1.39 mV. A mirror made fast for DR1 at the same area makes it
+       worse.
+     - 40 um2 a side for the pair (0.87 mV). The sizing script computes sigma
+       from the kit's mismatch coefficients while it solves the mirror's
+       area, pole and VDSAT.
+     - Sizing sigma against the 40-sample ``offset`` row and the 500-sample
+       ``make mc`` run
+     - open
+   * - DR5
+     - medium
+     - The bias current rises with temperature over RB by 1.44 to 1.8 at
+       125 C with bcs rppd, which takes 165 uA at tt to 238 to 299 uA. None
+       of the three gating corners shows it.
+     - At most 155 uA at tt with every branch counted. The hot crossing with
+       fast passives is run and made a corner if it misses.
+     - ``supply`` bench at the passives-against-transistors crossing
+     - open
+   * - DR6
+     - medium
+     - At ss, -40 C and 1.14 V with bcs passives the PMOS stack takes 1.12 V
+       with body effect and leaves 16 mV to a sink that needs about 80 mV.
+       The plan never ran this crossing.
+     - The crossing is added. The stack runs in weak inversion, with MDP2
+       and MAP each in an NWell tied to its own source.
+     - That crossing run and the sizing script's stack margin
+     - open
+   * - DR7
+     - medium
+     - ``diffpair_cross`` had no dummies, so the own layout check failed on a
+       clean build and ``no_substrate_ring`` could not be shown caught.
+     - A dummy at both ends of each row (drawn).
+     - Layout check tests on ``diffpair_cross`` with and without its
+       dummies. Until the own layout check exists, the generator's test
+       ``test_dummies_at_both_ends_of_every_row`` reads the dummies back from
+       the GDS.
+     - open
+   * - DR8
+     - medium
+     - A generator that draws both sides from one unit width keeps the old W
+       in the GDS while the netlist has the cut one, so ``input_w_cut`` fails
+       LVS and never reaches the offset row. A fault entry without a
+       ``build`` leaves the copy's views unchanged.
+     - One unit width per side from the sizing JSON (drawn). A ``build`` on
+       every fault entry.
+     - ``tests/test_diffpair.py::test_unequal_widths_reach_gds_and_netlist``,
+       the ``input_w_cut`` fault in ``signoff run``
+     - partly covered
+   * - DR9
+     - medium
+     - A cell listed before it is drawn fails DRC and LVS with no pending row
+       allowed to cover it, and an ``amp_classab:faults`` row without a
+       planted fault fails the run.
+     - A cell is listed in the landing that draws it. ``amp_classab`` keeps
+       ``layout = ""`` until it is laid out. Unplanted faults stand under
+       ``moopa:fault`` and stretch rows under ``moopa:stretch``.
+     - ``.ci/run`` of the first landing, which must end in SIGNOFF OPEN and
+       not in FAIL
+     - covered
+   * - DR10
+     - low
+     - ngspice's Fourier analysis at f1 or f2 lists only their harmonics over
+       the last period, so IMD3 has no Fourier figure at 2 f2 - f1.
+     - Fundamental 1/Tsim, ``fourgridsize`` equal to NFFT, ``nfreqs``
+       reaching bin 160.
+     - Unit test of the Fourier reader on a synthetic two-tone record, the
+       three-way agreement test
+     - open
+   * - DR11
+     - low
+     - With ``reltol`` at 1e-5 the numerical floor is near -92 dBc, which
+       moves the three-way agreement by about 1 dB for a spur near -75 dBc.
+     - ``reltol`` at 1e-6, and one run with a linear circuit whose largest
+       spur lies below -100 dBc.
+     - The floor run of the FFT bench
+     - open
+
+The differential pair generator already draws the dummies of DR7 and the
+width per side of DR8. DR7 stays open until the own layout check and its tests exist. DR8
+is partly covered, because the width test exists while the ``input_w_cut``
+fault is not planted yet.
+
+Cases of the second review
+--------------------------
+
+A second review of the plan found two more cases from the plan alone. Both
+were checked by hand against the plan's own numbers and both hold. Severity
+follows the scale of the table above. Each row gives the rule that the part
+still to be built must meet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 26 26 23 12 10
+
+   * - Case
+     - Severity
+     - Failing case
+     - Hand check
+     - Fix
+     - Covered by
+     - Status
+   * - SR1
+     - high
+     - The cascoded Miller loops (CM1 through M7, CM2 through M9) leave a
+       lightly damped pole pair. At its resonance the loop phase is near
+       -180 deg and the loop gain is about gm1/(gm7 + gm9), so the gain
+       margin is small or negative while the phase margin at the first
+       crossing reads about 70 deg. The ``fft`` and ``imd`` benches run at a
+       gain of -1, which halves the loop gain and hides the peak.
+     - From First-cut sizing, gm1 is 22 /V times 10 uA (220 uS) and gm7 and
+       gm9 are each 20 /V times 5 uA (100 uS), so the ratio is 1.1 and the
+       gain margin -0.8 dB. With gmb at about a fifth of gm on both cascodes
+       the ratio is 0.92 and the margin only +0.8 dB.
+     - gm7 + gm9 at least 2 gm1 at every corner in the sizing script. The
+       ``loop`` bench reports the gain margin and fails below 6 dB at every
+       corner and crossing. A small-step transient of the loaded unity-gain
+       follower must settle without sustained ringing.
+     - Sizing check, gain margin of the ``loop`` bench, step bench
+     - not built yet
+   * - SR2
+     - high
+     - The beta-multiplier bias cell can also rest at zero current, and the
+       block has no enable or bias pin. Every bench starts from a solved
+       operating point with ``vdd`` already up, so a weak start-up branch
+       (for example at ss, -40 C with ``vdd`` ramped from 0 to 1.14 V) would
+       pass every row while the amplifier stays off.
+     - The Benches section lists nine benches, all fed from ``{vdd}`` at the
+       corner's supply, and only ``fft`` and ``imd`` run a transient, which
+       starts from the operating point and skips 8 us of signal start-up. No
+       bench ramps the supply.
+     - A transient bench ramps ``vdd`` from 0 V with every node discharged,
+       fast and slow, at every corner and crossing. The bias current and the
+       follower output must settle to their operating-point values.
+     - Power-up bench
+     - not built yet

@@ -1,0 +1,1 @@
+"""Matched Offset-Optimised Primitives for Amplifiers."""

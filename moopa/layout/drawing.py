@@ -1,0 +1,88 @@
+# Drawing on the kit's layers
+import math
+
+import pya
+
+from moopa.pdk import GRID_UM
+
+DBU = 0.001
+GRID = round(GRID_UM / DBU)
+LIBRARY = "SG13_dev"
+
+
+def dbu(value_um):
+    return int(round(value_um / DBU))
+
+
+def up(value):
+    """Round a length in database units up to the drawing grid."""
+    return int(math.ceil(value / GRID)) * GRID
+
+
+def snap(value):
+    return int(round(value / GRID)) * GRID
+
+
+class Drawing:
+    """A top cell and the kit layers that the generators draw on."""
+
+    def __init__(self, kit, name):
+        self.kit = kit
+        self.layout = pya.Layout()
+        self.layout.dbu = DBU
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell(name)
+        self._layers = {}
+
+    def layer(self, name, purpose="drawing"):
+        key = (name, purpose)
+        if key not in self._layers:
+            number, datatype = self.kit.layer(name, purpose)
+            self._layers[key] = self.layout.layer(number, datatype)
+        return self._layers[key]
+
+    def rule(self, name):
+        return dbu(self.kit.rule(name))
+
+    def box(self, name, left, bottom, right, top, purpose="drawing"):
+        box = pya.Box(min(left, right), min(bottom, top), max(left, right), max(bottom, top))
+        self.top.shapes(self.layer(name, purpose)).insert(box)
+        return box
+
+    def text(self, name, purpose, label, x, y):
+        self.top.shapes(self.layer(name, purpose)).insert(pya.Text(label, pya.Trans(x, y)))
+
+    def port(self, metal, label, box):
+        """Label a port on a metal, as a pin shape and a text in the top cell."""
+        self.box(metal, box.left, box.bottom, box.right, box.top, "pin")
+        self.text(metal, "text", label, box.center().x, box.center().y)
+
+    def pcell(self, device, params):
+        cell = self.layout.create_cell(device, LIBRARY, params)
+        if cell is None:
+            raise RuntimeError("the kit's %s library has no PCell %s; is KLAYOUT_PATH set to the kit's klayout folder?"
+                               % (LIBRARY, device))
+        return cell
+
+    def place(self, cell, x, y):
+        self.top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(x, y)))
+
+    def shapes_of(self, cell, name, purpose="drawing"):
+        boxes = [shape.box for shape in cell.each_shape(self.layer(name, purpose)) if shape.is_box()]
+        return sorted(boxes, key=lambda box: (box.left, box.bottom))
+
+    def write(self, path):
+        options = pya.SaveLayoutOptions()
+        options.format = "GDS2"
+        self.layout.write(str(path), options)
+
+
+def contact_row(start, stop, size, space, margin):
+    """Centres of evenly spread cuts between start and stop, at least margin from either end."""
+    room = stop - start - 2 * margin
+    if room < size:
+        return []
+    count = 1 + (room - size) // (size + space)
+    spread = (room - size) - (count - 1) * (size + space)
+    first = start + margin + size // 2 + snap(spread / 2)
+    return [first + index * (size + space) for index in range(count)]

@@ -1,0 +1,95 @@
+# Device sizes
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+from moopa.pdk import FINGER_GRID_UM, MIN_FINGER_UM
+
+TYPES = ("nmos", "pmos")
+FIELDS = {"type": str, "w_unit": (int, float), "l": (int, float), "units": int, "fingers": int}
+
+
+class SizeError(ValueError):
+    """A sizes file or a size that the generators can't use."""
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    type: str
+    w_unit: float
+    l: float
+    units: int
+    fingers: int = 2
+
+    @property
+    def finger(self):
+        return self.w_unit / self.fingers
+
+
+def load(path):
+    """Devices of a sizes file, by instance name."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizeError("sizes file %s is missing" % path)
+    try:
+        data = json.loads(path.read_text())
+    except ValueError as error:
+        raise SizeError("sizes file %s is not valid JSON: %s" % (path, error))
+    devices = data.get("devices") if isinstance(data, dict) else None
+    if not isinstance(devices, dict) or not devices:
+        raise SizeError("sizes file %s has no 'devices' table" % path)
+    return {name: _device(path, name, entry) for name, entry in devices.items()}
+
+
+def _device(path, name, entry):
+    if not isinstance(entry, dict):
+        raise SizeError("%s: device %s is not a table" % (path, name))
+    unknown = sorted(set(entry) - set(FIELDS))
+    if unknown:
+        raise SizeError("%s: device %s has unknown keys %s" % (path, name, ", ".join(unknown)))
+    for key, kind in FIELDS.items():
+        if key not in entry:
+            raise SizeError("%s: device %s has no '%s'" % (path, name, key))
+        value = entry[key]
+        if isinstance(value, bool) or not isinstance(value, kind):
+            raise SizeError("%s: device %s has a '%s' of the wrong type (%r)" % (path, name, key, value))
+    if entry["type"] not in TYPES:
+        raise SizeError("%s: device %s has type '%s', not one of %s" % (path, name, entry["type"], ", ".join(TYPES)))
+    for key in ("w_unit", "l", "units", "fingers"):
+        if entry[key] <= 0:
+            raise SizeError("%s: device %s has a '%s' of %r, which must be positive" % (path, name, key, entry[key]))
+    return Device(name=name, **entry)
+
+
+def check_unit(device, least_length):
+    """Stop on a unit that the kit's PCell can't draw."""
+    finger = device.finger
+    steps = finger / FINGER_GRID_UM
+    if abs(steps - round(steps)) > 1e-6:
+        raise SizeError("%s: finger width %.4g um is off the %g um grid, where the kit's PCell draws no contacts"
+                        % (device.name, finger, FINGER_GRID_UM))
+    if finger < MIN_FINGER_UM - 1e-9:
+        raise SizeError("%s: finger width %.4g um is under %g um, where the kit's PCell draws no contacts"
+                        % (device.name, finger, MIN_FINGER_UM))
+    if device.l < least_length - 1e-9:
+        raise SizeError("%s: length %.4g um is under Gat.a1 (%g um)" % (device.name, device.l, least_length))
+    steps = device.l / FINGER_GRID_UM
+    if abs(steps - round(steps)) > 1e-6:
+        raise SizeError("%s: length %.4g um is off the %g um grid" % (device.name, device.l, FINGER_GRID_UM))
+
+
+def check_pair(side_a, side_b, least_length):
+    """Stop on a pair that can't be drawn with one common centroid."""
+    for device in (side_a, side_b):
+        check_unit(device, least_length)
+        if device.units % 2:
+            raise SizeError("%s: %d units can't share a centroid with the other side; "
+                            "common-centroid patterns need an even unit count" % (device.name, device.units))
+    if side_a.type != side_b.type:
+        raise SizeError("%s and %s: a pair needs one device type" % (side_a.name, side_b.name))
+    if side_a.units != side_b.units:
+        raise SizeError("%s and %s: a pair needs the same unit count on both sides" % (side_a.name, side_b.name))
+    if abs(side_a.l - side_b.l) > 1e-9 or side_a.fingers != side_b.fingers:
+        raise SizeError("%s and %s: a pair needs the same length and finger count on both sides, "
+                        "so that the units line up" % (side_a.name, side_b.name))

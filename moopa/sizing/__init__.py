@@ -1,0 +1,1 @@
+"""Device sizes: the first-cut file, and later the sizing script."""
