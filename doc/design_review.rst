@@ -55,8 +55,8 @@ Cases of the design review
        MON. At ff, 125 C and 1.14 V, VGS of MON is about 0.30 V, so M11 leaves
        saturation, the cascode gain is lost and a systematic offset appears.
      - VDSAT of 0.12 V or less on M5, M7, M9 and M11, with the budgets taken
-       at ff, 125 C and 1.14 V. The NMOS cascode is dropped if the mirror
-       still does not fit.
+       at ff, 125 C and 1.14 V. The NMOS cascode M8, M9 is always kept, and
+       room is gained from the current density of MON (SR4).
      - Sizing margins at every corner and crossing, ``offset`` row, the fast
        and hot crossing
      - open
@@ -147,10 +147,12 @@ fault is not planted yet.
 Cases of the second review
 --------------------------
 
-A second review of the plan found two more cases from the plan alone. Both
-were checked by hand against the plan's own numbers and both hold. Severity
-follows the scale of the table above. Each row gives the rule that the part
-still to be built must meet.
+A second review of the plan found five more cases from the plan alone. Each
+was checked against the plan's own numbers, by hand or with one short ngspice
+run, and each holds. None of the parts involved is built yet, so each row
+gives the rule that the part must meet, and the pending list carries it in the
+reason of the row that the part will close. Severity follows the scale of the
+table above.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +199,68 @@ still to be built must meet.
        follower output must settle to their operating-point values.
      - Power-up bench
      - not built yet
+   * - SR3
+     - high
+     - The crossings are run only with the shortest bench of the block, a DC
+       operating point that reports the quiescent current. A crossing chosen
+       to stress phase margin or unity-gain frequency can then miss its row
+       while nothing is seen to fail.
+     - The Specification section runs each crossing "with the shortest bench
+       of each block", and the Flow section gives ``make crossings`` as "the
+       shortest bench at every crossing". Of the benches that the plan lists,
+       only ``loop`` reports phase margin and unity-gain frequency.
+     - ``make crossings`` runs the ``loop``, ``offset`` and ``supply``
+       benches on the extracted amplifier at every crossing and compares each
+       figure with the limit of its row. A miss is mended and made a corner,
+       or listed as pending.
+     - ``make crossings``
+     - not built yet
+   * - SR4
+     - high
+     - The headroom fallback drops M8 and M9, but CM2 is tied to the source of
+       M9. Moved to the gate of MON it becomes plain Miller, and moved to M7
+       it leaves gm7 alone against gm1. Lengthening M10 and M11 also lowers
+       the mirror pole.
+     - At 125 C, 4 UT is 0.137 V. In one ngspice run at ff, 125 C (the
+       mirror headroom study below), M9 reaches gm/ID 16.4 and M11 13.5 at
+       5 uA, so with VDSAT taken as the larger of 2/(gm/ID) and 4 UT they
+       need 0.285 V, above the 0.22 V target. VGS of MON at 80 uA is
+       0.324 V at 6 uA/um, which leaves 39 mV, so the fallback would be
+       taken. At 12 uA/um VGS is 0.404 V and the margin 0.119 V.
+     - The fallback is removed and M8, M9 are always kept. The sizing script
+       gains room by the current density of MON, with VDSAT of M9 and M11
+       taken as at least 4 UT at 125 C, and re-checks the output pole, the
+       DC gain and the mirror pole at the new density.
+     - Sizing margins at ff, 125 C, 1.14 V, ``loop`` bench
+     - not built yet
+   * - SR5
+     - medium
+     - Quiescent current rises with temperature, with low RB and with supply,
+       but every 125 C run of the plan is at 1.14 V and every 1.26 V run is at
+       -40 C. A design that reads 245 uA at 1.14 V, 125 C and bcs needs only
+       2 % more at 1.26 V to pass the 250 uA limit, and no run would show it.
+     - The corners and crossings of the Specification section were read. No
+       point combines 1.26 V with 125 C. The budget of 155 uA times 1.44,
+       223 uA, scales for temperature and resistor only.
+     - Crossings at 1.26 V, 125 C and bcs for ss and for ff run the
+       ``supply`` bench. The sizing script holds the quiescent budget to the
+       larger of the 1.14 V and 1.26 V results.
+     - ``make crossings``, sizing budget report
+     - not built yet
+
+Mirror headroom study
+---------------------
+
+The figures of SR4 come from ``doc/studies/mirror_headroom.cir``, one
+operating point of diode-connected ``sg13_lv_nmos`` devices at ff, 125 C and
+1.14 V with ideal current sources. You can repeat it from a folder that holds
+the kit's ``.spiceinit``::
+
+   cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/studies/
+   cd build/studies && PDK=ihp-sg13g2 ngspice -b ../../doc/studies/mirror_headroom.cir
+
+The printed 4 UT (0.1372 V) agrees with kT/q at 398 K taken by hand, and
+VGS of MON at 6 uA/um (0.324 V) is close to the plan's estimate of about
+0.30 V. A second run of the deck, with its corner library, temperature and
+the temperature in 4 UT changed to tt and 27 C, reads gm/ID 20.9 for M9 and
+17.6 for M11, close to the 20 and 15 of First-cut sizing.
