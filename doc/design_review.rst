@@ -148,8 +148,8 @@ Cases of the second review
 --------------------------
 
 A second review of the plan found five more cases from the plan alone. Each
-was checked against the plan's own numbers, by hand or with one short ngspice
-run, and each holds. None of the parts involved is built yet, so each row
+was checked against the plan, by reading it, by a hand calculation or with one
+short ngspice run, and each holds. None of the parts involved is built yet, so each row
 gives the rule that the part must meet, and the pending list carries it in the
 reason of the row that the part will close. Severity follows the scale of the
 table above.
@@ -237,8 +237,8 @@ table above.
      - medium
      - Quiescent current rises with temperature, with low RB and with supply,
        but every 125 C run of the plan is at 1.14 V and every 1.26 V run is at
-       -40 C. A design that reads 245 uA at 1.14 V, 125 C and bcs needs only
-       2 % more at 1.26 V to pass the 250 uA limit, and no run would show it.
+       -40 C. A design that reads 245 uA at 1.14 V, 125 C and bcs needs just
+       over 2 % more at 1.26 V to pass the 250 uA limit, and no run would show it.
      - The corners and crossings of the Specification section were read. No
        point combines 1.26 V with 125 C. The budget of 155 uA times 1.44,
        223 uA, scales for temperature and resistor only.
@@ -256,6 +256,7 @@ operating point of diode-connected ``sg13_lv_nmos`` devices at ff, 125 C and
 1.14 V with ideal current sources. You can repeat it from a folder that holds
 the kit's ``.spiceinit``::
 
+   mkdir -p build/studies
    cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/studies/
    cd build/studies && PDK=ihp-sg13g2 ngspice -b ../../doc/studies/mirror_headroom.cir
 
