@@ -149,10 +149,10 @@ Cases of the second review
 
 A second review of the plan found five more cases from the plan alone. Each
 was checked against the plan, by reading it, by a hand calculation or with one
-short ngspice run, and each holds. None of the parts involved is built yet, so each row
-gives the rule that the part must meet, and the pending list carries it in the
-reason of the row that the part will close. Severity follows the scale of the
-table above.
+short ngspice run, and each holds. None of the parts involved is built yet, so
+each row gives the rule that the part must meet, and the pending list carries
+it in the reason of the row that the part will close. Severity follows the
+scale of the table above.
 
 .. list-table::
    :header-rows: 1
@@ -262,6 +262,6 @@ the kit's ``.spiceinit``::
 
 The printed 4 UT (0.1372 V) agrees with kT/q at 398 K taken by hand, and
 VGS of MON at 6 uA/um (0.324 V) is close to the plan's estimate of about
-0.30 V. A second run of the deck, with its corner library, temperature and
-the temperature in 4 UT changed to tt and 27 C, reads gm/ID 20.9 for M9 and
+0.30 V. A second run of the deck, with its corner library changed to tt and
+its temperature set to 27 C, reads gm/ID 20.9 for M9 and
 17.6 for M11, close to the 20 and 15 of First-cut sizing.

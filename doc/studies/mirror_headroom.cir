@@ -2,7 +2,6 @@ Mirror headroom at ff, 125 C, 1.14 V
 
 * Load the fast corner
 .lib cornerMOSlv.lib mos_ff
-.temp 125
 
 VDD vdd 0 1.14
 
@@ -26,10 +25,14 @@ XM11up gate11up gate11up 0 0 sg13_lv_nmos w=6u l=1.5u ng=1
 
 .control
 set num_threads=1
+
+* Set the temperature once, for the devices and for 4 UT
+set celsius = 125
+option temp = $celsius
 op
 
 * Take VDSAT as the larger of 2/(gm/ID) and 4 UT
-let ut = 1.380649e-23 * (125 + 273.15) / 1.602177e-19
+let ut = 1.380649e-23 * ($celsius + 273.15) / 1.602177e-19
 let gmid9 = ln(1.01) / (v(gate9up) - v(gate9))
 let gmid11 = ln(1.01) / (v(gate11up) - v(gate11))
 let vdsat9 = 2 / gmid9
