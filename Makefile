@@ -5,7 +5,7 @@ SHELL := /bin/bash
 
 VENV := .venv
 VENV_STAMP := $(VENV)/.installed
-SIZES := moopa/sizing/first_cut.json
+SIZES := build/sizing/amp_classab.json
 SPEC := signoff/amp_classab.toml
 
 # Newest first. Set BASE_PYTHON to use one interpreter instead.
@@ -14,7 +14,7 @@ BASE_PYTHON ?=
 
 DEBIAN_PACKAGES := python3-venv
 
-.PHONY: setup layout netlist signoff test clean debian-packages
+.PHONY: setup sizing layout netlist study signoff test clean debian-packages
 
 setup: $(VENV_STAMP)
 
@@ -60,9 +60,15 @@ $(VENV_STAMP): pyproject.toml | debian-packages
 	$(VENV)/bin/python -m pip install --disable-pip-version-check --no-input -e .
 	touch $@
 
+# Sweep the gm/ID tables and size the amplifier
+# The tables are reused while their sweep deck is unchanged.
+sizing: setup
+	$(VENV)/bin/python -m moopa.sizing.gmid --out build/gmid
+	$(VENV)/bin/python -m moopa.sizing.amp_classab --tables build/gmid --out $(SIZES)
+
 # Draw the matched pairs with the kit's PCells
 # Bytecode goes under build/ to keep the kit's folders clean.
-layout:
+layout: sizing
 	@[ -n "$${PDK_ROOT:-}" ] || { echo "error: PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2" >&2; exit 1; }
 	@[ -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout" ] || { echo "error: $$PDK_ROOT/ihp-sg13g2/libs.tech/klayout not found; PDK_ROOT must hold ihp-sg13g2" >&2; exit 1; }
 	@command -v klayout >/dev/null || { echo "error: klayout not found on PATH" >&2; exit 1; }
@@ -72,9 +78,14 @@ layout:
 	klayout -zz -r moopa/layout/build.py -rd sizes=$(SIZES) -rd out=build/gds
 
 # Write the matching SPICE netlists
-netlist: setup
+netlist: sizing
 	mkdir -p build/netlist
 	$(VENV)/bin/python -m moopa.netlist --sizes $(SIZES) --out build/netlist
+
+# Simulate the amplifier's schematic and write its report
+study: netlist
+	$(VENV)/bin/python -m moopa.study --netlist build/netlist/amp_classab.spice --sizes $(SIZES) \
+	  --out build/study --report doc/sizing.rst
 
 # Run sign-off on the fresh views
 signoff: setup layout netlist

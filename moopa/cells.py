@@ -1,3 +1,6 @@
+# Cells of the project
+AMPLIFIER = "amp_classab"
+
 # Test cells of the primitives
 PAIRS = {
     "diffpair_abba": {"side_a": "M1", "side_b": "M2", "style": "abba"},

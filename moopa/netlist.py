@@ -1,4 +1,4 @@
-# Render the test cells' schematics
+# Render the schematics of the amplifier and the test cells
 import argparse
 import sys
 from pathlib import Path
@@ -6,9 +6,19 @@ from pathlib import Path
 import jinja2
 
 from moopa import sizes as sizing
-from moopa.cells import PAIRS
+from moopa.cells import AMPLIFIER, PAIRS
 
 TEMPLATES = Path(__file__).parent / "templates"
+AMPLIFIER_DEVICES = ("MB1", "MB2", "MB3", "MB4", "MS1", "MS2", "MS3", "MS4", "MCPB", "MCPA", "MCPS", "MCNS",
+                     "MCNA", "MCNB", "M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10", "M11",
+                     "MDP1", "MDP2", "MSNK", "MDN1", "MDN2", "MSRC", "MAP", "MAN", "MOP", "MON")
+AMPLIFIER_CAPACITORS = ("CM1", "CM2")
+AMPLIFIER_RESISTORS = ("RB",)
+
+
+def _environment(templates=TEMPLATES):
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(str(templates)),
+                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 
 
 def render_pair(name, devices, sizes_path):
@@ -16,28 +26,46 @@ def render_pair(name, devices, sizes_path):
     for key in ("side_a", "side_b"):
         if cell[key] not in devices:
             raise sizing.SizeError("%s: the sizes file has no device %s" % (sizes_path, cell[key]))
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    template = environment.get_template("diffpair.spice.j2")
+    template = _environment().get_template("diffpair.spice.j2")
     return template.render(name=name, style=cell["style"], sizes=Path(sizes_path).name,
                            side_a=devices[cell["side_a"]], side_b=devices[cell["side_b"]])
 
 
+def render_amplifier(devices, capacitors, resistors, sizes_name, templates=TEMPLATES):
+    """The amplifier's netlist from sized devices, capacitor arrays and resistors."""
+    for names, table, kind in ((AMPLIFIER_DEVICES, devices, "device"),
+                               (AMPLIFIER_CAPACITORS, capacitors, "capacitor"),
+                               (AMPLIFIER_RESISTORS, resistors, "resistor")):
+        missing = [name for name in names if name not in table]
+        if missing:
+            raise sizing.SizeError("%s: the sizes file has no %s %s" % (sizes_name, kind, ", ".join(missing)))
+    template = _environment(templates).get_template("amp_classab.spice.j2")
+    return template.render(devices=devices, capacitors=capacitors, resistors=resistors, sizes=sizes_name)
+
+
+def render(name, sizes_path, templates=TEMPLATES):
+    devices = sizing.load(sizes_path)
+    if name == AMPLIFIER:
+        return render_amplifier(devices, sizing.load_passives(sizes_path, "capacitors"),
+                                sizing.load_passives(sizes_path, "resistors"), Path(sizes_path).name, templates)
+    if name in PAIRS:
+        return render_pair(name, devices, sizes_path)
+    raise sizing.SizeError("cell %s is not a known cell (%s)" % (name, ", ".join([AMPLIFIER, *PAIRS])))
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Render the test cells' schematics from a sizes file.")
-    parser.add_argument("--sizes", default="moopa/sizing/first_cut.json")
+    parser = argparse.ArgumentParser(description="Render the schematics from a sizes file.")
+    parser.add_argument("--sizes", default="build/sizing/amp_classab.json")
     parser.add_argument("--out", default="build/netlist")
-    parser.add_argument("--cells", default=",".join(PAIRS))
+    parser.add_argument("--cells", default=",".join([AMPLIFIER, *PAIRS]))
     options = parser.parse_args(argv)
     try:
-        devices = sizing.load(options.sizes)
         out = Path(options.out)
         out.mkdir(parents=True, exist_ok=True)
         for name in [name for name in options.cells.split(",") if name]:
-            if name not in PAIRS:
-                raise sizing.SizeError("cell %s is not a known test cell (%s)" % (name, ", ".join(PAIRS)))
+            text = render(name, options.sizes)
             path = out / (name + ".spice")
-            path.write_text(render_pair(name, devices, options.sizes))
+            path.write_text(text)
             print("wrote %s" % path, flush=True)
     except sizing.SizeError as error:
         print("error: %s" % error, file=sys.stderr)

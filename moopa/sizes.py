@@ -7,6 +7,10 @@ from moopa.pdk import FINGER_GRID_UM, MIN_FINGER_UM
 
 TYPES = ("nmos", "pmos")
 FIELDS = {"type": str, "w_unit": (int, float), "l": (int, float), "units": int, "fingers": int}
+PASSIVE_FIELDS = {
+    "capacitors": {"w": (int, float), "l": (int, float), "units": int},
+    "resistors": {"w": (int, float), "l": (int, float)},
+}
 
 
 class SizeError(ValueError):
@@ -27,8 +31,8 @@ class Device:
         return self.w_unit / self.fingers
 
 
-def load(path):
-    """Devices of a sizes file, by instance name."""
+def read(path):
+    """The whole sizes file as parsed JSON."""
     path = Path(path)
     if not path.is_file():
         raise SizeError("sizes file %s is missing" % path)
@@ -36,7 +40,15 @@ def load(path):
         data = json.loads(path.read_text())
     except ValueError as error:
         raise SizeError("sizes file %s is not valid JSON: %s" % (path, error))
-    devices = data.get("devices") if isinstance(data, dict) else None
+    if not isinstance(data, dict):
+        raise SizeError("sizes file %s does not hold a table" % path)
+    return data
+
+
+def load(path):
+    """Devices of a sizes file, by instance name."""
+    data = read(path)
+    devices = data.get("devices")
     if not isinstance(devices, dict) or not devices:
         raise SizeError("sizes file %s has no 'devices' table" % path)
     return {name: _device(path, name, entry) for name, entry in devices.items()}
@@ -93,3 +105,22 @@ def check_pair(side_a, side_b, least_length):
     if abs(side_a.l - side_b.l) > 1e-9 or side_a.fingers != side_b.fingers:
         raise SizeError("%s and %s: a pair needs the same length and finger count on both sides, "
                         "so that the units line up" % (side_a.name, side_b.name))
+
+
+def load_passives(path, section):
+    """Capacitor arrays or resistors of a sizes file, by instance name, as plain tables."""
+    fields = PASSIVE_FIELDS[section]
+    entries = read(path).get(section)
+    if not isinstance(entries, dict):
+        raise SizeError("sizes file %s has no '%s' table" % (path, section))
+    for name, entry in entries.items():
+        if not isinstance(entry, dict):
+            raise SizeError("%s: %s %s is not a table" % (path, section[:-1], name))
+        for key, kind in fields.items():
+            value = entry.get(key)
+            if isinstance(value, bool) or not isinstance(value, kind) or not value > 0:
+                raise SizeError("%s: %s %s needs a positive '%s', not %r" % (path, section[:-1], name, key, value))
+        unknown = sorted(set(entry) - set(fields))
+        if unknown:
+            raise SizeError("%s: %s %s has unknown keys %s" % (path, section[:-1], name, ", ".join(unknown)))
+    return entries

@@ -7,9 +7,14 @@ from pathlib import Path
 
 import pytest
 
+from moopa.cells import PAIRS
+from moopa.sizing import gmid
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 FIRST_CUT = ROOT / "moopa" / "sizing" / "first_cut.json"
+TABLES = ROOT / "build" / "gmid"
+SIZED = ROOT / "build" / "sizing" / "amp_classab.json"
 
 
 def run_generator(sizes, out, cells=None, kit=None):
@@ -30,9 +35,10 @@ def run_generator(sizes, out, cells=None, kit=None):
 
 
 def run_netlist(sizes, out, cells=None):
-    command = [sys.executable, "-m", "moopa.netlist", "--sizes", str(sizes), "--out", str(out)]
-    if cells:
-        command += ["--cells", ",".join(cells)]
+    """Render the netlists of cells, the pair cells unless told, and return the finished process."""
+    cells = list(PAIRS) if cells is None else cells
+    command = [sys.executable, "-m", "moopa.netlist", "--sizes", str(sizes), "--out", str(out),
+               "--cells", ",".join(cells)]
     return subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
 
 
@@ -42,3 +48,11 @@ def first_cut_gds(tmp_path_factory):
     result = run_generator(FIRST_CUT, out)
     assert result.returncode == 0, result.stdout + result.stderr
     return out
+
+
+# Reuse the tables of make sizing, because a second full sweep costs about a minute on 2 cores
+@pytest.fixture(scope="session")
+def tables_folder():
+    print("building or reusing the 18 gm/ID tables in %s" % TABLES.relative_to(ROOT))
+    gmid.build_tables(TABLES)
+    return TABLES

@@ -34,7 +34,7 @@ def main():
     options = globals()
     names = options.get("cells") or ",".join(PAIRS)
     try:
-        build(options.get("sizes", "moopa/sizing/first_cut.json"), options.get("out", "build/gds"),
+        build(options.get("sizes", "build/sizing/amp_classab.json"), options.get("out", "build/gds"),
               [name for name in names.split(",") if name], options.get("kit", "ihp-sg13g2"))
     except (KitError, sizing.SizeError) as error:
         print("error: %s" % error, file=sys.stderr, flush=True)

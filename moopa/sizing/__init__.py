@@ -1,1 +1,1 @@
-"""Device sizes: the first-cut file, and later the sizing script."""
+"""gm/ID tables and the sizing of amp_classab."""

@@ -1,0 +1,580 @@
+# Schematic study of amp_classab
+import argparse
+import datetime
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+from moopa import corners as corner_table
+from moopa import sizes as sizing
+from moopa.analysis.loop import LoopError, margins
+from moopa.pdk import KIT, Kit, KitError
+from moopa.sizing.amp_classab import (BUDGETED_PATHS, COMMON_MODE, DC_GAIN_DB, GAIN_MARGIN_DB, IQ_TT,
+                                      LOAD_CAPACITANCE, LOAD_RESISTANCE, PHASE_MARGIN, UGF_SS_HOT)
+from moopa.sizing.budget import Budgets
+
+TEMPLATES = Path(__file__).parent / "templates"
+ROOT = Path(__file__).resolve().parent.parent
+SUBCIRCUIT = ".subckt amp_classab inp inn out vdd vss"
+NETLIST_NAME = "amp_classab.spice"
+LOOP_FILE = "loop.txt"
+END_MARKER = "study_end_of_results"
+ERROR_LINE = re.compile(r"\berror\b", re.IGNORECASE)
+VALUE_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+
+# Bench values
+BREAK_INDUCTANCE = 1e6
+BREAK_CAPACITANCE = 1
+AC_START = 10
+AC_STOP = 3e9
+POINTS_PER_DECADE = 50
+LEAST_POINTS_PER_DECADE = 40
+RAMPS = (1e-6, 100e-6)
+SETTLE_TIME = 20e-6
+STEPS_PER_SEGMENT = 100
+MEASURE_SHARE = 0.9999
+SEEDS = range(1, 201)
+PSP_VALUES = ("vds", "vdss", "ids")
+
+# Start-up devices and cascode-bias replicas run in triode by design
+TRIODE_BY_DESIGN = ("MS1", "MS2", "MS3", "MS4", "MCPB", "MCNB")
+
+# Budgets of the study
+OFFSET_LIMIT = 0.5e-3
+POWER_UP_ERROR = 5e-3
+IQ_AGREEMENT = 0.10
+UGF_AGREEMENT = 0.20
+PHASE_AGREEMENT = 5
+SIGMA_RATIO = 1.5
+
+# Ask every corner for the UGF that the sizing asks of ss_hot
+UGF_LIMIT = UGF_SS_HOT
+
+
+class StudyError(RuntimeError):
+    """A run of the study failed or its output can't be read."""
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str    # as in the netlist, such as XM4_1
+    device: str  # as in the sizes file, such as M4
+    type: str    # nmos or pmos
+
+
+@dataclass
+class Figures:
+    """Results of the study at one corner."""
+    point: corner_table.Point
+    iq: float = math.nan
+    offset: float = math.nan
+    dc_gain_db: float = math.nan
+    ugf_hz: float = math.nan
+    phase_margin_deg: float = math.nan
+    gain_margin_db: float = math.nan
+    power_up: dict = field(default_factory=dict)    # ramp in s: (output error in V, Iq in A)
+    saturation: dict = field(default_factory=dict)  # device: (least |VDS| - |VDSAT| in V, instance)
+
+    def least_saturation(self):
+        """Least margin among the devices that must be saturated, and the device."""
+        judged = [(margin, device) for device, (margin, _) in self.saturation.items()
+                  if device not in TRIODE_BY_DESIGN]
+        if not judged:
+            return math.nan, None
+        return min(judged, key=lambda item: (math.inf if math.isnan(item[0]) else item[0]))
+
+
+# Netlist reading
+def read_netlist(path):
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError("netlist %s is missing (make it with make netlist)" % path)
+    return path.read_text()
+
+
+def instances(netlist):
+    """Every MOS instance of the amplifier's subcircuit."""
+    lines = netlist.splitlines()
+    starts = [index for index, line in enumerate(lines) if " ".join(line.split()).lower() == SUBCIRCUIT]
+    if len(starts) != 1:
+        raise StudyError("the netlist does not hold exactly one '%s'" % SUBCIRCUIT)
+    found = []
+    for line in lines[starts[0] + 1:]:
+        fields = line.split()
+        if fields and fields[0].lower() == ".ends":
+            break
+        if len(fields) > 5 and fields[0][0] in "Xx" and fields[5] in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            found.append(Instance(fields[0].upper(), re.sub(r"_\d+$", "", fields[0][1:].upper()),
+                                  fields[5].rsplit("_", 1)[1]))
+    else:
+        raise StudyError("the amp_classab subcircuit of the netlist has no .ends")
+    if not found:
+        raise StudyError("the netlist holds no sg13_lv_nmos or sg13_lv_pmos in amp_classab")
+    return found
+
+
+def op_vector(instance, value):
+    """Name of a PSP operating-point value of one instance in the bench, where the amplifier is X1."""
+    return "@n.x1.%s.nsg13_lv_%s[%s]" % (instance.name.lower(), instance.type, value)
+
+
+# Deck rendering
+def _environment():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)), undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+
+
+def _render(template, **values):
+    values.update(netlist=NETLIST_NAME, common_mode=COMMON_MODE, load_capacitance=LOAD_CAPACITANCE,
+                  load_resistance=LOAD_RESISTANCE, end_marker=END_MARKER)
+    return _environment().get_template(template).render(**values)
+
+
+def op_deck(point, netlist_instances, seed=None):
+    mos = "mos_%s_mismatch" % point.process if seed else "mos_%s" % point.process
+    vectors = [[op_vector(instance, value) for value in PSP_VALUES] for instance in netlist_instances]
+    return _render("study_op.spice.j2", point=point, mos=mos, seed=seed, device_vectors=vectors)
+
+
+def loop_deck(point):
+    return _render("study_loop.spice.j2", point=point, mos="mos_%s" % point.process,
+                   break_inductance=BREAK_INDUCTANCE, break_capacitance=BREAK_CAPACITANCE,
+                   points_per_decade=POINTS_PER_DECADE, start=AC_START, stop=AC_STOP, loop_file=LOOP_FILE)
+
+
+def power_up_deck(point, ramp):
+    stop = ramp + SETTLE_TIME
+    return _render("study_powerup.spice.j2", point=point, mos="mos_%s" % point.process, ramp=ramp,
+                   step=min(ramp, SETTLE_TIME) / STEPS_PER_SEGMENT, stop=stop, measure_at=MEASURE_SHARE * stop)
+
+
+# ngspice runs
+@dataclass(frozen=True)
+class Simulator:
+    ngspice: str
+    spiceinit: str
+    kit: str
+
+
+def simulator(kit=KIT):
+    ngspice = shutil.which("ngspice")
+    if not ngspice:
+        raise StudyError("ngspice is not on PATH")
+    spiceinit = Kit(kit).root / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        raise StudyError("kit file %s is missing" % spiceinit)
+    return Simulator(ngspice, str(spiceinit), kit)
+
+
+def simulate(task):
+    """Run one deck in its own folder and return the path of ngspice's output."""
+    name, deck, netlist, folder, tools = task
+    folder = Path(folder)
+
+    # Start from an empty run folder
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "bench.spice").write_text(deck)
+    (folder / NETLIST_NAME).write_text(netlist)
+    shutil.copyfile(tools.spiceinit, folder / ".spiceinit")
+
+    # Run ngspice with both streams in one file, in order
+    output = folder / "ngspice.out"
+    with open(output, "w") as stream:
+        result = subprocess.run([tools.ngspice, "-b", "bench.spice"], cwd=folder, stdout=stream,
+                                stderr=subprocess.STDOUT, env=dict(os.environ, PDK=tools.kit))
+    check_output(output)
+    if result.returncode != 0:
+        raise StudyError("%s: ngspice exited with %d (see %s)" % (name, result.returncode, output))
+    return str(output)
+
+
+def run_all(tasks, jobs):
+    """Run every task, one ngspice run per worker, and return the output paths by name."""
+    outputs = {}
+    failures = []
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(tasks)))) as pool:
+        futures = {task[0]: pool.submit(simulate, task) for task in tasks}
+        for count, (name, future) in enumerate(futures.items(), 1):
+            try:
+                outputs[name] = future.result()
+            except (StudyError, OSError) as error:
+                failures.append("%s: %s" % (name, error))
+            if not name.startswith("mismatch") or count == len(tasks):
+                print("finished %s (%d of %d)" % (name, count, len(tasks)), flush=True)
+    if failures:
+        raise StudyError("%d of %d ngspice runs failed:\n  %s" % (len(failures), len(tasks), "\n  ".join(failures)))
+    return outputs
+
+
+# Output parsers
+def check_output(path):
+    """Refuse an ngspice output that is missing, empty, reports an error or was cut before its end."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError("ngspice output %s is missing" % path)
+    text = path.read_text(errors="replace")
+    if not text.strip():
+        raise StudyError("ngspice output %s is empty" % path)
+    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
+    if errors:
+        raise StudyError("ngspice output %s reports: %s" % (path, "; ".join(errors[:5])))
+    if END_MARKER not in [line.strip() for line in text.splitlines()]:
+        raise StudyError("ngspice output %s ends before the end of its results, so the run was cut" % path)
+    return text
+
+
+def read_values(path, names):
+    """Printed values of an ngspice output by name, each of which must be there once as a finite number."""
+    text = check_output(path)
+    printed = {}
+    for line in text.splitlines():
+        found = VALUE_LINE.match(line)
+        if found:
+            printed.setdefault(found.group(1).lower(), []).append(found.group(2))
+    values = {}
+    for name in names:
+        fields = printed.get(name.lower())
+        if not fields:
+            raise StudyError("ngspice output %s has no value of %s (a measurement failed or was left out)"
+                             % (path, name))
+        if len(fields) > 1:
+            raise StudyError("ngspice output %s holds %s %d times" % (path, name, len(fields)))
+        try:
+            value = float(fields[0])
+        except ValueError:
+            raise StudyError("ngspice output %s: %s is %r, not a number" % (path, name, fields[0]))
+        if not math.isfinite(value):
+            raise StudyError("ngspice output %s: %s is %s" % (path, name, fields[0]))
+        values[name] = value
+    return values
+
+
+def read_loop(path):
+    """Frequencies and complex loop gain from the wrdata file of the AC run."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError("loop-gain file %s is missing" % path)
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines:
+        raise StudyError("loop-gain file %s is empty" % path)
+    if lines[0].split() != ["frequency", "loop_real", "loop_imag"]:
+        raise StudyError("loop-gain file %s does not begin with the vector names of the sweep" % path)
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != 3:
+            raise StudyError("loop-gain file %s line %d has %d fields, not 3" % (path, number, len(fields)))
+        try:
+            rows.append([float(value) for value in fields])
+        except ValueError:
+            raise StudyError("loop-gain file %s line %d is not numbers: %r" % (path, number, line))
+    data = np.array(rows).reshape(-1, 3)
+    if not np.all(np.isfinite(data)):
+        raise StudyError("loop-gain file %s holds a value that is not finite" % path)
+    frequencies = data[:, 0]
+    if len(frequencies) < 2 or not np.all(np.diff(frequencies) > 0):
+        raise StudyError("loop-gain file %s does not hold rising frequencies" % path)
+    if not (math.isclose(frequencies[0], AC_START, rel_tol=1e-3)
+            and math.isclose(frequencies[-1], AC_STOP, rel_tol=1e-3)):
+        raise StudyError("loop-gain file %s runs from %g to %g Hz, the sweep from %g to %g Hz, so it was cut"
+                         % (path, frequencies[0], frequencies[-1], AC_START, AC_STOP))
+    decades = math.log10(AC_STOP / AC_START)
+    if len(frequencies) < LEAST_POINTS_PER_DECADE * decades:
+        raise StudyError("loop-gain file %s holds %d points, fewer than %d a decade"
+                         % (path, len(frequencies), LEAST_POINTS_PER_DECADE))
+    return frequencies, data[:, 1] + 1j * data[:, 2]
+
+
+# Figures and budgets
+def loop_figures(frequencies, loop):
+    """DC gain, unity-gain frequency, phase margin and gain margin of a loop gain."""
+    try:
+        return margins(frequencies, loop)
+    except LoopError as error:
+        raise StudyError("loop gain can't be read: %s" % error)
+
+
+def saturation(values, netlist_instances):
+    """Least |VDS| - |VDSAT| of every device over its instances, with the instance it occurs in."""
+    least = {}
+    for instance in netlist_instances:
+        margin = abs(values[op_vector(instance, "vds")]) - abs(values[op_vector(instance, "vdss")])
+        if instance.device not in least or margin < least[instance.device][0]:
+            least[instance.device] = (margin, instance.name)
+    return least
+
+
+def offset_statistics(offsets):
+    offsets = np.asarray(offsets, dtype=float)
+    if len(offsets) < 2 or not np.all(np.isfinite(offsets)):
+        raise StudyError("the mismatch study needs two or more finite offsets")
+    return float(np.mean(offsets)), float(np.std(offsets, ddof=1))
+
+
+def _relative(estimate, study):
+    try:
+        return abs(float(estimate) - study) / abs(study)
+    except (TypeError, ValueError, ZeroDivisionError):
+        return math.nan
+
+
+def judge(figures, estimate):
+    """Budget rows of the study, from the figures of every corner and the sizing estimate at tt."""
+    rows = Budgets()
+    for result in figures:
+        name = result.point.name
+        if name == "tt":
+            rows.at_least("phase margin", name, result.phase_margin_deg, PHASE_MARGIN["tt"], "deg")
+        rows.at_least("gain margin", name, result.gain_margin_db, GAIN_MARGIN_DB, "dB")
+        rows.at_least("unity-gain frequency", name, result.ugf_hz, UGF_LIMIT, "Hz")
+        rows.at_least("DC gain", name, result.dc_gain_db, DC_GAIN_DB, "dB")
+        rows.at_most("systematic offset, magnitude", name, abs(result.offset), OFFSET_LIMIT, "V")
+        if name == "tt":
+            rows.at_most("quiescent current", name, result.iq, IQ_TT, "A")
+        for ramp in RAMPS:
+            error = result.power_up.get(ramp, (math.nan, math.nan))[0]
+            rows.at_most("power-up error, %g us ramp" % (ramp * 1e6), name, error, POWER_UP_ERROR, "V")
+        for device, (margin, _) in result.saturation.items():
+            if device not in TRIODE_BY_DESIGN:
+                rows.at_least("saturation, " + device, name, margin, 0, "V")
+
+    # Compare the sizing estimate at tt
+    typical = [result for result in figures if result.point.name == "tt"]
+    if typical:
+        study = typical[0]
+        rows.at_most("Iq estimate, relative error", "tt", _relative(estimate.get("supply_current"), study.iq),
+                     IQ_AGREEMENT, "")
+        rows.at_most("UGF estimate, relative error", "tt", _relative(estimate.get("ugf_hz"), study.ugf_hz),
+                     UGF_AGREEMENT, "")
+        difference = math.nan
+        if isinstance(estimate.get("phase_margin_deg"), (int, float)):
+            difference = abs(estimate["phase_margin_deg"] - study.phase_margin_deg)
+        rows.at_most("phase margin estimate, error", "tt", difference, PHASE_AGREEMENT, "deg")
+    return rows
+
+
+def judge_mismatch(rows, sigma, estimate):
+    """Hold the offset sigma of the mismatch runs to the sizing estimate, within a factor either way."""
+    ratio = sigma / estimate["offset_sigma"] if estimate.get("offset_sigma") else math.nan
+    rows.at_most("offset sigma over estimate", "tt", ratio, SIGMA_RATIO, "")
+    rows.at_least("offset sigma over estimate", "tt", ratio, 1 / SIGMA_RATIO, "")
+
+
+# Study runs
+def power_up(netlist, point, ramp, folder, tools):
+    """Output error and Iq 20 us after one VDD ramp, from a run in folder."""
+    task = ("%s_power_up_%gus" % (point.name, ramp * 1e6), power_up_deck(point, ramp), netlist, folder, tools)
+    values = read_values(simulate(task), ["result_out", "result_iq"])
+    return abs(values["result_out"] - COMMON_MODE), values["result_iq"]
+
+
+def plan(netlist, points, out, tools):
+    """Every run of the study, as tasks for simulate."""
+    netlist_instances = instances(netlist)
+    runs = Path(out) / "run"
+    tasks = []
+    for point in points:
+        tasks.append(("%s_op" % point.name, op_deck(point, netlist_instances), netlist, runs / (point.name + "_op"),
+                      tools))
+        tasks.append(("%s_loop" % point.name, loop_deck(point), netlist, runs / (point.name + "_loop"), tools))
+        for ramp in RAMPS:
+            name = "%s_power_up_%gus" % (point.name, ramp * 1e6)
+            tasks.append((name, power_up_deck(point, ramp), netlist, runs / name, tools))
+    typical = [point for point in points if point.name == "tt"]
+    if not typical:
+        raise StudyError("the corners hold no tt, where the mismatch study runs")
+    for seed in SEEDS:
+        name = "mismatch_%03d" % seed
+        tasks.append((name, op_deck(typical[0], [], seed), netlist, runs / name, tools))
+    return tasks
+
+
+def collect(outputs, netlist, points, out):
+    """Figures of every corner and the mismatch offsets, from the outputs of the runs."""
+    netlist_instances = instances(netlist)
+    device_names = [op_vector(instance, value) for instance in netlist_instances for value in PSP_VALUES]
+    figures = []
+    for point in points:
+        result = Figures(point)
+        values = read_values(outputs["%s_op" % point.name], ["result_iq", "result_offset"] + device_names)
+        result.iq = values["result_iq"]
+        result.offset = values["result_offset"]
+        result.saturation = saturation(values, netlist_instances)
+        write_devices(Path(out) / ("%s_devices.csv" % point.name), values, netlist_instances)
+
+        loop_file = Path(outputs["%s_loop" % point.name]).parent / LOOP_FILE
+        (result.dc_gain_db, result.ugf_hz, result.phase_margin_deg,
+         result.gain_margin_db) = loop_figures(*read_loop(loop_file))
+
+        for ramp in RAMPS:
+            values = read_values(outputs["%s_power_up_%gus" % (point.name, ramp * 1e6)], ["result_out", "result_iq"])
+            result.power_up[ramp] = (abs(values["result_out"] - COMMON_MODE), values["result_iq"])
+        figures.append(result)
+    offsets = [read_values(outputs["mismatch_%03d" % seed], ["result_offset"])["result_offset"] for seed in SEEDS]
+    return figures, offsets
+
+
+def write_devices(path, values, netlist_instances):
+    """Operating point of every MOS instance, for a closer look at one corner."""
+    lines = ["instance,device,type,vds,vdsat,ids,margin"]
+    for instance in netlist_instances:
+        vds, vdsat, ids = (values[op_vector(instance, value)] for value in PSP_VALUES)
+        lines.append("%s,%s,%s,%.5g,%.5g,%.5g,%.5g" % (instance.name, instance.device, instance.type, abs(vds),
+                                                       abs(vdsat), abs(ids), abs(vds) - abs(vdsat)))
+    path.write_text("\n".join(lines) + "\n")
+
+
+# Report writing
+def provenance(tools):
+    """Date, ngspice version line and source revision of this run."""
+    result = subprocess.run([tools.ngspice, "-v"], capture_output=True, text=True)
+    found = re.search(r"(ngspice-\S+ : .*?)\s*$", result.stdout, re.M)
+    if result.returncode != 0 or not found:
+        raise StudyError("ngspice -v printed no version line")
+    revision = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    if revision.returncode != 0 or not revision.stdout.strip():
+        raise StudyError("git describe failed in %s: %s" % (ROOT, revision.stderr.strip()))
+    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    return {"date": date, "ngspice": found.group(1), "revision": revision.stdout.strip()}
+
+
+def estimate_points(estimates):
+    """Sizing estimates of every point, each with its least budgeted headroom margin and that path."""
+    points = {}
+    for name, estimate in estimates.items():
+        margins = estimate.get("margins", {})
+        missing = [path for path in BUDGETED_PATHS if not isinstance(margins.get(path), (int, float))]
+        if missing:
+            raise StudyError("the estimates at %s have no headroom margin of %s" % (name, ", ".join(missing)))
+        least = min(BUDGETED_PATHS, key=lambda path: margins[path])
+        points[name] = dict(estimate, least_margin=margins[least], least_path=least)
+    return points
+
+
+def write_report(path, sizes_path, figures, offsets, estimates, rows, run):
+    mean, sigma = offset_statistics(offsets)
+    typical = [result for result in figures if result.point.name == "tt"][0]
+    estimate = estimates["tt"]
+    text = _environment().get_template("sizing.rst.j2").render(
+        run=run, devices=sizing.load(sizes_path), capacitors=sizing.load_passives(sizes_path, "capacitors"),
+        resistors=sizing.load_passives(sizes_path, "resistors"),
+        figures=figures, ramps=RAMPS, typical=typical, estimate=estimate, estimate_points=estimate_points(estimates),
+        mean=mean, sigma=sigma,
+        samples=len(offsets), sigma_ratio=sigma / estimate["offset_sigma"], sigma_limit=SIGMA_RATIO,
+        missed=[row_text(row) for row in rows.missed], rows=len(rows.rows), limits={
+            "phase_margin": PHASE_MARGIN["tt"], "gain_margin": GAIN_MARGIN_DB, "ugf": UGF_LIMIT,
+            "dc_gain": DC_GAIN_DB, "offset": OFFSET_LIMIT, "iq": IQ_TT, "power_up": POWER_UP_ERROR,
+            "iq_agreement": IQ_AGREEMENT, "ugf_agreement": UGF_AGREEMENT, "phase_agreement": PHASE_AGREEMENT},
+        common_mode=COMMON_MODE, load_capacitance=LOAD_CAPACITANCE, load_resistance=LOAD_RESISTANCE,
+        settle_time=SETTLE_TIME)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+def row_text(row):
+    """One budget row in words, for the list of missed rows."""
+    unit = " " + row.unit if row.unit else ""
+    value = "%.4g%s" % (row.value, unit) if math.isfinite(row.value) else "no value"
+    sense = "at least" if row.sense == "min" else "at most"
+    return "%s at %s: %s, %s %.4g%s" % (row.name, row.point, value, sense, row.limit, unit)
+
+
+def estimates_of(sizes_path):
+    estimates = sizing.read(sizes_path).get("estimates")
+    if not isinstance(estimates, dict) or not isinstance(estimates.get("tt"), dict):
+        raise StudyError("sizes file %s has no estimates at tt" % sizes_path)
+    needed = ("supply_current", "ugf_hz", "phase_margin_deg", "dc_gain_db", "offset_sigma")
+    missing = [key for key in needed if not isinstance(estimates["tt"].get(key), (int, float))]
+    if not missing and estimates["tt"]["offset_sigma"] <= 0:
+        missing = ["positive offset_sigma"]
+    if missing:
+        raise StudyError("sizes file %s: the estimates at tt have no %s" % (sizes_path, ", ".join(missing)))
+    return estimates
+
+
+def summary(figures, offsets, estimate):
+    """Lines of the figures per corner and the mismatch result."""
+    lines = ["%-8s %7s %8s %6s %6s %6s %6s %8s %8s %9s %s"
+             % ("corner", "Iq", "offset", "A0", "UGF", "PM", "GM", "pu 1us", "pu 100us", "least sat", "device")]
+    lines.append("%-8s %7s %8s %6s %6s %6s %6s %8s %8s %9s"
+                 % ("", "uA", "uV", "dB", "MHz", "deg", "dB", "mV", "mV", "mV"))
+    for result in figures:
+        margin, device = result.least_saturation()
+        lines.append("%-8s %7.1f %8.1f %6.1f %6.1f %6.1f %6.1f %8.3f %8.3f %9.1f %s"
+                     % (result.point.name, result.iq * 1e6, result.offset * 1e6, result.dc_gain_db,
+                        result.ugf_hz / 1e6, result.phase_margin_deg, result.gain_margin_db,
+                        result.power_up[RAMPS[0]][0] * 1e3, result.power_up[RAMPS[1]][0] * 1e3, margin * 1e3, device))
+    mean, sigma = offset_statistics(offsets)
+    ratio = sigma / estimate["offset_sigma"]
+    lines.append("")
+    lines.append("mismatch at tt, %d seeds: mean %.3f mV, sigma %.3f mV, estimate %.3f mV, study over estimate %.2f"
+                 % (len(offsets), mean * 1e3, sigma * 1e3, estimate["offset_sigma"] * 1e3, ratio))
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Simulate amp_classab's schematic at the corners and judge it.")
+    parser.add_argument("--netlist", default="build/netlist/amp_classab.spice")
+    parser.add_argument("--sizes", default="build/sizing/amp_classab.json")
+    parser.add_argument("--out", default="build/study")
+    parser.add_argument("--report", default="doc/sizing.rst")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--kit", default=KIT)
+    options = parser.parse_args(argv)
+    start = time.monotonic()
+    try:
+        if options.jobs < 1:
+            raise StudyError("jobs must be at least 1, not %d" % options.jobs)
+        tools = simulator(options.kit)
+        netlist = read_netlist(options.netlist)
+        estimates = estimates_of(options.sizes)
+        points = corner_table.corners()
+        Path(options.out).mkdir(parents=True, exist_ok=True)
+
+        # Run every deck
+        tasks = plan(netlist, points, options.out, tools)
+        print("running %d ngspice decks on %d jobs" % (len(tasks), options.jobs), flush=True)
+        outputs = run_all(tasks, options.jobs)
+        figures, offsets = collect(outputs, netlist, points, options.out)
+
+        # Give a sized device that the netlist lacks a saturation margin of no value, so that it is missed
+        for result in figures:
+            for name in sizing.load(options.sizes):
+                result.saturation.setdefault(name, (math.nan, None))
+
+        # Judge and report
+        rows = judge(figures, estimates["tt"])
+        judge_mismatch(rows, offset_statistics(offsets)[1], estimates["tt"])
+        print()
+        for line in summary(figures, offsets, estimates["tt"]):
+            print(line)
+        print()
+        for line in rows.report():
+            print(line)
+        write_report(options.report, options.sizes, figures, offsets, estimates, rows, provenance(tools))
+        print()
+        print("wrote %s" % options.report)
+    except (StudyError, KitError, sizing.SizeError, corner_table.CornerError, jinja2.TemplateError) as error:
+        print("error: %s" % error, file=sys.stderr)
+        return 1
+    print("study took %.1f s on %d jobs" % (time.monotonic() - start, options.jobs))
+    line, met = rows.verdict()
+    print(line)
+    return 0 if met else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
