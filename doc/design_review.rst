@@ -37,8 +37,12 @@ Cases of the design review
        gate-node capacitance and the doublet, and the schematic must show
        60 deg at tt before layout.
      - ``loop`` bench at three corners (``spec:phase_margin``), the sizing
-       budget report, the schematic gate before layout
-     - open
+       budget report, the schematic gate before layout.
+       Now the sizing script takes the phase margin from a small-signal
+       model with the gate capacitances and the mirror node, holds the
+       mirror pole to four times the UGF at ff_cold, and the schematic
+       reaches 60 deg at tt (Sizing of amp_classab, Schematic figures).
+     - partly covered
    * - DR2
      - high
      - The PMOS loop of the class-AB control asks for about 80 uA and the
@@ -47,8 +51,11 @@ Cases of the design review
      - The sizing script solves both loops together and prints the output
        current and the MAP and MAN split at every corner.
      - Sizing test with unequal loops in both orders, ``supply`` bench,
-       operating-point report
-     - open
+       operating-point report.
+       Now ``tests/test_sizing.py`` solves unequal loops in both orders,
+       and the script prints the MAP and MAN split at every corner and
+       crossing.
+     - partly covered
    * - DR3
      - high
      - M5 and M7 only have VSG of MOP as headroom, and M9 and M11 only VGS of
@@ -58,8 +65,11 @@ Cases of the design review
        at ff, 125 C and 1.14 V. The NMOS cascode M8, M9 is always kept, and
        room is gained from the current density of MON (SR4).
      - Sizing margins at every corner and crossing, ``offset`` row, the fast
-       and hot crossing
-     - open
+       and hot crossing.
+       Now the script budgets both paths at every corner and crossing,
+       and the schematic study finds every device in saturation at the
+       three corners.
+     - partly covered
    * - DR4
      - medium
      - At 20 um2 a side the pair alone gives 1.23 mV sigma and the total is
@@ -69,8 +79,11 @@ Cases of the design review
        from the kit's mismatch coefficients while it solves the mirror's
        area, pole and VDSAT.
      - Sizing sigma against the 40-sample ``offset`` row and the 500-sample
-       ``make mc`` run
-     - open
+       ``make mc`` run.
+       Now the script computes sigma from the kit's mismatch
+       coefficients, and the study holds 200 mismatch samples at tt to it
+       within a factor of 1.5.
+     - partly covered
    * - DR5
      - medium
      - The bias current rises with temperature over RB by 1.44 to 1.8 at
@@ -78,8 +91,10 @@ Cases of the design review
        of the three gating corners shows it.
      - At most 155 uA at tt with every branch counted. The hot crossing with
        fast passives is run and made a corner if it misses.
-     - ``supply`` bench at the passives-against-transistors crossing
-     - open
+     - ``supply`` bench at the passives-against-transistors crossing.
+       Now the script budgets Iq at tt and at every point at 125 C, and
+       the study measures Iq at tt.
+     - partly covered
    * - DR6
      - medium
      - At ss, -40 C and 1.14 V with bcs passives the PMOS stack takes 1.12 V
@@ -87,8 +102,10 @@ Cases of the design review
        The plan never ran this crossing.
      - The crossing is added. The stack runs in weak inversion, with MDP2
        and MAP each in an NWell tied to its own source.
-     - That crossing run and the sizing script's stack margin
-     - open
+     - That crossing run and the sizing script's stack margin.
+       Now the script budgets the stack margins at every corner and
+       crossing, the slow and cold crossing with fast passives included.
+     - partly covered
    * - DR7
      - medium
      - ``diffpair_cross`` had no dummies, so the own layout check failed on a
@@ -181,8 +198,11 @@ scale of the table above.
        ``loop`` bench reports the gain margin and fails below 6 dB at every
        corner and crossing. A small-step transient of the loaded unity-gain
        follower must settle without sustained ringing.
-     - Sizing check, gain margin of the ``loop`` bench, step bench
-     - not built yet
+     - Sizing check, gain margin of the ``loop`` bench, step bench.
+       Now the script budgets gm7 + gm9 over gm1 and the gain margin of
+       its loop model at every corner and crossing, and the study
+       measures the gain margin at the three corners.
+     - partly covered
    * - SR2
      - high
      - The beta-multiplier bias cell can also rest at zero current, and the
@@ -197,8 +217,11 @@ scale of the table above.
      - A transient bench ramps ``vdd`` from 0 V with every node discharged,
        fast and slow, at every corner and crossing. The bias current and the
        follower output must settle to their operating-point values.
-     - Power-up bench
-     - not built yet
+     - Power-up bench.
+       Now the study ramps vdd in 1 us and 100 us at the three corners,
+       and ``tests/test_study.py`` shows that a netlist without MS1 stays
+       off at the slow and cold crossing.
+     - partly covered
    * - SR3
      - high
      - The crossings are run only with the shortest bench of the block, a DC
@@ -231,8 +254,10 @@ scale of the table above.
        gains room by the current density of MON, with VDSAT of M9 and M11
        taken as at least 4 UT at 125 C, and re-checks the output pole, the
        DC gain and the mirror pole at the new density.
-     - Sizing margins at ff, 125 C, 1.14 V, ``loop`` bench
-     - not built yet
+     - Sizing margins at ff, 125 C, 1.14 V, ``loop`` bench.
+       Now M8 and M9 are always sized, and the script takes VDSAT of M9
+       and M11 as at least 4 UT at every temperature.
+     - partly covered
    * - SR5
      - medium
      - Quiescent current rises with temperature, with low RB and with supply,
@@ -245,8 +270,10 @@ scale of the table above.
      - Crossings at 1.26 V, 125 C and bcs for ss and for ff run the
        ``supply`` bench. The sizing script holds the quiescent budget to the
        larger of the 1.14 V and 1.26 V results.
-     - ``make crossings``, sizing budget report
-     - not built yet
+     - ``make crossings``, sizing budget report.
+       Now the script budgets Iq at each corner moved to 1.26 V and 125 C
+       and at the hot crossings.
+     - partly covered
 
 Mirror headroom study
 ---------------------

@@ -463,6 +463,25 @@ def estimate_points(estimates):
     return points
 
 
+# Margins that the sizing budgets only at the corners
+CORNER_ONLY_PATHS = ("M10 and M8 below md", "MAP and MAN between gp and gn")
+
+
+def crossing_shortfalls(estimates, corners):
+    """Margins budgeted only at the corners that fall below zero elsewhere, in words."""
+    items = []
+    for name, estimate in estimates.items():
+        if name in corners:
+            continue
+        for path in CORNER_ONLY_PATHS:
+            margin = estimate.get("margins", {}).get(path)
+            if not isinstance(margin, (int, float)):
+                raise StudyError("the estimates at %s have no headroom margin of %s" % (name, path))
+            if margin < 0:
+                items.append("%s at %s: %.1f mV" % (path, name, margin * 1e3))
+    return items
+
+
 def write_report(path, sizes_path, figures, offsets, estimates, rows, run):
     mean, sigma = offset_statistics(offsets)
     typical = [result for result in figures if result.point.name == "tt"][0]
@@ -471,6 +490,7 @@ def write_report(path, sizes_path, figures, offsets, estimates, rows, run):
         run=run, devices=sizing.load(sizes_path), capacitors=sizing.load_passives(sizes_path, "capacitors"),
         resistors=sizing.load_passives(sizes_path, "resistors"),
         figures=figures, ramps=RAMPS, typical=typical, estimate=estimate, estimate_points=estimate_points(estimates),
+        crossing_shortfalls=crossing_shortfalls(estimates, [result.point.name for result in figures]),
         mean=mean, sigma=sigma,
         samples=len(offsets), sigma_ratio=sigma / estimate["offset_sigma"], sigma_limit=SIGMA_RATIO,
         missed=[row_text(row) for row in rows.missed], rows=len(rows.rows), limits={

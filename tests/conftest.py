@@ -12,7 +12,7 @@ from moopa.sizing import gmid
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
-FIRST_CUT = ROOT / "moopa" / "sizing" / "first_cut.json"
+FIRST_CUT = ROOT / "tests" / "cases" / "first_cut.json"
 TABLES = ROOT / "build" / "gmid"
 SIZED = ROOT / "build" / "sizing" / "amp_classab.json"
 

@@ -15,7 +15,8 @@ from moopa.sizing.budget import Budgets
 SIZES = ROOT / "build" / "sizing" / "amp_classab.json"
 ESTIMATE = {"supply_current": 135e-6, "ugf_hz": 26e6, "phase_margin_deg": 63, "dc_gain_db": 75,
             "offset_sigma": 1.2e-3, "output_current": 70e-6, "map_current": 8e-6, "man_current": 5e-6,
-            "gain_margin_db": 9.0, "margins": {path: 0.1 for path in study.BUDGETED_PATHS}}
+            "gain_margin_db": 9.0,
+            "margins": {path: 0.1 for path in study.BUDGETED_PATHS + study.CORNER_ONLY_PATHS}}
 FREQUENCIES = np.logspace(1, math.log10(study.AC_STOP),
                           round(math.log10(study.AC_STOP / 10) * study.POINTS_PER_DECADE) + 1)
 
@@ -228,3 +229,11 @@ def test_offset_sigma_without_an_estimate_is_missed():
     study.judge_mismatch(rows, 1e-3, {})
     print(rows.report())
     assert len(rows.missed) == 2
+
+
+def test_crossing_shortfalls_leave_out_the_corners():
+    margins = dict(ESTIMATE["margins"], **{"M10 and M8 below md": -0.03})
+    estimates = {"tt": dict(ESTIMATE, margins=margins), "fast_hot_low": dict(ESTIMATE, margins=margins)}
+    items = study.crossing_shortfalls(estimates, ["tt"])
+    print(items)
+    assert items == ["M10 and M8 below md at fast_hot_low: -30.0 mV"]

@@ -2,16 +2,47 @@
 
 MOOPA (Matched Offset-Optimised Primitives for Amplifiers) draws matched layout primitives on the IHP SG13G2 process and proves them on one block, amp_classab. The block is a two-stage class-AB amplifier with a rail-to-rail output for a 1.2 V supply, built only from sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd devices.
 
-The first cells are the amplifier's input pair, drawn in two arrangements. Each side of the pair is 40/1 um, laid out as 4 units of 10/1 um, and each cell is enclosed in a closed substrate guard ring tied to vss.
+The amplifier is sized by a script from gm/ID tables of the kit's own models, and its netlist is rendered from that sizing. Its first layout cells are the input pair, drawn in two arrangements. Each cell is enclosed in a closed substrate guard ring tied to vss.
 
-| Cell | Arrangement |
-| --- | --- |
-| `diffpair_abba` | One row of units A B B A, with a dummy at each end |
-| `diffpair_cross` | Two rows, A B over B A, with a dummy at both ends of each row |
+| Cell | View | Contents |
+| --- | --- | --- |
+| `amp_classab` | netlist | The whole amplifier, from the sizing |
+| `diffpair_abba` | layout and netlist | M1 and M2 in one row of units A B B A, with a dummy at each end |
+| `diffpair_cross` | layout and netlist | M1 and M2 in two rows, A B over B A, with a dummy at both ends of each row |
+
+## The amplifier
+
+An NMOS input pair (M1, M2) with its tail M3 is folded into PMOS sources (M4, M5) and PMOS cascodes (M6, M7), which feed a cascoded NMOS mirror (M8 to M11). The output devices MOP and MON are driven from the two ends of the summing branch, and a floating class-AB control (MAP, MAN) sets their quiescent current through two translinear loops with the stacks MDP1, MDP2 and MDN1, MDN2. MDP2 and MAP each sit in an NWell tied to their own source. Two cascoded Miller capacitors (CM1 to the source of M7, CM2 to the source of M9) compensate the loop. A constant-gm bias cell with one rppd resistor (RB) and a start-up branch sets every current, and two replica branches give the cascode gates their bias.
+
+| Pin | Direction | Description |
+| --- | --- | --- |
+| `inp` | input | non-inverting input |
+| `inn` | input | inverting input |
+| `out` | output | amplifier output |
+| `vdd` | supply | 1.2 V supply |
+| `vss` | supply | ground and substrate |
+
+## Sizing
+
+`make sizing` sweeps `sg13_lv_nmos` and `sg13_lv_pmos` in ngspice with the kit's corner libraries and caches the gm/ID tables in `build/gmid/`. Each table holds ID/W, gm/ID, gds/ID, VGS, VDSAT, the gate capacitances and the drain junction against VGS, for L of 0.13 to 4 um, VDS of 0.15, 0.3 and 0.6 V, source-bulk voltages of 0 to 0.6 V and finger widths of 0.3 to 10 um, at tt, ss and ff and at -40, 27 and 125 C. A table is swept again only when its deck changes.
+
+`python -m moopa.sizing.amp_classab` then turns the design choices at the top of `moopa/sizing/amp_classab.py` (currents, gm/ID, lengths and densities) into devices, solves both class-AB loops together and evaluates the sized amplifier at the three corners of the specification, at each of them moved to 1.26 V and 125 C, and at every crossing of the plan. It prints the currents, the MAP and MAN split, every headroom margin, A0, UGF, phase and gain margin from a small-signal model of the loop, gm7 + gm9 over gm1, the mirror pole over UGF, the offset sigma from the kit's mismatch coefficients and Iq. A budget that is missed is printed as `MISSED` with its margin, and the script exits non-zero. It writes `build/sizing/amp_classab.json`, which every generator and template reads.
+
+The sizes file lists devices by instance name, in um, with the capacitor arrays and resistors in their own tables:
+
+```json
+{"devices": {"M1": {"type": "nmos", "w_unit": 9.16, "l": 2, "units": 6, "fingers": 2}},
+ "capacitors": {"CM1": {"w": 8, "l": 8, "units": 8}},
+ "resistors": {"RB": {"w": 0.5, "l": 76.33}}}
+```
+
+Here `w_unit` is the width of one unit, drawn as `fingers` gates of `w_unit / fingers` each. The netlist repeats each unit as its own instance (`XM4_1` to `XM4_12`) and places no `m=`.
+
+`make study` simulates the rendered netlist as a unity-gain follower at the three corners (operating point with every device's saturation margin, loop gain with the loop broken by a large inductor and capacitor, power-up from 0 V with ramps of 1 us and 100 us, and 200 mismatch samples at tt). It holds the figures to the schematic budgets, compares them with the script's estimates at tt and writes `doc/sizing.rst`, which records the run that made its figures.
 
 ## The differential pair
 
-`moopa/layout/diffpair.py` places the kit's `nmos` PCells (SG13_dev) as units, each with its own gate bar and contacts on the poly outside Activ. The gates of both sides are strapped on Metal2 on one side of a row, and the sources and drains on Metal2 on the other. In `diffpair_cross` the lower row is drawn mirrored, so that the source strap is shared in the channel between the rows, and the gate and drain straps of the two rows are joined on Metal3. Every dummy has its gate, source and drain tied to the ring on Metal1, so LVS drops it as a shorted device.
+`moopa/layout/diffpair.py` draws M1 and M2 with the sizes of the sizing file, and places the kit's `nmos` PCells (SG13_dev) as units, each with its own gate bar and contacts on the poly outside Activ. The gates of both sides are strapped on Metal2 on one side of a row, and the sources and drains on Metal2 on the other. In `diffpair_cross` the lower row is drawn mirrored, so that the source strap is shared in the channel between the rows, and the gate and drain straps of the two rows are joined on Metal3. Every dummy has its gate, source and drain tied to the ring on Metal1, so LVS drops it as a shorted device.
 
 | Port | Metal | Net |
 | --- | --- | --- |
@@ -24,14 +55,6 @@ The first cells are the amplifier's input pair, drawn in two arrangements. Each 
 
 Each side takes its own unit width from the sizes file, so a changed W reaches the GDS and the rendered netlist together. Both sides must share L, the finger count and the unit count. The unit count must be even in both styles, because an odd count leaves the two centroids apart. A size that the kit's PCell can't draw stops the generator with the device's name and the rule, for example a finger under 0.3 um or off the 10 nm grid, or a length under Gat.a1.
 
-The sizes file lists devices by instance name, in um:
-
-```json
-{"devices": {"M1": {"type": "nmos", "w_unit": 10.0, "l": 1.0, "units": 4, "fingers": 2}}}
-```
-
-Here `w_unit` is the width of one unit, drawn as `fingers` gates of `w_unit / fingers` each.
-
 ## Getting started
 
 You need `PDK_ROOT` set to a folder that holds `ihp-sg13g2`, and KLayout, ngspice, Magic, Netgen and `signoff` on your PATH. The `signoff` tool is installed on the machine and is not part of this repository. The Python packages are installed into a virtual environment in `.venv`, for which you need Python 3.11 or newer and Debian's `python3-venv`.
@@ -43,7 +66,7 @@ make signoff
 make test
 ```
 
-`make signoff` builds every layout and netlist from source and runs sign-off on them. `make test` runs the pytest suite. Both install what they need into the virtual environment first.
+`make signoff` sizes the amplifier, builds every layout and netlist from source and runs sign-off on them. `make test` runs the pytest suite. Both install what they need into the virtual environment first.
 
 ## Sign-off
 
@@ -56,10 +79,12 @@ CI runs `.ci/run`, which takes the same steps, prints the pending list and ends 
 | Target | Action |
 | --- | --- |
 | `setup` | Installs missing Debian packages (as root), creates `.venv` and installs the package into it |
-| `layout` | Draws `build/gds/diffpair_abba.gds` and `build/gds/diffpair_cross.gds` in KLayout |
-| `netlist` | Writes `build/netlist/diffpair_abba.spice` and `build/netlist/diffpair_cross.spice` |
+| `sizing` | Sweeps or reuses the gm/ID tables in `build/gmid/` and writes `build/sizing/amp_classab.json` |
+| `layout` | Runs `sizing`, then draws `build/gds/diffpair_abba.gds` and `build/gds/diffpair_cross.gds` in KLayout |
+| `netlist` | Runs `sizing`, then writes `build/netlist/amp_classab.spice` and the pair cells' netlists |
+| `study` | Runs `netlist`, then simulates the amplifier's schematic and writes `doc/sizing.rst` |
 | `signoff` | Runs `setup`, `layout` and `netlist`, then `signoff run signoff/amp_classab.toml` |
 | `test` | Runs `setup`, then pytest |
 | `clean` | Removes `build/` and `.venv` |
 
-The first sizing is in `moopa/sizing/first_cut.json`. To create the virtual environment from a particular interpreter, set it on the command line (for example `make setup BASE_PYTHON=python3.12`).
+`amp_classab` is listed for sign-off with its netlist and no layout yet, so its specification rows stay open on the pending list until its benches and layout exist. To create the virtual environment from a particular interpreter, set it on the command line (for example `make setup BASE_PYTHON=python3.12`).
