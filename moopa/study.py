@@ -376,7 +376,12 @@ def judge_mismatch(rows, sigma, estimate):
 def power_up(netlist, point, ramp, folder, tools):
     """Output error and Iq 20 us after one VDD ramp, from a run in folder."""
     task = ("%s_power_up_%gus" % (point.name, ramp * 1e6), power_up_deck(point, ramp), netlist, folder, tools)
-    values = read_values(simulate(task), ["result_out", "result_iq"])
+    return power_up_result(simulate(task))
+
+
+def power_up_result(output):
+    """Output error and Iq read from the output of a power-up run."""
+    values = read_values(output, ["result_out", "result_iq"])
     return abs(values["result_out"] - COMMON_MODE), values["result_iq"]
 
 
@@ -419,8 +424,7 @@ def collect(outputs, netlist, points, out):
          result.gain_margin_db) = loop_figures(*read_loop(loop_file))
 
         for ramp in RAMPS:
-            values = read_values(outputs["%s_power_up_%gus" % (point.name, ramp * 1e6)], ["result_out", "result_iq"])
-            result.power_up[ramp] = (abs(values["result_out"] - COMMON_MODE), values["result_iq"])
+            result.power_up[ramp] = power_up_result(outputs["%s_power_up_%gus" % (point.name, ramp * 1e6)])
         figures.append(result)
     offsets = [read_values(outputs["mismatch_%03d" % seed], ["result_offset"])["result_offset"] for seed in SEEDS]
     return figures, offsets

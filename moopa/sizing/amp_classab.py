@@ -521,8 +521,7 @@ class Sizer:
 
     # Small-signal loop
     def netlist(self):
-        data = {"devices": self.devices, "capacitors": self.capacitors, "resistors": self.resistors}
-        return render_amplifier(data["devices"], self.capacitors, self.resistors, "the sizing")
+        return render_amplifier(self.devices, self.capacitors, self.resistors, "the sizing")
 
     def small_signal(self, result):
         d = result.devices
