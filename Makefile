@@ -14,7 +14,7 @@ BASE_PYTHON ?=
 
 DEBIAN_PACKAGES := python3-venv
 
-.PHONY: setup sizing layout netlist study signoff test clean debian-packages
+.PHONY: setup sizing layout netlist schematic match study signoff test clean debian-packages
 
 setup: $(VENV_STAMP)
 
@@ -81,6 +81,16 @@ layout: sizing
 netlist: sizing
 	mkdir -p build/netlist
 	$(VENV)/bin/python -m moopa.netlist --sizes $(SIZES) --out build/netlist
+
+# Netlist the xschem schematic and its testbench with the kit's xschemrc
+schematic: setup
+	$(VENV)/bin/python -m moopa.schematic --out build/netlist --home build/xschem/home \
+	  --subckt xschem/amp_classab.sch --deck xschem/amp_classab_tb.sch
+
+# Compare the schematic with the netlist of the sizing, device by device
+match: netlist schematic
+	$(VENV)/bin/python -m moopa.match build/netlist/amp_classab.spice build/netlist/amp_classab.xschem.spice \
+	  --params build/netlist/amp_classab.param.spice
 
 # Simulate the amplifier's schematic and write its report
 study: netlist

@@ -31,16 +31,29 @@ def render_pair(name, devices, sizes_path):
                            side_a=devices[cell["side_a"]], side_b=devices[cell["side_b"]])
 
 
-def render_amplifier(devices, capacitors, resistors, sizes_name, templates=TEMPLATES):
-    """The amplifier's netlist from sized devices, capacitor arrays and resistors."""
+def _amplifier_parts(devices, capacitors, resistors, sizes_name):
     for names, table, kind in ((AMPLIFIER_DEVICES, devices, "device"),
                                (AMPLIFIER_CAPACITORS, capacitors, "capacitor"),
                                (AMPLIFIER_RESISTORS, resistors, "resistor")):
         missing = [name for name in names if name not in table]
         if missing:
             raise sizing.SizeError("%s: the sizes file has no %s %s" % (sizes_name, kind, ", ".join(missing)))
-    template = _environment(templates).get_template("amp_classab.spice.j2")
-    return template.render(devices=devices, capacitors=capacitors, resistors=resistors, sizes=sizes_name)
+    return dict(devices={name: devices[name] for name in AMPLIFIER_DEVICES},
+                capacitors={name: capacitors[name] for name in AMPLIFIER_CAPACITORS},
+                resistors={name: resistors[name] for name in AMPLIFIER_RESISTORS}, sizes=sizes_name)
+
+
+def render_amplifier(devices, capacitors, resistors, sizes_name, templates=TEMPLATES):
+    """The amplifier's netlist from sized devices, capacitor arrays and resistors."""
+    parts = _amplifier_parts(devices, capacitors, resistors, sizes_name)
+    return _environment(templates).get_template("amp_classab.spice.j2").render(**parts)
+
+
+def render_parameters(sizes_path, templates=TEMPLATES):
+    """The .param lines that size the amplifier's xschem schematic."""
+    parts = _amplifier_parts(sizing.load(sizes_path), sizing.load_passives(sizes_path, "capacitors"),
+                             sizing.load_passives(sizes_path, "resistors"), Path(sizes_path).name)
+    return _environment(templates).get_template("amp_classab.param.spice.j2").render(**parts)
 
 
 def render(name, sizes_path, templates=TEMPLATES):
@@ -67,6 +80,10 @@ def main(argv=None):
             path = out / (name + ".spice")
             path.write_text(text)
             print("wrote %s" % path, flush=True)
+            if name == AMPLIFIER:
+                path = out / (name + ".param.spice")
+                path.write_text(render_parameters(options.sizes))
+                print("wrote %s" % path, flush=True)
     except sizing.SizeError as error:
         print("error: %s" % error, file=sys.stderr)
         return 1

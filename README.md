@@ -6,7 +6,7 @@ The amplifier is sized by a script from gm/ID tables of the kit's own models, an
 
 | Cell | View | Contents |
 | --- | --- | --- |
-| `amp_classab` | netlist | The whole amplifier, from the sizing |
+| `amp_classab` | netlist, xschem schematic and symbol | The whole amplifier, from the sizing |
 | `diffpair_abba` | layout and netlist | M1 and M2 in one row of units A B B A, with a dummy at each end |
 | `diffpair_cross` | layout and netlist | M1 and M2 in two rows, A B over B A, with a dummy at both ends of each row |
 
@@ -40,6 +40,23 @@ Here `w_unit` is the width of one unit, drawn as `fingers` gates of `w_unit / fi
 
 `make study` simulates the rendered netlist as a unity-gain follower at the three corners (operating point with every device's saturation margin, loop gain with the loop broken by a large inductor and capacitor, power-up from 0 V with ramps of 1 us and 100 us, and 200 mismatch samples at tt). It holds the figures to the schematic budgets, compares them with the script's estimates at tt and writes `doc/sizing.rst`, which records the run that made its figures.
 
+## The schematic
+
+`xschem/amp_classab.sch` draws the amplifier with the kit's `sg13_lv_nmos`, `sg13_lv_pmos`, `cap_cmim` and `rppd` symbols and the instance names of the netlist. The bias cell is on the left, the input pair and folded cascode in the middle, and the class-AB control and output stage on the right. Every size is a parameter (`w_M1`, `l_M1`, `ng_M1`, `m_M1`, and `w_CM1`, `l_CM1`, `m_CM1` for the capacitor arrays) that `make netlist` writes from the sizing into `build/netlist/amp_classab.param.spice`. A device's unit count is its `m`, which the kit's devices pass on to the model. The schematic places no `m=` on a subcircuit of the project's own. `xschem/amp_classab.sym` is the block's symbol, with the pins above.
+
+`xschem/amp_classab_tb.sch` places the block as a unit-gain follower with the specification's load (5 pF, and 10 kOhm to 0.6 V) at tt and runs an operating point and an AC sweep. To simulate it by hand, run `make netlist`, then open it from the `xschem` folder with the kit's xschemrc:
+
+```sh
+cd xschem
+mkdir -p simulations
+cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit simulations/
+PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$PWD xschem --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc amp_classab_tb.sch
+```
+
+`make schematic` netlists both schematics with `xschem -n -s -q -x` and the kit's xschemrc, in a HOME of its own under `build/xschem/`, into `build/netlist/amp_classab.xschem.spice` and `build/netlist/amp_classab_tb.xschem.spice`. It stops with an error when xschem or the kit's xschemrc is missing, or when xschem leaves a netlist empty, cut off or with a symbol it could not find.
+
+`make match` compares the schematic's netlist with the one rendered from the sizing, device by device. It checks each device's model, the net on every terminal, W, L, ng, the unit count and the capacitor and resistor sizes. Pins are matched by name, and internal nets whose names differ are matched through the devices that they connect. Every device that differs is named with what differs, and the command exits with 1, or with 2 when a netlist or the parameter file can't be read.
+
 ## The differential pair
 
 `moopa/layout/diffpair.py` draws M1 and M2 with the sizes of the sizing file, and places the kit's `nmos` PCells (SG13_dev) as units, each with its own gate bar and contacts on the poly outside Activ. The gates of both sides are strapped on Metal2 on one side of a row, and the sources and drains on Metal2 on the other. In `diffpair_cross` the lower row is drawn mirrored, so that the source strap is shared in the channel between the rows, and the gate and drain straps of the two rows are joined on Metal3. Every dummy has its gate, source and drain tied to the ring on Metal1, so LVS drops it as a shorted device.
@@ -57,7 +74,7 @@ Each side takes its own unit width from the sizes file, so a changed W reaches t
 
 ## Getting started
 
-You need `PDK_ROOT` set to a folder that holds `ihp-sg13g2`, and KLayout, ngspice, Magic, Netgen and `signoff` on your PATH. The `signoff` tool is installed on the machine and is not part of this repository. The Python packages are installed into a virtual environment in `.venv`, for which you need Python 3.11 or newer and Debian's `python3-venv`.
+You need `PDK_ROOT` set to a folder that holds `ihp-sg13g2`, and KLayout, ngspice, xschem 3.4, Magic, Netgen and `signoff` on your PATH. The `signoff` tool is installed on the machine and is not part of this repository. The Python packages are installed into a virtual environment in `.venv`, for which you need Python 3.11 or newer and Debian's `python3-venv`.
 
 Two commands cover normal work:
 
@@ -72,7 +89,7 @@ make test
 
 The last line that `signoff` prints decides the result. Only `SIGNOFF PASS` means the block is signed off. `SIGNOFF OPEN` means that every failure found is an item on the pending list in `signoff/pending`, and any other result is a failure.
 
-CI runs `.ci/run`, which takes the same steps, prints the pending list and ends with `signoff`, whose exit code it returns.
+CI runs `.ci/run`, which takes the same steps, runs `make schematic match`, prints the pending list and ends with `signoff`, whose exit code it returns.
 
 ## Make targets
 
@@ -81,7 +98,9 @@ CI runs `.ci/run`, which takes the same steps, prints the pending list and ends 
 | `setup` | Installs missing Debian packages (as root), creates `.venv` and installs the package into it |
 | `sizing` | Sweeps or reuses the gm/ID tables in `build/gmid/` and writes `build/sizing/amp_classab.json` |
 | `layout` | Runs `sizing`, then draws `build/gds/diffpair_abba.gds` and `build/gds/diffpair_cross.gds` in KLayout |
-| `netlist` | Runs `sizing`, then writes `build/netlist/amp_classab.spice` and the pair cells' netlists |
+| `netlist` | Runs `sizing`, then writes `build/netlist/amp_classab.spice`, its parameter file for the schematic and the pair cells' netlists |
+| `schematic` | Netlists `xschem/amp_classab.sch` and its testbench with the kit's xschemrc |
+| `match` | Runs `netlist` and `schematic`, then compares the two netlists of the amplifier device by device |
 | `study` | Runs `netlist`, then simulates the amplifier's schematic and writes `doc/sizing.rst` |
 | `signoff` | Runs `setup`, `layout` and `netlist`, then `signoff run signoff/amp_classab.toml` |
 | `test` | Runs `setup`, then pytest |
