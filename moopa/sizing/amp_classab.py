@@ -30,7 +30,7 @@ INTENT = {
     "pair": {"l": 2, "gm_id": 24, "units": 6, "fingers": 2},
     "pmos_cascode": {"l": 0.25, "gm_id": 23, "finger": 5},
     "nmos_cascode": {"l": 0.25, "gm_id": 25, "finger": 5},
-    "mirror": {"l": 2, "gm_id": 9, "finger": 5},
+    "mirror": {"l": 2, "gm_id": 9, "finger": 5, "units": 2},
     "output": {"current": 65e-6, "l": 0.5, "pmos_density": 0.95, "nmos_density": 12.6, "finger": 5},
     "floating": {"l": 0.5, "pmos_gm_id": 23, "nmos_gm_id": 23, "finger": 5},
     "stack": {"pmos_density": 1.0, "nmos_density": 4.0},
@@ -183,7 +183,8 @@ class Sizer:
         self.copy("M9", self.place("M8", "nmos", width, spec["l"], finger=spec["finger"]), 1)
         spec = intent["mirror"]
         width = self.width_for("nmos", cascode, spec["l"], spec["gm_id"], spec["finger"], vds=0.3)
-        self.copy("M11", self.place("M10", "nmos", width, spec["l"], finger=spec["finger"]), 1)
+        mirror = self.place("M10", "nmos", width, spec["l"], spec["units"], finger=spec["finger"])
+        self.copy("M11", mirror, spec["units"])
 
         # Size the cascode bias from replicas of the cascodes and the mirror
         spec = intent["cascode_bias"]
@@ -191,7 +192,8 @@ class Sizer:
         self.place("MCPA", "pmos", unit_current / density * 1e6, self.devices["M7"].l)
         density = cascode / (self.devices["M9"].w_unit * 1e-6) * spec["nmos_density_ratio"]
         self.place("MCNA", "nmos", unit_current / density * 1e6, self.devices["M9"].l)
-        self.place("MCNB", "nmos", self.devices["M11"].w_unit * unit_current / cascode * spec["nmos_replica_share"],
+        mirror_width = self.devices["M11"].w_unit * self.devices["M11"].units
+        self.place("MCNB", "nmos", mirror_width * unit_current / cascode * spec["nmos_replica_share"],
                    self.devices["M11"].l)
 
         # Size the output devices and the class-AB loops
