@@ -8,3 +8,23 @@ PAIRS = {
 }
 
 PAIR_PORTS = ("ga", "gb", "da", "db", "s", "vss")
+
+# Mirror nets: one gate, a drain per device lettered from the reference on, and the body of the ring
+GATE = "g"
+LETTERS = "abcdefgh"
+BODY = {"nmos": "vss", "pmos": "vdd"}
+
+
+def mirror_ports(devices, diode=False):
+    """Port names of a mirror cell, in the order of its subcircuit."""
+    drains = ["d" + letter for letter in LETTERS[:len(devices)]]
+    if diode:
+        drains = drains[1:]
+    return [GATE, "s"] + drains + [BODY[devices[0].type]]
+
+
+# Test cells of the mirror, the reference first
+MIRRORS = {
+    "mirror_nmos": {"devices": ("M10", "M11"), "diode": False},
+    "mirror_pmos": {"devices": ("M4", "M5"), "diode": False},
+}

@@ -6,7 +6,7 @@ from pathlib import Path
 import jinja2
 
 from moopa import sizes as sizing
-from moopa.cells import AMPLIFIER, PAIRS
+from moopa.cells import AMPLIFIER, BODY, LETTERS, MIRRORS, PAIRS, mirror_ports
 
 TEMPLATES = Path(__file__).parent / "templates"
 AMPLIFIER_DEVICES = ("MB1", "MB2", "MB3", "MB4", "MS1", "MS2", "MS3", "MS4", "MCPB", "MCPA", "MCPS", "MCNS",
@@ -29,6 +29,19 @@ def render_pair(name, devices, sizes_path):
     template = _environment().get_template("diffpair.spice.j2")
     return template.render(name=name, style=cell["style"], sizes=Path(sizes_path).name,
                            side_a=devices[cell["side_a"]], side_b=devices[cell["side_b"]])
+
+
+def render_mirror(name, devices, sizes_path):
+    cell = MIRRORS[name]
+    missing = [device for device in cell["devices"] if device not in devices]
+    if missing:
+        raise sizing.SizeError("%s: the sizes file has no device %s" % (sizes_path, ", ".join(missing)))
+    members = [devices[device] for device in cell["devices"]]
+    pattern = sizing.check_mirror(members)
+    template = _environment().get_template("mirror.spice.j2")
+    return template.render(name=name, type=members[0].type, devices=list(zip(LETTERS, members)),
+                           pattern=" ".join(pattern).upper(), diode=cell["diode"], body=BODY[members[0].type],
+                           ports=mirror_ports(members, cell["diode"]), sizes=Path(sizes_path).name)
 
 
 def _amplifier_parts(devices, capacitors, resistors, sizes_name):
@@ -63,14 +76,16 @@ def render(name, sizes_path, templates=TEMPLATES):
                                 sizing.load_passives(sizes_path, "resistors"), Path(sizes_path).name, templates)
     if name in PAIRS:
         return render_pair(name, devices, sizes_path)
-    raise sizing.SizeError("cell %s is not a known cell (%s)" % (name, ", ".join([AMPLIFIER, *PAIRS])))
+    if name in MIRRORS:
+        return render_mirror(name, devices, sizes_path)
+    raise sizing.SizeError("cell %s is not a known cell (%s)" % (name, ", ".join([AMPLIFIER, *PAIRS, *MIRRORS])))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Render the schematics from a sizes file.")
     parser.add_argument("--sizes", default="build/sizing/amp_classab.json")
     parser.add_argument("--out", default="build/netlist")
-    parser.add_argument("--cells", default=",".join([AMPLIFIER, *PAIRS]))
+    parser.add_argument("--cells", default=",".join([AMPLIFIER, *PAIRS, *MIRRORS]))
     options = parser.parse_args(argv)
     try:
         out = Path(options.out)

@@ -31,6 +31,7 @@ RULES = (
     "Mn.b",    # Metal2 to Metal5 space
     "Vn.a",    # Via2 to Via4 size
     "Vn.c1",   # metal endcap enclosure of Via2 to Via4
+    "NW.e",    # NWell enclosure of an NWell tie
     "pSD.c1",  # pSD enclosure of p+ Activ in PWell
     "pSD.d",   # pSD space to n+ Activ
 )

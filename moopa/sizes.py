@@ -3,6 +3,7 @@ import json
 from dataclasses import dataclass
 from pathlib import Path
 
+from moopa.cells import LETTERS
 from moopa.pdk import FINGER_GRID_UM, MIN_FINGER_UM
 
 TYPES = ("nmos", "pmos")
@@ -124,3 +125,52 @@ def load_passives(path, section):
         if unknown:
             raise SizeError("%s: %s %s has unknown keys %s" % (path, section[:-1], name, ", ".join(unknown)))
     return entries
+
+
+def mirror_pattern(counts):
+    """One row of letters that is a palindrome, so that every device's units lie symmetric about its middle.
+
+    counts maps each letter to its unit count, in order. The halves are interleaved by taking, at each
+    place, the letter furthest behind its share, and a device with an odd count takes the middle place.
+    """
+    odd = [letter for letter, count in counts.items() if count % 2]
+    if len(odd) > 1:
+        raise SizeError("unit counts %s leave %d devices with an odd count; one row shares one centroid "
+                        "only when at most one device has an odd count"
+                        % (", ".join(str(count) for count in counts.values()), len(odd)))
+    halves = {letter: count // 2 for letter, count in counts.items()}
+    total = sum(halves.values())
+    placed = dict.fromkeys(halves, 0)
+    half = []
+    for place in range(total):
+        behind = {letter: halves[letter] * (place + 1) / total - placed[letter] for letter in halves}
+        letter = max(halves, key=lambda letter: (behind[letter], -list(halves).index(letter)))
+        placed[letter] += 1
+        half.append(letter)
+    return half + odd + half[::-1]
+
+
+def check_mirror(devices, least_length=None):
+    """Stop on a mirror that can't be drawn in one common-centroid row, and return its row of letters.
+
+    Without least_length the units themselves are not checked, as for the netlist, which draws nothing.
+    """
+    if len(devices) < 2:
+        raise SizeError("a mirror needs two devices or more, not %d" % len(devices))
+    if len(devices) > len(LETTERS):
+        raise SizeError("a mirror is drawn with at most %d devices" % len(LETTERS))
+    if least_length is not None:
+        for device in devices:
+            check_unit(device, least_length)
+    reference = devices[0]
+    for device in devices[1:]:
+        if device.type != reference.type:
+            raise SizeError("%s and %s: a mirror needs one device type" % (reference.name, device.name))
+        if abs(device.l - reference.l) > 1e-9:
+            raise SizeError("%s and %s: a mirror needs one length, not %g and %g um"
+                            % (reference.name, device.name, reference.l, device.l))
+    counts = {letter: device.units for letter, device in zip(LETTERS, devices)}
+    try:
+        return mirror_pattern(counts)
+    except SizeError as error:
+        raise SizeError("%s: %s" % (" and ".join(device.name for device in devices), error))

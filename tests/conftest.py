@@ -45,7 +45,7 @@ def run_netlist(sizes, out, cells=None):
 @pytest.fixture(scope="session")
 def first_cut_gds(tmp_path_factory):
     out = tmp_path_factory.mktemp("first_cut")
-    result = run_generator(FIRST_CUT, out)
+    result = run_generator(FIRST_CUT, out, list(PAIRS))
     assert result.returncode == 0, result.stdout + result.stderr
     return out
 

@@ -7,9 +7,17 @@ import traceback
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
 
 from moopa import sizes as sizing  # noqa: E402
-from moopa.cells import PAIRS  # noqa: E402
+from moopa.cells import MIRRORS, PAIRS  # noqa: E402
 from moopa.layout.diffpair import draw_pair  # noqa: E402
+from moopa.layout.mirror import draw_mirror  # noqa: E402
 from moopa.pdk import Kit, KitError  # noqa: E402
+
+
+def sized(devices, sizes_path, names):
+    missing = [name for name in names if name not in devices]
+    if missing:
+        raise sizing.SizeError("%s: the sizes file has no device %s" % (sizes_path, ", ".join(missing)))
+    return [devices[name] for name in names]
 
 
 def build(sizes_path, out, names, kit_name):
@@ -17,14 +25,17 @@ def build(sizes_path, out, names, kit_name):
     devices = sizing.load(sizes_path)
     os.makedirs(out, exist_ok=True)
     for name in names:
-        if name not in PAIRS:
-            raise sizing.SizeError("cell %s is not a known test cell (%s)" % (name, ", ".join(PAIRS)))
-        cell = PAIRS[name]
-        for key in ("side_a", "side_b"):
-            if cell[key] not in devices:
-                raise sizing.SizeError("%s: the sizes file has no device %s" % (sizes_path, cell[key]))
-        print("drawing %s (%s)" % (name, cell["style"]), flush=True)
-        drawing = draw_pair(kit, name, devices[cell["side_a"]], devices[cell["side_b"]], cell["style"])
+        if name in PAIRS:
+            cell = PAIRS[name]
+            side_a, side_b = sized(devices, sizes_path, (cell["side_a"], cell["side_b"]))
+            print("drawing %s (%s)" % (name, cell["style"]), flush=True)
+            drawing = draw_pair(kit, name, side_a, side_b, cell["style"])
+        elif name in MIRRORS:
+            cell = MIRRORS[name]
+            print("drawing %s (%s)" % (name, ", ".join(cell["devices"])), flush=True)
+            drawing = draw_mirror(kit, name, sized(devices, sizes_path, cell["devices"]), cell["diode"])
+        else:
+            raise sizing.SizeError("cell %s is not a known test cell (%s)" % (name, ", ".join([*PAIRS, *MIRRORS])))
         path = os.path.join(out, name + ".gds")
         drawing.write(path)
         print("wrote %s" % path, flush=True)
@@ -32,7 +43,7 @@ def build(sizes_path, out, names, kit_name):
 
 def main():
     options = globals()
-    names = options.get("cells") or ",".join(PAIRS)
+    names = options.get("cells") or ",".join([*PAIRS, *MIRRORS])
     try:
         build(options.get("sizes", "build/sizing/amp_classab.json"), options.get("out", "build/gds"),
               [name for name in names.split(",") if name], options.get("kit", "ihp-sg13g2"))

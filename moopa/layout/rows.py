@@ -1,0 +1,217 @@
+# Rows of matched units with their straps
+import pya
+
+from moopa.layout.drawing import contact_row, snap, up
+
+DUMMY = "dummy"
+STRAP_WIDTH = 300
+STRAP_PITCH = 600
+CLEARANCE = 300
+RING_MARGIN = 500
+COLUMN_OVERLAP = 100
+SOURCE = "s"
+
+
+class Unit:
+    """One placed unit: a kit PCell with its own gate bar and wiring."""
+
+    def __init__(self, letter, side, geometry, row, x, centre, gate_side):
+        self.letter = letter
+        self.side = side
+        self.geometry = geometry
+        self.row = row
+        self.x = x
+        self.centre = centre
+        self.gate_side = gate_side
+        self.pad = None
+        self.pad_far = None
+
+
+class RowLayout:
+    """Units of lettered devices in rows, a dummy at each end of a row, with gate and channel straps on Metal2.
+
+    A subclass names the nets: gate_net(letter) for the gate strap of a device and drain_net(letter) for
+    its drain strap. Sources share the strap SOURCE.
+    """
+
+    def __init__(self, drawing, devices, pattern):
+        self.d = drawing
+        self.devices = devices
+        self.pattern = pattern
+        types = {device.type for device in devices.values()}
+        if len(types) != 1:
+            raise ValueError("one row layout draws one device type, not %s" % ", ".join(sorted(types)))
+        self.type = types.pop()
+        self.cells = {}
+        for letter, device in devices.items():
+            params = {"model": "sg13_lv_%s" % self.type, "w": "%gu" % device.w_unit, "l": "%gu" % device.l,
+                      "ng": str(device.fingers)}
+            self.cells[letter] = drawing.pcell(self.type, params)
+        self.geometry = {letter: self._measure(cell) for letter, cell in self.cells.items()}
+        self.half = max(geometry["activ"].height() for geometry in self.geometry.values()) // 2
+        self.gap = up(drawing.rule("Act.b"))
+        self.via = drawing.rule("V1.a")
+        self.via_enclosure = max(drawing.rule("V1.c1"), drawing.rule("Vn.c1"))
+        self.riser = self.via + 2 * self.via_enclosure
+        self.cut = drawing.rule("Cnt.a")
+        self.units = []
+        self.straps = {}
+
+    def _measure(self, cell):
+        activ = self.d.shapes_of(cell, "Activ")
+        largest = max(activ, key=lambda box: box.area())
+        if largest.left != 0 or largest.bottom != 0:
+            raise RuntimeError("the kit's %s PCell no longer starts its Activ at the origin" % self.type)
+
+        # Drop repeated shapes, because the pmos PCell draws some Metal1 columns twice
+        return {
+            "activ": largest,
+            "columns": sorted(set(self.d.shapes_of(cell, "Metal1")), key=lambda box: box.left),
+            "fingers": sorted(set(self.d.shapes_of(cell, "GatPoly")), key=lambda box: box.left),
+        }
+
+    def pitch(self, letter):
+        return self.geometry[letter]["activ"].width() + self.gap
+
+    def gate_net(self, letter):
+        raise NotImplementedError
+
+    def drain_net(self, letter):
+        raise NotImplementedError
+
+    # Rows and their straps
+
+    def draw_row(self, row, letters, centre, gate_side, gate_slots, channel_slots):
+        """Place one row with a dummy at each end and run every unit's gate and columns to its straps."""
+        sides = [letters[0]] + letters + [letters[-1]]
+        row_units = []
+        x = 0
+        for index, letter in enumerate(sides):
+            dummy = index in (0, len(sides) - 1)
+            geometry = self.geometry[letter]
+            unit = Unit(letter, DUMMY if dummy else letter, geometry, row, x, centre, gate_side)
+            self.d.place(self.cells[letter], x, centre - geometry["activ"].height() // 2)
+            row_units.append(unit)
+            self.units.append(unit)
+            label = DUMMY if dummy else self.devices[letter].name
+            self.d.text("Exchange0", "text", label, x + geometry["activ"].width() // 2, centre)
+            x += self.pitch(letter)
+
+        for unit in row_units:
+            self._gate_bar(unit)
+        for unit in row_units:
+            if unit.side == DUMMY:
+                continue
+            width = unit.geometry["activ"].width()
+            strap = self._strap_y(unit, gate_slots[self.gate_net(unit.side)], gate=True)
+            self._riser(unit.row, self.gate_net(unit.side), unit.x + width // 2, unit.pad.center().y, strap)
+            # Take even columns as sources, so that a unit's outer columns are both sources
+            for index, column in enumerate(unit.geometry["columns"]):
+                net = SOURCE if index % 2 == 0 else self.drain_net(unit.side)
+                strap = self._strap_y(unit, channel_slots[net], gate=False)
+                edge = unit.centre - unit.gate_side * (unit.geometry["activ"].height() // 2 - COLUMN_OVERLAP)
+                self._riser(unit.row, net, unit.x + column.center().x, edge, strap)
+        return row_units
+
+    def row_width(self, letters):
+        sides = [letters[0]] + letters + [letters[-1]]
+        return sum(self.pitch(letter) for letter in sides) - self.gap
+
+    def _strap_y(self, unit, slot, gate):
+        """Centre line of strap number slot on the gate side (gate) or the channel side of a row."""
+        if gate:
+            base = unit.pad_far + unit.gate_side * (CLEARANCE + STRAP_WIDTH // 2)
+            return base + unit.gate_side * (slot - 1) * STRAP_PITCH
+        base = unit.centre - unit.gate_side * (self.half + CLEARANCE + STRAP_WIDTH // 2)
+        return base + unit.gate_side * (slot + 1) * STRAP_PITCH
+
+    def strap_y(self, row, net):
+        return self.straps[(row, net)][0]
+
+    def _gate_bar(self, unit):
+        d = self.d
+        side = unit.gate_side
+        height = unit.geometry["activ"].height()
+        enclosure = d.rule("Cnt.d")
+        gap = up(max(d.rule("Gat.c"), d.rule("Gat.d"), d.rule("Cnt.e") - enclosure,
+                     d.rule("M1.b") + d.rule("M1.c1") - enclosure))
+        bar_height = self.cut + 2 * enclosure
+        near = unit.centre + side * (self.half + gap)
+        far = near + side * bar_height
+        fingers = [pya.Box(unit.x + box.left, 0, unit.x + box.right, 0) for box in unit.geometry["fingers"]]
+        for finger in fingers:
+            d.box("GatPoly", finger.left, unit.centre + side * (height // 2), finger.right, near)
+        left, right = fingers[0].left, fingers[-1].right
+        if right - left < bar_height:
+            middle = (left + right) // 2
+            left, right = middle - bar_height // 2, middle + bar_height // 2
+        d.box("GatPoly", left, near, right, far)
+
+        # Contact the bar and cover the cuts with a pad
+        half = self.cut // 2
+        y = (near + far) // 2
+        xs = contact_row(left, right, self.cut, d.rule("Cnt.b"), enclosure)
+        for x in xs:
+            d.box("Cont", x - half, y - half, x + half, y + half)
+        cover = d.rule("M1.c1")
+        unit.pad = d.box("Metal1", xs[0] - half - cover, y - half - cover, xs[-1] + half + cover, y + half + cover)
+        unit.pad_far = unit.pad.top if side > 0 else unit.pad.bottom
+
+    def _riser(self, row, net, x, start, strap):
+        """Run Metal1 up or down from height start to a Via1 on the strap of net at height strap."""
+        d = self.d
+        half = self.riser // 2
+        reach = strap + (half if strap > start else -half)
+        d.box("Metal1", x - half, start, x + half, reach)
+        d.box("Via1", x - self.via // 2, strap - self.via // 2, x + self.via // 2, strap + self.via // 2)
+        self.widen(row, net, x, strap)
+
+    def widen(self, row, net, x, strap=None):
+        """Stretch the strap of net in a row to reach x."""
+        key = (row, net)
+        span = self.straps.setdefault(key, [strap, x, x])
+        span[1] = min(span[1], x)
+        span[2] = max(span[2], x)
+
+    def jumper(self, x, low, high, metal="Metal3", via="Via2"):
+        """Join two straps at heights low and high with a vertical run on metal at x."""
+        half = self.riser // 2
+        self.d.box(metal, x - half, min(low, high) - half, x + half, max(low, high) + half)
+        for y in (low, high):
+            self.d.box(via, x - self.via // 2, y - self.via // 2, x + self.via // 2, y + self.via // 2)
+
+    def draw_straps(self, labelled_row=0, hidden=()):
+        """Draw every strap on Metal2 and label the straps of one row as ports, apart from the hidden nets."""
+        d = self.d
+        reach = self.via // 2 + self.via_enclosure
+        boxes = {}
+        for (row, net), (y, left, right) in self.straps.items():
+            box = d.box("Metal2", left - reach, y - STRAP_WIDTH // 2, right + reach, y + STRAP_WIDTH // 2)
+            if row == labelled_row and net not in hidden:
+                boxes[net] = box
+        for net, box in boxes.items():
+            pin = pya.Box(box.left, box.bottom, min(box.right, box.left + 4 * STRAP_WIDTH), box.top)
+            d.port("Metal2", net, pin)
+
+    # Ring and dummies
+
+    def enclose(self, ring, net):
+        """Tie the dummies to a guard ring drawn by ring around everything placed so far."""
+        inner = self.d.top.bbox().enlarged(RING_MARGIN, RING_MARGIN)
+        inner = pya.Box(snap(inner.left), snap(inner.bottom), snap(inner.right), snap(inner.top))
+        for unit in self.units:
+            if unit.side == DUMMY:
+                self._tie_dummy(unit, inner)
+        return ring(self.d, inner, net=net)
+
+    def _tie_dummy(self, unit, inner):
+        """Tie a dummy's gate, source and drain to the ring with one Metal1 plate."""
+        columns = unit.geometry["columns"]
+        height = unit.geometry["activ"].height()
+        low = unit.centre - unit.gate_side * (height // 2)
+        high = unit.pad_far
+        if unit.x == 0:
+            left, right = inner.left - self.gap, unit.x + columns[-1].right
+        else:
+            left, right = unit.x + columns[0].left, inner.right + self.gap
+        self.d.box("Metal1", left, low, right, high)

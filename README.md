@@ -2,13 +2,15 @@
 
 MOOPA (Matched Offset-Optimised Primitives for Amplifiers) draws matched layout primitives on the IHP SG13G2 process and proves them on one block, amp_classab. The block is a two-stage class-AB amplifier with a rail-to-rail output for a 1.2 V supply, built only from sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd devices.
 
-The amplifier is sized by a script from gm/ID tables of the kit's own models, and its netlist is rendered from that sizing. Its first layout cells are the input pair, drawn in two arrangements. Each cell is enclosed in a closed substrate guard ring tied to vss.
+The amplifier is sized by a script from gm/ID tables of the kit's own models, and its netlist is rendered from that sizing. Its first layout cells are the input pair, drawn in two arrangements, and two of its current mirrors. Each NMOS cell is enclosed in a closed substrate guard ring tied to vss, and each PMOS cell in a closed NWell guard ring tied to vdd.
 
 | Cell | View | Contents |
 | --- | --- | --- |
 | `amp_classab` | netlist, xschem schematic and symbol | The whole amplifier, from the sizing |
 | `diffpair_abba` | layout and netlist | M1 and M2 in one row of units A B B A, with a dummy at each end |
 | `diffpair_cross` | layout and netlist | M1 and M2 in two rows, A B over B A, with a dummy at both ends of each row |
+| `mirror_nmos` | layout and netlist | The NMOS mirror M10, M11 in one row A B B A, with a dummy at each end, in a substrate ring |
+| `mirror_pmos` | layout and netlist | The folded PMOS sources M4, M5 in one interdigitated row, with a dummy at each end, in an NWell ring |
 
 ## The amplifier
 
@@ -72,6 +74,21 @@ PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$PWD xschem --rcfile $PDK_ROOT/ihp-sg13g
 
 Each side takes its own unit width from the sizes file, so a changed W reaches the GDS and the rendered netlist together. Both sides must share L, the finger count and the unit count. The unit count must be even in both styles, because an odd count leaves the two centroids apart. A size that the kit's PCell can't draw stops the generator with the device's name and the rule, for example a finger under 0.3 um or off the 10 nm grid, or a length under Gat.a1.
 
+## The current mirror
+
+`moopa/layout/mirror.py` draws two or more devices that share a gate (the reference first, each with its own unit count) as units of the kit's `nmos` or `pmos` PCell in one row. The units are interleaved in a palindrome, so that every device's centroid lies at the middle of the row. Two devices of four units each are placed as A B A B B A B A, and 1:2 as B A B. A row can share one centroid only when at most one device has an odd unit count, which then takes the middle, so other counts (1:1 for example) stop the generator with the devices' names. All devices must share the type and the length. Each end of the row holds a dummy whose gate, source and drain are tied to the ring.
+
+The gates are joined on one Metal2 strap above the row. Below the row each device's drain has its own strap and the sources share one. When the reference is to be diode-connected, a Metal3 jumper past the end of the row joins its drain strap to the gate strap, and its drain is not a port of its own. An NMOS mirror is enclosed in the substrate ring. A PMOS mirror is enclosed in a ring of n+ diffusion in an NWell that covers the whole row, so the ring's net is the body of every device in it.
+
+| Port | Metal | Net |
+| --- | --- | --- |
+| `g` | Metal2 | common gate |
+| `s` | Metal2 | common source |
+| `da`, `db`, ... | Metal2 | drain of each device, lettered from the reference on |
+| `vss` or `vdd` | Metal1 | guard ring and dummies, the body of the devices |
+
+The pair and the mirror share the drawing of rows, gate bars, straps, dummies and rings (`moopa/layout/rows.py` and `moopa/layout/guard_ring.py`).
+
 ## Getting started
 
 You need `PDK_ROOT` set to a folder that holds `ihp-sg13g2`, and KLayout, ngspice, xschem 3.4, Magic, Netgen and `signoff` on your PATH. The `signoff` tool is installed on the machine and is not part of this repository. The Python packages are installed into a virtual environment in `.venv`, for which you need Python 3.11 or newer and Debian's `python3-venv`.
@@ -97,8 +114,8 @@ CI runs `.ci/run`, which takes the same steps, runs `make schematic match`, prin
 | --- | --- |
 | `setup` | Installs missing Debian packages (as root), creates `.venv` and installs the package into it |
 | `sizing` | Sweeps or reuses the gm/ID tables in `build/gmid/` and writes `build/sizing/amp_classab.json` |
-| `layout` | Runs `sizing`, then draws `build/gds/diffpair_abba.gds` and `build/gds/diffpair_cross.gds` in KLayout |
-| `netlist` | Runs `sizing`, then writes `build/netlist/amp_classab.spice`, its parameter file for the schematic and the pair cells' netlists |
+| `layout` | Runs `sizing`, then draws the test cells into `build/gds/` in KLayout |
+| `netlist` | Runs `sizing`, then writes `build/netlist/amp_classab.spice`, its parameter file for the schematic and the test cells' netlists |
 | `schematic` | Netlists `xschem/amp_classab.sch` and its testbench with the kit's xschemrc |
 | `match` | Runs `netlist` and `schematic`, then compares the two netlists of the amplifier device by device |
 | `study` | Runs `netlist`, then simulates the amplifier's schematic and writes `doc/sizing.rst` |
