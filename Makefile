@@ -14,7 +14,7 @@ BASE_PYTHON ?=
 
 DEBIAN_PACKAGES := python3-venv
 
-.PHONY: setup sizing layout netlist schematic match study signoff test clean debian-packages
+.PHONY: setup sizing layout netlist schematic match check study signoff test clean debian-packages
 
 setup: $(VENV_STAMP)
 
@@ -76,6 +76,10 @@ layout: sizing
 	PYTHONPYCACHEPREFIX="$(CURDIR)/build/pycache" \
 	KLAYOUT_PATH="$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout" \
 	klayout -zz -r moopa/layout/build.py -rd sizes=$(SIZES) -rd out=build/gds
+
+# Check the guard rings, dummies and centroids of every built layout
+check: setup
+	$(VENV)/bin/python -m moopa.check build/gds/*.gds
 
 # Write the matching SPICE netlists
 netlist: sizing

@@ -1,4 +1,5 @@
 # GDS reading for the tests
+import functools
 from collections import namedtuple
 
 import klayout.db as db
@@ -110,3 +111,105 @@ def unit_labels(path):
         for shape in cell.each_shape(layout.layer(*kit.layer("Exchange0", "text"))):
             labels[shape.text.string] = labels.get(shape.text.string, 0) + 1
     return labels
+
+
+# Editing copies of a GDS
+Label = namedtuple("Label", "shape text point")
+
+
+@functools.cache
+def kit():
+    return Kit()
+
+
+def layer(layout, name, purpose="drawing"):
+    return layout.layer(*kit().layer(name, purpose))
+
+
+def device_labels(layout, top):
+    """Device labels of a cell in the order they were drawn, as Label(shape, text, point)."""
+    shapes = top.shapes(layer(layout, "Exchange0", "text"))
+    return [Label(shape, shape.text.string, db.Point(shape.text.x, shape.text.y)) for shape in shapes.each()]
+
+
+def unit_instance(layout, top, point):
+    """The PCell instance of the top cell whose Activ holds point."""
+    activ = layer(layout, "Activ")
+    found = [instance for instance in top.each_inst()
+             if instance.cell.bbox_per_layer(activ).transformed(instance.trans).contains(point)]
+    assert len(found) == 1, "%d PCell instances hold %s" % (len(found), point)
+    return found[0]
+
+
+def unit_box(layout, top, point):
+    """Activ box of the PCell instance that holds point."""
+    instance = unit_instance(layout, top, point)
+    return instance.cell.bbox_per_layer(layer(layout, "Activ")).transformed(instance.trans)
+
+
+def move_unit(layout, top, label, dx, dy):
+    """Move the PCell instance under a label, and the label with it, by (dx, dy) in database units."""
+    unit_instance(layout, top, label.point).transform(db.Trans(dx, dy))
+    label.shape.transform(db.Trans(dx, dy))
+
+
+def remove_unit(layout, top, label):
+    """Delete the PCell instance under a label and the label."""
+    unit_instance(layout, top, label.point).delete()
+    label.shape.delete()
+
+
+def ring_boxes(layout, top):
+    """Outer box and hole of the guard ring drawn in the top cell's own Activ."""
+    activ = db.Region(top.shapes(layer(layout, "Activ"))).merged()
+    rings = [polygon for polygon in activ.each() if polygon.holes() == 1]
+    assert len(rings) == 1, "the top cell's own Activ holds %d rings" % len(rings)
+    hole = db.Polygon(list(rings[0].each_point_hole(0)))
+    return rings[0].bbox(), hole.bbox()
+
+
+def ring_sides(outer, inner):
+    """The four side boxes of a ring as the generator draws them, by side."""
+    return {
+        "bottom": db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+        "top": db.Box(outer.left, inner.top, outer.right, outer.top),
+        "left": db.Box(outer.left, inner.bottom, inner.left, inner.top),
+        "right": db.Box(inner.right, inner.bottom, outer.right, inner.top),
+    }
+
+
+def cut(layout, top, name, box):
+    """Clear a box out of the top cell's own shapes on one layer."""
+    shapes = top.shapes(layer(layout, name))
+    kept = db.Region(shapes) - db.Region(box)
+    shapes.clear()
+    shapes.insert(kept)
+
+
+def add(layout, top, name, region):
+    top.shapes(layer(layout, name)).insert(region)
+
+
+def shapes_inside(layout, top, name, box):
+    """The top cell's own shapes on one layer whose centres lie in box."""
+    shapes = top.shapes(layer(layout, name))
+    return [shape for shape in shapes.each() if box.contains(shape.bbox().center())]
+
+
+def remove_inside(layout, top, name, box):
+    """Delete the top cell's own shapes on one layer whose centres lie in box, and return how many."""
+    doomed = shapes_inside(layout, top, name, box)
+    for shape in doomed:
+        shape.delete()
+    return len(doomed)
+
+
+def tie_plates(layout, top, inner):
+    """The dummies' Metal1 tie plates, which reach from the ring's hole across its left or right edge."""
+    plates = []
+    for shape in top.shapes(layer(layout, "Metal1")).each():
+        box = shape.bbox()
+        crosses = box.left < inner.left < box.right or box.left < inner.right < box.right
+        if crosses and inner.bottom < box.bottom and box.top < inner.top:
+            plates.append(shape)
+    return sorted(plates, key=lambda shape: (shape.bbox().left, -shape.bbox().top))

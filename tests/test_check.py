@@ -1,0 +1,444 @@
+# Own layout check
+import os
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from conftest import CASES, ROOT, SIZED, run_generator
+from gds import (add, cut, device_labels, kit, layer, move_unit, read, remove_inside, remove_unit, ring_boxes,
+                 ring_sides, shapes_inside, tie_plates, unit_box)
+from moopa.cells import MIRRORS, PAIRS
+from moopa.check.layout import CHECKS, DUMMY_REACH, MAX_CONTACT_GAP_UM, CheckError, check_file
+
+DUMMY = "dummy"
+CELLS = [*PAIRS, *MIRRORS]
+SIDES = ("bottom", "right", "top", "left")
+DEVICES = {cell: (PAIRS[cell]["side_a"], PAIRS[cell]["side_b"]) for cell in PAIRS}
+DEVICES.update({cell: MIRRORS[cell]["devices"] for cell in MIRRORS})
+GAP_NM = 5
+FIRST_CUT_PAIRS = [("first_cut", cell) for cell in PAIRS]
+
+
+@pytest.fixture(scope="module")
+def sized_gds(tmp_path_factory):
+    assert SIZED.is_file(), "%s is missing; run make sizing first" % SIZED
+    out = tmp_path_factory.mktemp("sized")
+    print("drawing %s from %s" % (", ".join(CELLS), SIZED.name))
+    result = run_generator(SIZED, out, CELLS)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return out
+
+
+@pytest.fixture(scope="module")
+def drawn(first_cut_gds, sized_gds):
+    return {"first_cut": first_cut_gds, "sized": sized_gds}
+
+
+def edit(drawn, sizing, cell):
+    """A fresh copy of a drawn test cell, read for editing."""
+    layout = read(drawn[sizing] / (cell + ".gds"))
+    return layout, layout.cell(cell)
+
+
+def um(layout, value):
+    return round(value / layout.dbu)
+
+
+def nm(layout, value):
+    return um(layout, value * 0.001)
+
+
+def judge(layout, path):
+    """Write an edited layout and run the check on it in-process, by check."""
+    layout.write(str(path))
+    results = check_file(path)
+    for result in results:
+        print(result.line())
+    return {result.check: result for result in results}
+
+
+def failed(results):
+    return {check for check, result in results.items() if not result.passed}
+
+
+def across(box, side, at, width):
+    """A strip of width across a ring side box, starting at position at along the side."""
+    if side in ("bottom", "top"):
+        return db.Box(at, box.bottom, at + width, box.top)
+    return db.Box(box.left, at, box.right, at + width)
+
+
+def along(box, side):
+    """The middle of a ring side box, measured along the side."""
+    return box.center().x if side in ("bottom", "top") else box.center().y
+
+
+def run_check(*paths, env=None):
+    command = [sys.executable, "-m", "moopa.check", *map(str, paths)]
+    result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT, env=env)
+    print(result.stdout + result.stderr)
+    return result
+
+
+# Clean layouts
+@pytest.mark.parametrize("sizing, cell", FIRST_CUT_PAIRS + [("sized", cell) for cell in CELLS])
+def test_clean_cell_passes(drawn, tmp_path, sizing, cell):
+    layout, top = edit(drawn, sizing, cell)
+    results = judge(layout, tmp_path / (cell + ".gds"))
+    assert list(results) == list(CHECKS)
+    assert not failed(results)
+
+
+# Guard ring
+@pytest.mark.parametrize("side", SIDES)
+@pytest.mark.parametrize("cell", CELLS)
+def test_ring_without_a_side_fails(drawn, tmp_path, cell, side):
+    layout, top = edit(drawn, "sized", cell)
+    outer, inner = ring_boxes(layout, top)
+    box = ring_sides(outer, inner)[side]
+    print("removing the %s side of the ring" % side)
+    for name in ("Activ", "Metal1"):
+        cut(layout, top, name, box)
+    assert remove_inside(layout, top, "Cont", box) > 0
+
+    # Take a wider box out of the pSD, because the implant overlaps both edges of the diffusion
+    reach = um(layout, 1)
+    cut(layout, top, "pSD", box.enlarged(reach, 0) if side in ("left", "right") else box.enlarged(0, reach))
+
+    results = judge(layout, tmp_path / (cell + ".gds"))
+    assert failed(results) == {"ring"}
+    assert "0 closed diffusion rings" in results["ring"].text
+
+
+@pytest.mark.parametrize("side", SIDES)
+@pytest.mark.parametrize("cell", CELLS)
+def test_ring_with_a_gap_in_diffusion_fails(drawn, tmp_path, cell, side):
+    layout, top = edit(drawn, "sized", cell)
+    outer, inner = ring_boxes(layout, top)
+    box = ring_sides(outer, inner)[side]
+    gap = across(box, side, along(box, side), nm(layout, GAP_NM))
+    print("cutting a %d nm gap %s into the Activ of the %s side" % (GAP_NM, gap, side))
+    cut(layout, top, "Activ", gap)
+
+    results = judge(layout, tmp_path / (cell + ".gds"))
+    assert failed(results) == {"ring"}
+    assert "a ring is missing, open or cut" in results["ring"].text
+
+
+@pytest.mark.parametrize("place", ["top side", "bottom side", "left tie plate", "right tie plate"])
+@pytest.mark.parametrize("cell", CELLS)
+def test_ring_cut_in_metal1_alone_fails(drawn, tmp_path, cell, place):
+    layout, top = edit(drawn, "sized", cell)
+    outer, inner = ring_boxes(layout, top)
+    sides = ring_sides(outer, inner)
+    side = place.split()[0]
+    if place.endswith("side"):
+        at = along(sides[side], side)
+    else:
+        # Cut where the plate overlaps the ring, so the plate still bridges the Metal1 on either side of the gap
+        plates = tie_plates(layout, top, inner)
+        assert plates, "no dummy tie plates found"
+        at = (plates[0] if side == "left" else plates[-1]).bbox().center().y
+    gap = across(sides[side], side, at, nm(layout, GAP_NM))
+    print("cutting a %d nm gap %s into the Metal1 of the ring at the %s" % (GAP_NM, gap, place))
+    cut(layout, top, "Metal1", gap)
+
+    results = judge(layout, tmp_path / (cell + ".gds"))
+    assert failed(results) == {"ring"}
+    assert "Metal1 leaves part of the ring's diffusion bare" in results["ring"].text
+
+
+@pytest.mark.parametrize("side", ["bottom", "left"])
+@pytest.mark.parametrize("cell", CELLS)
+def test_ring_without_contacts_over_2um_fails(drawn, tmp_path, cell, side):
+    layout, top = edit(drawn, "sized", cell)
+    outer, inner = ring_boxes(layout, top)
+    box = ring_sides(outer, inner)[side]
+    stretch = across(box, side, along(box, side) - um(layout, 1), um(layout, 2))
+    removed = remove_inside(layout, top, "Cont", stretch)
+    print("removed %d contacts over 2 um of the %s side" % (removed, side))
+    assert removed > 0
+
+    results = judge(layout, tmp_path / (cell + ".gds"))
+    assert failed(results) == {"ring"}
+    assert "contacts along the ring leave a gap of" in results["ring"].text
+
+
+# Contact gaps just under and just over the limit
+@pytest.mark.parametrize("count, passes", [(1, True), (2, False)])
+def test_contact_gap_limit(drawn, tmp_path, count, passes):
+    layout, top = edit(drawn, "sized", "diffpair_abba")
+    outer, inner = ring_boxes(layout, top)
+    box = ring_sides(outer, inner)["bottom"]
+    cuts = sorted(shapes_inside(layout, top, "Cont", box), key=lambda shape: shape.bbox().center().x)
+    first = len(cuts) // 2
+    before, after = cuts[first - 1].bbox().center().x, cuts[first + count].bbox().center().x
+    gap = (after - before) * layout.dbu
+    print("removing %d contacts from the bottom side, leaving a gap of %.2f um" % (count, gap))
+    assert (gap <= MAX_CONTACT_GAP_UM) == passes
+    for shape in cuts[first:first + count]:
+        shape.delete()
+
+    results = judge(layout, tmp_path / "diffpair_abba.gds")
+    assert results["ring"].passed == passes
+    assert "%.2f um" % gap in results["ring"].text
+
+
+@pytest.mark.parametrize("cell", ["diffpair_abba", "mirror_nmos"])
+def test_substrate_ring_without_psd_fails(drawn, tmp_path, cell):
+    layout, top = edit(drawn, "sized", cell)
+    print("removing the pSD of the ring")
+    top.shapes(layer(layout, "pSD")).clear()
+
+    results = judge(layout, tmp_path / (cell + ".gds"))
+    assert failed(results) == {"ring"}
+    assert "substrate ring: pSD does not cover the ring" in results["ring"].text
+
+
+@pytest.mark.parametrize("cell", ["diffpair_abba", "mirror_nmos"])
+def test_substrate_ring_in_nwell_fails(drawn, tmp_path, cell):
+    layout, top = edit(drawn, "sized", cell)
+    outer, inner = ring_boxes(layout, top)
+    grow = um(layout, kit().rule("NW.e"))
+    print("replacing the pSD of the ring by an NWell over the ring alone")
+    top.shapes(layer(layout, "pSD")).clear()
+    add(layout, top, "NWell", db.Region(outer.enlarged(grow, grow)) - db.Region(inner.enlarged(-grow, -grow)))
+
+    results = judge(layout, tmp_path / (cell + ".gds"))
+    assert failed(results) == {"ring"}
+    assert "the ring touches an NWell" in results["ring"].text
+
+
+@pytest.mark.parametrize("cell", ["diffpair_abba", "mirror_nmos"])
+def test_substrate_ring_redrawn_as_nwell_ring_fails(drawn, tmp_path, cell):
+    layout, top = edit(drawn, "sized", cell)
+    outer, inner = ring_boxes(layout, top)
+    grow = um(layout, kit().rule("NW.e"))
+    print("redrawing the ring as an NWell ring: pSD removed, NWell over the ring and everything inside")
+    top.shapes(layer(layout, "pSD")).clear()
+    add(layout, top, "NWell", db.Region(outer.enlarged(grow, grow)))
+
+    results = judge(layout, tmp_path / (cell + ".gds"))
+    assert "ring" in failed(results)
+
+
+def test_nwell_ring_with_psd_fails(drawn, tmp_path):
+    layout, top = edit(drawn, "sized", "mirror_pmos")
+    outer, inner = ring_boxes(layout, top)
+    grow = um(layout, kit().rule("pSD.c1"))
+    print("covering the NWell ring with pSD")
+    add(layout, top, "pSD", db.Region(outer.enlarged(grow, grow)) - db.Region(inner.enlarged(-grow, -grow)))
+
+    results = judge(layout, tmp_path / "mirror_pmos.gds")
+    assert failed(results) == {"ring"}
+    assert "NWell ring: pSD lies on the ring" in results["ring"].text
+
+
+def test_nwell_ring_without_nwell_fails(drawn, tmp_path):
+    layout, top = edit(drawn, "sized", "mirror_pmos")
+    print("removing the NWell of the ring, leaving the PCells' own NWell")
+    top.shapes(layer(layout, "NWell")).clear()
+
+    results = judge(layout, tmp_path / "mirror_pmos.gds")
+    assert failed(results) == {"ring"}
+    assert "the NWell does not cover the ring and everything inside it" in results["ring"].text
+
+
+# Dummies
+@pytest.mark.parametrize("end", ["left", "right"])
+@pytest.mark.parametrize("cell", CELLS)
+def test_missing_end_dummy_fails(drawn, tmp_path, cell, end):
+    layout, top = edit(drawn, "sized", cell)
+    dummies = [label for label in device_labels(layout, top) if label.text == DUMMY]
+    top_row = [label for label in dummies if label.point.y == max(label.point.y for label in dummies)]
+    top_row.sort(key=lambda label: label.point.x)
+    doomed = top_row[0] if end == "left" else top_row[-1]
+    print("removing the %s dummy of the top row at %s" % (end, doomed.point))
+    remove_unit(layout, top, doomed)
+
+    results = judge(layout, tmp_path / (cell + ".gds"))
+    assert failed(results) == {"dummies"}
+    assert "row 1 has no dummy at its %s end" % end in results["dummies"].text
+
+
+@pytest.mark.xfail(strict=True, reason="the dummies check reads the labels only, so a dummy whose Metal1 tie "
+                   "to the ring is gone, leaving its gate, source and drain floating, passes")
+def test_floating_dummy_fails(drawn, tmp_path):
+    layout, top = edit(drawn, "sized", "diffpair_abba")
+    outer, inner = ring_boxes(layout, top)
+    plate = tie_plates(layout, top, inner)[0]
+    print("removing the tie plate %s of the left dummy" % plate.bbox())
+    plate.delete()
+
+    results = judge(layout, tmp_path / "diffpair_abba.gds")
+    assert "dummies" in failed(results)
+
+
+@pytest.mark.parametrize("end", ["left", "right"])
+@pytest.mark.parametrize("extra_nm, passes", [(0, True), (5, False)])
+def test_dummy_reach_limit(drawn, tmp_path, end, extra_nm, passes):
+    layout, top = edit(drawn, "sized", "diffpair_abba")
+    labels = sorted(device_labels(layout, top), key=lambda label: label.point.x)
+    dummy, neighbour, next_unit = (labels[0], labels[1], labels[2]) if end == "left" else (labels[-1], labels[-2],
+                                                                                             labels[-3])
+    assert dummy.text == DUMMY and DUMMY not in (neighbour.text, next_unit.text)
+
+    # Pull the dummy out until its gap is DUMMY_REACH times the gap between units, then one grid step further
+    boxes = [unit_box(layout, top, label.point) for label in (dummy, neighbour, next_unit)]
+    spacing = abs(boxes[2].center().x - boxes[1].center().x) - (boxes[1].width() + boxes[2].width()) // 2
+    gap = abs(boxes[1].center().x - boxes[0].center().x) - (boxes[0].width() + boxes[1].width()) // 2
+    shift = DUMMY_REACH * spacing - gap + nm(layout, extra_nm)
+    print("moving the %s dummy %.3f um out, to %.3f um from its row with %.3f um between units"
+          % (end, shift * layout.dbu, (gap + shift) * layout.dbu, spacing * layout.dbu))
+    move_unit(layout, top, dummy, -shift if end == "left" else shift, 0)
+
+    results = judge(layout, tmp_path / "diffpair_abba.gds")
+    assert failed(results) == (set() if passes else {"dummies"})
+
+
+# Labels
+@pytest.mark.parametrize("text", ["M 1", ""])
+def test_unreadable_label_fails(drawn, tmp_path, text):
+    layout, top = edit(drawn, "first_cut", "diffpair_abba")
+    label = next(label for label in device_labels(layout, top) if label.text == "M1")
+    print("renaming the label at %s to %r" % (label.point, text))
+    label.shape.text_string = text
+
+    results = judge(layout, tmp_path / "diffpair_abba.gds")
+    assert not results["labels"].passed
+    assert "label %r" % text in results["labels"].text and "is not a device name" in results["labels"].text
+    assert "has no device label" in results["labels"].text
+
+
+def test_label_off_its_unit_fails(drawn, tmp_path):
+    layout, top = edit(drawn, "first_cut", "diffpair_abba")
+    label = next(label for label in device_labels(layout, top) if label.text == "M1")
+    box = unit_box(layout, top, label.point)
+    gap = um(layout, kit().rule("Act.b"))
+    shift = box.right + gap // 2 - label.point.x
+    print("moving the label at %s %.3f um right, into the gap after its unit" % (label.point, shift * layout.dbu))
+    label.shape.transform(db.Trans(shift, 0))
+
+    results = judge(layout, tmp_path / "diffpair_abba.gds")
+    assert not results["labels"].passed
+    assert "device M1" in results["labels"].text and "0 units lie under its label" in results["labels"].text
+    assert "has no device label" in results["labels"].text
+
+
+def test_two_labels_on_one_unit_fail(drawn, tmp_path):
+    layout, top = edit(drawn, "first_cut", "diffpair_abba")
+    labels = sorted(device_labels(layout, top), key=lambda label: label.point.x)
+    label, neighbour = labels[1], labels[2]
+    print("moving the %s label onto the %s unit next to it" % (label.text, neighbour.text))
+    label.shape.transform(db.Trans(neighbour.point.x - label.point.x, 0))
+
+    results = judge(layout, tmp_path / "diffpair_abba.gds")
+    assert not results["labels"].passed
+    assert "holds the labels" in results["labels"].text
+
+
+@pytest.mark.xfail(strict=True, reason="the check takes every device from its label and never traces the gate "
+                   "nets, so labels that disagree with the wiring pass as long as their centroids agree")
+def test_labels_swapped_against_the_wiring_fail(drawn, tmp_path):
+    layout, top = edit(drawn, "first_cut", "diffpair_abba")
+    labels = sorted(device_labels(layout, top), key=lambda label: label.point.x)
+
+    # Swap the outer M1 labels with their M2 neighbours at both ends, which keeps both centroids in place
+    for first, second in ((1, 2), (-2, -3)):
+        print("swapping the labels %s at %s and %s at %s"
+              % (labels[first].text, labels[first].point, labels[second].text, labels[second].point))
+        labels[first].shape.text_string = labels[second].text
+        labels[second].shape.text_string = labels[first].text
+
+    results = judge(layout, tmp_path / "diffpair_abba.gds")
+    assert failed(results)
+
+
+# Centroids
+# Moving one of a device's n equal units by d moves the device's centroid by d / n, so each unit is moved by
+# n times the centroid shift wanted: 5 nm (one grid step, passes), 6 nm (just past it) and 10 nm.
+@pytest.mark.parametrize("shift_nm, passes", [(5, True), (6, False), (10, False)])
+@pytest.mark.parametrize("axis", ["x", "y"])
+@pytest.mark.parametrize("moved", [0, 1])
+@pytest.mark.parametrize("sizing, cell", FIRST_CUT_PAIRS + [("sized", cell) for cell in MIRRORS])
+def test_centroid_shift(drawn, tmp_path, sizing, cell, moved, axis, shift_nm, passes):
+    layout, top = edit(drawn, sizing, cell)
+    device, other = DEVICES[cell][moved], DEVICES[cell][1 - moved]
+    units = [label for label in device_labels(layout, top) if label.text == device]
+    distance = nm(layout, len(units) * shift_nm)
+    print("moving one of the %d units of %s by %.3f um in %s" % (len(units), device, distance * layout.dbu, axis))
+    move_unit(layout, top, units[0], *((distance, 0) if axis == "x" else (0, distance)))
+
+    results = judge(layout, tmp_path / (cell + ".gds"))
+    assert failed(results) == (set() if passes else {"centroids"})
+    assert "%s and %s %.1f nm apart in %s" % (other, device, shift_nm, axis) in results["centroids"].text
+
+
+# Unreadable files
+def garble(case, source, path):
+    """Write the bad GDS of a case to path, from a clean source GDS."""
+    # Keep the garbage under another extension, because git ignores every GDS
+    if case == "garbage":
+        path.write_bytes((CASES / "garbled_gds.bin").read_bytes())
+    elif case == "truncated":
+        data = source.read_bytes()
+        path.write_bytes(data[:len(data) // 2])
+    elif case == "no labels":
+        layout = read(source)
+        for cell in layout.each_cell():
+            cell.shapes(layer(layout, "Exchange0", "text")).clear()
+        layout.write(str(path))
+    elif case == "no cells":
+        db.Layout().write(str(path))
+
+
+@pytest.mark.parametrize("case, says", [("missing", "is missing"), ("garbage", "can't be read"),
+                                        ("truncated", "can't be read"), ("no labels", "has no device labels"),
+                                        ("no cells", "holds no cells")])
+def test_unreadable_gds_fails(drawn, tmp_path, case, says):
+    path = tmp_path / "diffpair_abba.gds"
+    print("preparing the case %s" % case)
+    garble(case, drawn["first_cut"] / "diffpair_abba.gds", path)
+    with pytest.raises(CheckError, match=says) as error:
+        check_file(path)
+    print("in-process: %s" % error.value)
+
+    result = run_check(path)
+    assert result.returncode == 2
+    assert "error: GDS %s" % path in result.stderr and says in result.stderr
+
+
+# Command
+def test_command_lines_and_exit_codes(drawn, tmp_path):
+    clean = [drawn["sized"] / (cell + ".gds") for cell in CELLS]
+    print("checking the clean cells")
+    result = run_check(*clean)
+    assert result.returncode == 0
+    assert result.stdout.count(" pass ") == len(CELLS) * len(CHECKS)
+    assert "check: 0 failed, 0 files not readable" in result.stdout
+
+    layout, top = edit(drawn, "sized", "mirror_nmos")
+    dummies = [label for label in device_labels(layout, top) if label.text == DUMMY]
+    remove_unit(layout, top, min(dummies, key=lambda label: label.point.x))
+    defect = tmp_path / "mirror_nmos.gds"
+    layout.write(str(defect))
+    print("checking the clean pair and a mirror without its left dummy")
+    result = run_check(clean[0], defect)
+    assert result.returncode == 1
+    assert "FAIL row 1 has no dummy at its left end" in result.stdout
+    assert "check: 1 failed, 0 files not readable" in result.stdout
+
+    print("checking a defect and a missing file")
+    result = run_check(defect, tmp_path / "absent.gds")
+    assert result.returncode == 2
+    assert "error: GDS %s is missing" % (tmp_path / "absent.gds") in result.stderr
+    assert "check: 1 failed, 1 files not readable" in result.stdout
+
+
+def test_command_without_the_kit_fails(drawn, tmp_path):
+    env = dict(os.environ, PDK_ROOT=str(tmp_path))
+    result = run_check(drawn["sized"] / "mirror_nmos.gds", env=env)
+    assert result.returncode == 2
+    assert "error: kit ihp-sg13g2 is not installed under PDK_ROOT" in result.stderr

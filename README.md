@@ -89,6 +89,19 @@ The gates are joined on one Metal2 strap above the row. Below the row each devic
 
 The pair and the mirror share the drawing of rows, gate bars, straps, dummies and rings (`moopa/layout/rows.py` and `moopa/layout/guard_ring.py`).
 
+## The layout check
+
+`make check` runs `python -m moopa.check` on every GDS in `build/gds/` and judges what DRC and LVS don't: the guard ring, the dummies and the centroids of each matched primitive. It finds a primitive's units from the labels that the generators write on the Exchange0 text layer (the device name, or `dummy`, at the centre of each unit's Activ). It prints one line for each cell and check, and exits with 1 when a check fails, or with 2 when a GDS is missing, can't be read or holds no labels.
+
+| Check | Fails when |
+| --- | --- |
+| `labels` | A label is not a device name, lies on no unit, or a unit has no label |
+| `ring` | No single closed diffusion loop holds every unit, the implant or well does not suit the devices (pSD over a substrate ring, NWell over an NWell ring and its inside), Metal1 leaves part of the ring's diffusion bare, or contacts along the ring are more than 1 um apart |
+| `dummies` | A row of units does not end in a dummy at both sides |
+| `centroids` | The area-weighted gate centroids of the devices differ by more than 5 nm in x or in y |
+
+The planted fault `no_substrate_ring` (`tests/faults/no_substrate_ring.patch`) draws the input pair without its ring. `signoff` applies it to a copy of the project, runs `make layout` and expects `make check` to fail.
+
 ## Getting started
 
 You need `PDK_ROOT` set to a folder that holds `ihp-sg13g2`, and KLayout, ngspice, xschem 3.4, Magic, Netgen and `signoff` on your PATH. The `signoff` tool is installed on the machine and is not part of this repository. The Python packages are installed into a virtual environment in `.venv`, for which you need Python 3.11 or newer and Debian's `python3-venv`.
@@ -106,7 +119,7 @@ make test
 
 The last line that `signoff` prints decides the result. Only `SIGNOFF PASS` means the block is signed off. `SIGNOFF OPEN` means that every failure found is an item on the pending list in `signoff/pending`, and any other result is a failure.
 
-CI runs `.ci/run`, which takes the same steps, runs `make schematic match`, prints the pending list and ends with `signoff`, whose exit code it returns.
+CI runs `.ci/run`, which takes the same steps, runs `make schematic match check`, prints the pending list and ends with `signoff`, whose exit code it returns.
 
 ## Make targets
 
@@ -118,6 +131,7 @@ CI runs `.ci/run`, which takes the same steps, runs `make schematic match`, prin
 | `netlist` | Runs `sizing`, then writes `build/netlist/amp_classab.spice`, its parameter file for the schematic and the test cells' netlists |
 | `schematic` | Netlists `xschem/amp_classab.sch` and its testbench with the kit's xschemrc |
 | `match` | Runs `netlist` and `schematic`, then compares the two netlists of the amplifier device by device |
+| `check` | Checks the guard rings, dummies and centroids of every GDS in `build/gds/` |
 | `study` | Runs `netlist`, then simulates the amplifier's schematic and writes `doc/sizing.rst` |
 | `signoff` | Runs `setup`, `layout` and `netlist`, then `signoff run signoff/amp_classab.toml` |
 | `test` | Runs `setup`, then pytest |
