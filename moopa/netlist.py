@@ -23,20 +23,14 @@ def _environment(templates=TEMPLATES):
 
 def render_pair(name, devices, sizes_path):
     cell = PAIRS[name]
-    for key in ("side_a", "side_b"):
-        if cell[key] not in devices:
-            raise sizing.SizeError("%s: the sizes file has no device %s" % (sizes_path, cell[key]))
+    side_a, side_b = sizing.select(devices, (cell["side_a"], cell["side_b"]), sizes_path)
     template = _environment().get_template("diffpair.spice.j2")
-    return template.render(name=name, style=cell["style"], sizes=Path(sizes_path).name,
-                           side_a=devices[cell["side_a"]], side_b=devices[cell["side_b"]])
+    return template.render(name=name, style=cell["style"], sizes=Path(sizes_path).name, side_a=side_a, side_b=side_b)
 
 
 def render_mirror(name, devices, sizes_path):
     cell = MIRRORS[name]
-    missing = [device for device in cell["devices"] if device not in devices]
-    if missing:
-        raise sizing.SizeError("%s: the sizes file has no device %s" % (sizes_path, ", ".join(missing)))
-    members = [devices[device] for device in cell["devices"]]
+    members = sizing.select(devices, cell["devices"], sizes_path)
     pattern = sizing.check_mirror(members)
     template = _environment().get_template("mirror.spice.j2")
     return template.render(name=name, type=members[0].type, devices=list(zip(LETTERS, members)),

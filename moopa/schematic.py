@@ -67,7 +67,7 @@ def check(target, schematic, subckt):
     if not target.is_file():
         raise SchematicError("xschem wrote no netlist for %s" % schematic.name)
     lines = target.read_text().splitlines()
-    if not lines:
+    if not any(line.strip() for line in lines):
         raise SchematicError("xschem wrote an empty netlist for %s" % schematic.name)
     missing = [line.strip("* ") for line in lines if "IS MISSING" in line]
     if missing:

@@ -55,6 +55,14 @@ def load(path):
     return {name: _device(path, name, entry) for name, entry in devices.items()}
 
 
+def select(devices, names, path):
+    """The named devices of a sizes file, in order, failing on any that it lacks."""
+    missing = [name for name in names if name not in devices]
+    if missing:
+        raise SizeError("%s: the sizes file has no device %s" % (path, ", ".join(missing)))
+    return [devices[name] for name in names]
+
+
 def _device(path, name, entry):
     if not isinstance(entry, dict):
         raise SizeError("%s: device %s is not a table" % (path, name))

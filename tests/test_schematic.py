@@ -189,3 +189,24 @@ def test_symbol_has_the_block_pins(testbench):
     folder, deck = testbench
     assert re.search(r"^X1 inp out out vdd 0 amp_classab$", deck, re.MULTILINE)
     assert re.search(r"^\.subckt amp_classab inp inn out vdd vss$", deck, re.MULTILINE)
+
+
+@pytest.mark.parametrize("text, subckt, says", [
+    ("", True, "empty netlist"),
+    ("\n  \n", True, "empty netlist"),
+    ("** sch_path: amp_classab.sch\n.subckt amp_classab inp inn out vdd vss\nXM1 f1 inn tail vss sg13_lv_nmos\n",
+     True, "no complete .subckt"),
+    ("** sch_path: amp_classab.sch\n.subckt amp_classab inp inn out vdd vss\n.ends\nXM1 f1 inn tail vss\n",
+     True, "does not end in .ends"),
+    ("** sch_path: amp_classab_tb.sch\nVDD vdd 0 1.2\n.control\nop\n.endc\n", False, "does not end in .end"),
+])
+def test_unfinished_netlist_fails(tmp_path, text, subckt, says):
+    target = tmp_path / "amp_classab.xschem.spice"
+    target.write_text(text)
+    with pytest.raises(schematic.SchematicError, match=says):
+        schematic.check(target, SCHEMATIC, subckt)
+
+
+def test_unwritten_netlist_fails(tmp_path):
+    with pytest.raises(schematic.SchematicError, match="wrote no netlist"):
+        schematic.check(tmp_path / "amp_classab.xschem.spice", SCHEMATIC, True)

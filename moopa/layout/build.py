@@ -13,13 +13,6 @@ from moopa.layout.mirror import draw_mirror  # noqa: E402
 from moopa.pdk import Kit, KitError  # noqa: E402
 
 
-def sized(devices, sizes_path, names):
-    missing = [name for name in names if name not in devices]
-    if missing:
-        raise sizing.SizeError("%s: the sizes file has no device %s" % (sizes_path, ", ".join(missing)))
-    return [devices[name] for name in names]
-
-
 def build(sizes_path, out, names, kit_name):
     kit = Kit(kit_name)
     devices = sizing.load(sizes_path)
@@ -27,13 +20,13 @@ def build(sizes_path, out, names, kit_name):
     for name in names:
         if name in PAIRS:
             cell = PAIRS[name]
-            side_a, side_b = sized(devices, sizes_path, (cell["side_a"], cell["side_b"]))
+            side_a, side_b = sizing.select(devices, (cell["side_a"], cell["side_b"]), sizes_path)
             print("drawing %s (%s)" % (name, cell["style"]), flush=True)
             drawing = draw_pair(kit, name, side_a, side_b, cell["style"])
         elif name in MIRRORS:
             cell = MIRRORS[name]
             print("drawing %s (%s)" % (name, ", ".join(cell["devices"])), flush=True)
-            drawing = draw_mirror(kit, name, sized(devices, sizes_path, cell["devices"]), cell["diode"])
+            drawing = draw_mirror(kit, name, sizing.select(devices, cell["devices"], sizes_path), cell["diode"])
         else:
             raise sizing.SizeError("cell %s is not a known test cell (%s)" % (name, ", ".join([*PAIRS, *MIRRORS])))
         path = os.path.join(out, name + ".gds")

@@ -15,8 +15,7 @@ SOURCE = "s"
 class Unit:
     """One placed unit: a kit PCell with its own gate bar and wiring."""
 
-    def __init__(self, letter, side, geometry, row, x, centre, gate_side):
-        self.letter = letter
+    def __init__(self, side, geometry, row, x, centre, gate_side):
         self.side = side
         self.geometry = geometry
         self.row = row
@@ -89,7 +88,7 @@ class RowLayout:
         for index, letter in enumerate(sides):
             dummy = index in (0, len(sides) - 1)
             geometry = self.geometry[letter]
-            unit = Unit(letter, DUMMY if dummy else letter, geometry, row, x, centre, gate_side)
+            unit = Unit(DUMMY if dummy else letter, geometry, row, x, centre, gate_side)
             self.d.place(self.cells[letter], x, centre - geometry["activ"].height() // 2)
             row_units.append(unit)
             self.units.append(unit)
