@@ -9,10 +9,9 @@ import klayout.db as db
 import pytest
 
 from conftest import CASES, ROOT, SIZED, run_generator, run_netlist
-from gds import centroid, gates_by_net, read, trace, unit_labels, units
+from gds import centroid, gates_by_net, layer, read, trace, unit_labels, units
 from moopa import sizes as sizing
 from moopa.cells import BODY, MIRRORS
-from moopa.pdk import Kit
 
 GRID_NM = 5
 DUMMY = "dummy"
@@ -52,12 +51,12 @@ def ring_net(cell, sizes=SIZED):
 
 def own_shapes(layout, top, name):
     """A layer of the top cell itself, without its PCell instances."""
-    return db.Region(top.shapes(layout.layer(*Kit().layer(name))))
+    return db.Region(top.shapes(layer(layout, name)))
 
 
 def instance_shapes(layout, top, name):
     """A layer of the PCell instances alone."""
-    shapes = db.RecursiveShapeIterator(layout, top, layout.layer(*Kit().layer(name)))
+    shapes = db.RecursiveShapeIterator(layout, top, layer(layout, name))
     shapes.min_depth = 1
     return db.Region(shapes)
 
@@ -200,7 +199,6 @@ def test_ring_is_closed(tmp_path, cell):
     path = draw(SIZED, tmp_path, cell)
     layout = read(path)
     top = layout.cell(cell)
-    kit = Kit()
     body = ring_net(cell)
     dbu, placed = units(path, cell)
     every_unit = db.Region([unit.activ for unit in placed])
@@ -214,7 +212,7 @@ def test_ring_is_closed(tmp_path, cell):
 
     # Find the ring's Metal1 by its port text among the straps' risers and pads
     # The dummies' tie plates belong to it, so only the devices lie in its hole.
-    texts = [shape.text for shape in top.each_shape(layout.layer(*kit.layer("Metal1", "text")))]
+    texts = [shape.text for shape in top.each_shape(layer(layout, "Metal1", "text"))]
     spots = [db.Point(text.x, text.y) for text in texts if text.string == body]
     assert len(spots) == 1, [text.string for text in texts]
     metal = db.Region([polygon for polygon in own_shapes(layout, top, "Metal1").each_merged()
@@ -223,12 +221,12 @@ def test_ring_is_closed(tmp_path, cell):
 
     # Check the implant or well around the ring
     if body == "vdd":
-        nwell = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("NWell"))))
+        nwell = db.Region(top.begin_shapes_rec(layer(layout, "NWell")))
         filled = db.Region(db.Polygon(list(ring.each_point_hull())))
         print("%s: NWell leaves %d nm2 of the ring and its inside bare" % (cell, (filled - nwell).area()))
         assert (filled - nwell).is_empty()
     else:
-        implant = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("pSD"))))
+        implant = db.Region(top.begin_shapes_rec(layer(layout, "pSD")))
         print("%s: pSD leaves %d nm2 of the ring bare" % (cell, (activ - implant).area()))
         assert (activ - implant).is_empty()
 
@@ -297,7 +295,7 @@ def test_diode_joins_reference_drain_to_gate(tmp_path, diode, reference_drain):
     # Check the port labels, and that no text on any layer names da in the diode mirror
     layout = read(path)
     top = layout.cell(cell)
-    ports = sorted(shape.text.string for shape in top.each_shape(layout.layer(*Kit().layer("Metal2", "text"))))
+    ports = sorted(shape.text.string for shape in top.each_shape(layer(layout, "Metal2", "text")))
     texts = {shape.text.string for index in layout.layer_indexes() for shape in top.each_shape(index)
              if shape.is_text()}
     print("%s: Metal2 ports %s" % (cell, ports))
