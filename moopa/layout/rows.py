@@ -4,6 +4,7 @@ import pya
 from moopa.layout.drawing import contact_row, snap, up
 
 DUMMY = "dummy"
+LABEL = ("Exchange0", "text")
 STRAP_WIDTH = 300
 STRAP_PITCH = 600
 CLEARANCE = 300
@@ -13,48 +14,148 @@ SOURCE = "s"
 
 
 class Unit:
-    """One placed unit: a kit PCell with its own gate bar and wiring."""
+    """One placed unit: a kit PCell at x, y with its own wiring."""
 
-    def __init__(self, side, geometry, row, x, centre, gate_side):
+    def __init__(self, side, geometry, row, x, centre, gate_side=1, y=None):
         self.side = side
         self.geometry = geometry
         self.row = row
         self.x = x
+        self.y = y
         self.centre = centre
         self.gate_side = gate_side
         self.pad = None
         self.pad_far = None
 
 
-class RowLayout:
-    """Units of lettered devices in rows, a dummy at each end of a row, with gate and channel straps on Metal2.
+class UnitLayout:
+    """Lettered devices drawn as units of kit PCells, each unit labelled, with Metal2 straps and a guard ring.
+
+    A subclass gives every letter a PCell in cells and its measured shapes in geometry, where geometry["body"]
+    is the box that the own layout check reads as the unit (Activ, MIM or PolyRes) and whose centre holds
+    the unit's label. It ties its dummies to the ring in tie_dummy.
+    """
+
+    def __init__(self, drawing, devices, pattern, cells, geometry):
+        self.d = drawing
+        self.devices = devices
+        self.pattern = pattern
+        self.cells = cells
+        self.geometry = geometry
+        self.via = drawing.rule("V1.a")
+        self.via_enclosure = max(drawing.rule("V1.c1"), drawing.rule("Vn.c1"))
+        self.riser = self.via + 2 * self.via_enclosure
+        self.units = []
+        self.straps = {}
+
+    def place_unit(self, letter, dummy, x, y, row, centre=None, gate_side=1):
+        """Place the PCell of letter with its body's lower left corner at x, y and label the unit."""
+        geometry = self.geometry[letter]
+        body = geometry["body"]
+        unit = Unit(DUMMY if dummy else letter, geometry, row, x, centre, gate_side, y)
+        self.d.place(self.cells[letter], x - body.left, y - body.bottom)
+        label = DUMMY if dummy else self.devices[letter].name
+        self.d.text(*LABEL, label, x + body.width() // 2, y + body.height() // 2)
+        self.units.append(unit)
+        return unit
+
+    def place_row(self, row, letters, gap, bottom):
+        """Place one row of letters from x = 0 with a dummy at each end, bodies gap apart.
+
+        bottom(letter) gives the height of a body's lower edge.
+        """
+        sides = [letters[0]] + letters + [letters[-1]]
+        units = []
+        x = 0
+        for index, letter in enumerate(sides):
+            dummy = index in (0, len(sides) - 1)
+            units.append(self.place_unit(letter, dummy, x, bottom(letter), row))
+            x += self.geometry[letter]["body"].width() + gap
+        return units
+
+    # Straps
+
+    def riser_to(self, row, net, x, start, strap):
+        """Run Metal1 up or down from height start to a Via1 on the strap of net at height strap."""
+        d = self.d
+        half = self.riser // 2
+        reach = strap + (half if strap > start else -half)
+        d.box("Metal1", x - half, start, x + half, reach)
+        d.box("Via1", x - self.via // 2, strap - self.via // 2, x + self.via // 2, strap + self.via // 2)
+        self.widen(row, net, x, strap)
+
+    def widen(self, row, net, x, strap=None):
+        """Stretch the strap of net in a row to reach x."""
+        key = (row, net)
+        span = self.straps.setdefault(key, [strap, x, x])
+        span[1] = min(span[1], x)
+        span[2] = max(span[2], x)
+
+    def strap_y(self, row, net):
+        return self.straps[(row, net)][0]
+
+    def jumper(self, x, low, high, metal="Metal3", via="Via2"):
+        """Join two straps at heights low and high with a vertical run on metal at x."""
+        half = self.riser // 2
+        self.d.box(metal, x - half, min(low, high) - half, x + half, max(low, high) + half)
+        for y in (low, high):
+            self.d.box(via, x - self.via // 2, y - self.via // 2, x + self.via // 2, y + self.via // 2)
+
+    def draw_straps(self, labelled_row=0, hidden=(), labelled=None):
+        """Draw every strap on Metal2 and label the straps of one row as ports, apart from the hidden nets.
+
+        labelled, where given, names the nets to label instead, in whichever row their strap lies.
+        """
+        d = self.d
+        reach = self.via // 2 + self.via_enclosure
+        boxes = {}
+        for (row, net), (y, left, right) in self.straps.items():
+            box = d.box("Metal2", left - reach, y - STRAP_WIDTH // 2, right + reach, y + STRAP_WIDTH // 2)
+            wanted = net in labelled if labelled is not None else row == labelled_row and net not in hidden
+            if wanted:
+                boxes[net] = box
+        for net, box in boxes.items():
+            pin = pya.Box(box.left, box.bottom, min(box.right, box.left + 4 * STRAP_WIDTH), box.top)
+            d.port("Metal2", net, pin)
+
+    # Ring and dummies
+
+    def enclose(self, ring, net):
+        """Tie the dummies to a guard ring drawn by ring around everything placed so far."""
+        inner = self.d.top.bbox().enlarged(RING_MARGIN, RING_MARGIN)
+        inner = pya.Box(snap(inner.left), snap(inner.bottom), snap(inner.right), snap(inner.top))
+        for unit in self.units:
+            if unit.side == DUMMY:
+                self.tie_dummy(unit, inner)
+        return ring(self.d, inner, net=net)
+
+    def tie_dummy(self, unit, inner):
+        raise NotImplementedError
+
+
+class RowLayout(UnitLayout):
+    """Units of lettered MOS devices in rows, a dummy at each end of a row, with gate and channel straps on Metal2.
 
     A subclass names the nets: gate_net(letter) for the gate strap of a device and drain_net(letter) for
     its drain strap. Sources share the strap SOURCE.
     """
 
     def __init__(self, drawing, devices, pattern):
-        self.d = drawing
-        self.devices = devices
-        self.pattern = pattern
         types = {device.type for device in devices.values()}
         if len(types) != 1:
             raise ValueError("one row layout draws one device type, not %s" % ", ".join(sorted(types)))
         self.type = types.pop()
-        self.cells = {}
+        cells = {}
         for letter, device in devices.items():
             params = {"model": "sg13_lv_%s" % self.type, "w": "%gu" % device.w_unit, "l": "%gu" % device.l,
                       "ng": str(device.fingers)}
-            self.cells[letter] = drawing.pcell(self.type, params)
-        self.geometry = {letter: self._measure(cell) for letter, cell in self.cells.items()}
+            cells[letter] = drawing.pcell(self.type, params)
+        self.d = drawing
+        geometry = {letter: self._measure(cell) for letter, cell in cells.items()}
+        super().__init__(drawing, devices, pattern, cells, geometry)
         self.half = max(geometry["activ"].height() for geometry in self.geometry.values()) // 2
         self.gap = up(drawing.rule("Act.b"))
-        self.via = drawing.rule("V1.a")
-        self.via_enclosure = max(drawing.rule("V1.c1"), drawing.rule("Vn.c1"))
-        self.riser = self.via + 2 * self.via_enclosure
         self.cut = drawing.rule("Cnt.a")
-        self.units = []
-        self.straps = {}
 
     def _measure(self, cell):
         activ = self.d.shapes_of(cell, "Activ")
@@ -65,6 +166,7 @@ class RowLayout:
         # Drop repeated shapes, because the pmos PCell draws some Metal1 columns twice
         return {
             "activ": largest,
+            "body": largest,
             "columns": sorted(set(self.d.shapes_of(cell, "Metal1")), key=lambda box: box.left),
             "fingers": sorted(set(self.d.shapes_of(cell, "GatPoly")), key=lambda box: box.left),
         }
@@ -82,20 +184,11 @@ class RowLayout:
 
     def draw_row(self, row, letters, centre, gate_side, gate_slots, channel_slots):
         """Place one row with a dummy at each end and run every unit's gate and columns to its straps."""
-        sides = [letters[0]] + letters + [letters[-1]]
-        row_units = []
-        x = 0
-        for index, letter in enumerate(sides):
-            dummy = index in (0, len(sides) - 1)
-            geometry = self.geometry[letter]
-            unit = Unit(DUMMY if dummy else letter, geometry, row, x, centre, gate_side)
-            self.d.place(self.cells[letter], x, centre - geometry["activ"].height() // 2)
-            row_units.append(unit)
-            self.units.append(unit)
-            label = DUMMY if dummy else self.devices[letter].name
-            self.d.text("Exchange0", "text", label, x + geometry["activ"].width() // 2, centre)
-            x += self.pitch(letter)
-
+        row_units = self.place_row(row, letters, self.gap,
+                                   lambda letter: centre - self.geometry[letter]["activ"].height() // 2)
+        for unit in row_units:
+            unit.centre = centre
+            unit.gate_side = gate_side
         for unit in row_units:
             self._gate_bar(unit)
         for unit in row_units:
@@ -103,13 +196,13 @@ class RowLayout:
                 continue
             width = unit.geometry["activ"].width()
             strap = self._strap_y(unit, gate_slots[self.gate_net(unit.side)], gate=True)
-            self._riser(unit.row, self.gate_net(unit.side), unit.x + width // 2, unit.pad.center().y, strap)
+            self.riser_to(unit.row, self.gate_net(unit.side), unit.x + width // 2, unit.pad.center().y, strap)
             # Take even columns as sources, so that a unit's outer columns are both sources
             for index, column in enumerate(unit.geometry["columns"]):
                 net = SOURCE if index % 2 == 0 else self.drain_net(unit.side)
                 strap = self._strap_y(unit, channel_slots[net], gate=False)
                 edge = unit.centre - unit.gate_side * (unit.geometry["activ"].height() // 2 - COLUMN_OVERLAP)
-                self._riser(unit.row, net, unit.x + column.center().x, edge, strap)
+                self.riser_to(unit.row, net, unit.x + column.center().x, edge, strap)
         return row_units
 
     def row_width(self, letters):
@@ -123,9 +216,6 @@ class RowLayout:
             return base + unit.gate_side * (slot - 1) * STRAP_PITCH
         base = unit.centre - unit.gate_side * (self.half + CLEARANCE + STRAP_WIDTH // 2)
         return base + unit.gate_side * (slot + 1) * STRAP_PITCH
-
-    def strap_y(self, row, net):
-        return self.straps[(row, net)][0]
 
     def _gate_bar(self, unit):
         d = self.d
@@ -156,54 +246,7 @@ class RowLayout:
         unit.pad = d.box("Metal1", xs[0] - half - cover, y - half - cover, xs[-1] + half + cover, y + half + cover)
         unit.pad_far = unit.pad.top if side > 0 else unit.pad.bottom
 
-    def _riser(self, row, net, x, start, strap):
-        """Run Metal1 up or down from height start to a Via1 on the strap of net at height strap."""
-        d = self.d
-        half = self.riser // 2
-        reach = strap + (half if strap > start else -half)
-        d.box("Metal1", x - half, start, x + half, reach)
-        d.box("Via1", x - self.via // 2, strap - self.via // 2, x + self.via // 2, strap + self.via // 2)
-        self.widen(row, net, x, strap)
-
-    def widen(self, row, net, x, strap=None):
-        """Stretch the strap of net in a row to reach x."""
-        key = (row, net)
-        span = self.straps.setdefault(key, [strap, x, x])
-        span[1] = min(span[1], x)
-        span[2] = max(span[2], x)
-
-    def jumper(self, x, low, high, metal="Metal3", via="Via2"):
-        """Join two straps at heights low and high with a vertical run on metal at x."""
-        half = self.riser // 2
-        self.d.box(metal, x - half, min(low, high) - half, x + half, max(low, high) + half)
-        for y in (low, high):
-            self.d.box(via, x - self.via // 2, y - self.via // 2, x + self.via // 2, y + self.via // 2)
-
-    def draw_straps(self, labelled_row=0, hidden=()):
-        """Draw every strap on Metal2 and label the straps of one row as ports, apart from the hidden nets."""
-        d = self.d
-        reach = self.via // 2 + self.via_enclosure
-        boxes = {}
-        for (row, net), (y, left, right) in self.straps.items():
-            box = d.box("Metal2", left - reach, y - STRAP_WIDTH // 2, right + reach, y + STRAP_WIDTH // 2)
-            if row == labelled_row and net not in hidden:
-                boxes[net] = box
-        for net, box in boxes.items():
-            pin = pya.Box(box.left, box.bottom, min(box.right, box.left + 4 * STRAP_WIDTH), box.top)
-            d.port("Metal2", net, pin)
-
-    # Ring and dummies
-
-    def enclose(self, ring, net):
-        """Tie the dummies to a guard ring drawn by ring around everything placed so far."""
-        inner = self.d.top.bbox().enlarged(RING_MARGIN, RING_MARGIN)
-        inner = pya.Box(snap(inner.left), snap(inner.bottom), snap(inner.right), snap(inner.top))
-        for unit in self.units:
-            if unit.side == DUMMY:
-                self._tie_dummy(unit, inner)
-        return ring(self.d, inner, net=net)
-
-    def _tie_dummy(self, unit, inner):
+    def tie_dummy(self, unit, inner):
         """Tie a dummy's gate, source and drain to the ring with one Metal1 plate."""
         columns = unit.geometry["columns"]
         height = unit.geometry["activ"].height()
