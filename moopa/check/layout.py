@@ -14,6 +14,14 @@ MAX_CONTACT_GAP_UM = 1.0
 DUMMY_REACH = 2
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
+# Unit kinds, the layer of a body where it is a shape of its own, and what a unit is called in messages
+MOS = "MOS"
+CAPACITOR = "capacitor"
+RESISTOR = "resistor"
+BODY_LAYERS = {CAPACITOR: "MIM", RESISTOR: "PolyRes"}
+UNIT_NAMES = {MOS: "units", CAPACITOR: "capacitor units", RESISTOR: "resistor segments"}
+KIND_NAMES = {MOS: "MOS units", CAPACITOR: "capacitors", RESISTOR: "resistors"}
+
 
 class CheckError(RuntimeError):
     """A layout that the check can't read or judge at all."""
@@ -32,13 +40,16 @@ class Result:
 
 @dataclass
 class Unit:
-    label: str
-    activ: db.Polygon
-    gates: list = field(default_factory=list)
+    """One unit: its body (Activ, MIM or PolyRes) and the shapes whose area weights its centroid."""
+
+    kind: str
+    body: db.Polygon
+    weights: list = field(default_factory=list)
+    label: str = ""
 
     @property
     def box(self):
-        return self.activ.bbox()
+        return self.body.bbox()
 
 
 class Primitive:
@@ -50,7 +61,7 @@ class Primitive:
         self.name = cell.name
         self.dbu = layout.dbu
         self.regions = {}
-        for name in ("Activ", "GatPoly", "Cont", "Metal1", "pSD", "NWell"):
+        for name in ("Activ", "GatPoly", "Cont", "Metal1", "pSD", "NWell", *BODY_LAYERS.values()):
             index = layout.find_layer(*kit.layer(name))
             region = db.Region(cell.begin_shapes_rec(index)) if index is not None else db.Region()
             self.regions[name] = region.merged()
@@ -59,6 +70,8 @@ class Primitive:
         for shape in cell.each_shape(index):
             if shape.is_text():
                 self.labels.append((shape.text.string, db.Point(shape.text.x, shape.text.y)))
+
+        # MOS units are Activ with gates, and the rest of the Activ may be a ring
         gates = self.regions["Activ"] & self.regions["GatPoly"]
         self.units = []
         self.others = []
@@ -67,25 +80,55 @@ class Primitive:
             if inside.is_empty():
                 self.others.append(polygon)
             else:
-                self.units.append(Unit("", polygon, [gate.bbox() for gate in inside.each()]))
+                self.units.append(Unit(MOS, polygon, list(inside.each())))
+
+        # Capacitors and resistors are their MIM or PolyRes shapes
+        for kind, name in BODY_LAYERS.items():
+            for polygon in self.regions[name].each():
+                self.units.append(Unit(kind, polygon, [polygon]))
+
+    @property
+    def kinds(self):
+        return sorted({unit.kind for unit in self.units}, key=list(UNIT_NAMES).index)
+
+    @property
+    def kind(self):
+        """The one kind of unit in the cell, or None for a cell without units or with several kinds."""
+        kinds = self.kinds
+        return kinds[0] if len(kinds) == 1 else None
 
     def um(self, value):
         return value * self.dbu
+
+    def place(self, point):
+        return "(%.3f, %.3f) um" % (self.um(point.x), self.um(point.y))
+
+
+def mixed_kinds(primitive):
+    """A sentence naming the kinds of a cell that holds more than one, or an empty string."""
+    kinds = primitive.kinds
+    if len(kinds) < 2:
+        return ""
+    counts = ["%s (%d)" % (KIND_NAMES[kind], sum(unit.kind == kind for unit in primitive.units)) for kind in kinds]
+    return "the cell mixes %s and %s, and a primitive holds units of one kind" % (", ".join(counts[:-1]),
+                                                                                   counts[-1])
 
 
 # Labels
 def check_labels(primitive):
     """Give every unit its one label, failing on a label that names nothing or that lies on no unit."""
     problems = []
+    mixed = mixed_kinds(primitive)
+    if mixed:
+        problems.append(mixed)
     for text, point in primitive.labels:
         if text != DUMMY and not NAME.fullmatch(text):
-            problems.append("label %r at (%.3f, %.3f) um is not a device name"
-                            % (text, primitive.um(point.x), primitive.um(point.y)))
+            problems.append("label %r at %s is not a device name" % (text, primitive.place(point)))
             continue
-        holders = [unit for unit in primitive.units if unit.activ.inside(point)]
+        holders = [unit for unit in primitive.units if unit.body.inside(point)]
         if len(holders) != 1:
-            problems.append("device %s at (%.3f, %.3f) um is not found: %d units lie under its label"
-                            % (text, primitive.um(point.x), primitive.um(point.y), len(holders)))
+            problems.append("device %s at %s is not found: %d units lie under its label"
+                            % (text, primitive.place(point), len(holders)))
             continue
         if holders[0].label:
             problems.append("the unit at %s holds the labels %s and %s" % (holders[0].box, holders[0].label, text))
@@ -96,9 +139,9 @@ def check_labels(primitive):
     devices = sorted({unit.label for unit in primitive.units if unit.label and unit.label != DUMMY})
     if problems:
         return Result(primitive.name, "labels", False, "; ".join(problems))
-    return Result(primitive.name, "labels", True, "%d units of %s and %d dummies"
-                  % (sum(unit.label != DUMMY for unit in primitive.units), ", ".join(devices),
-                     sum(unit.label == DUMMY for unit in primitive.units)))
+    return Result(primitive.name, "labels", True, "%d %s of %s and %d dummies"
+                  % (sum(unit.label != DUMMY for unit in primitive.units), UNIT_NAMES[primitive.kind],
+                     ", ".join(devices), sum(unit.label == DUMMY for unit in primitive.units)))
 
 
 # Rows and dummies
@@ -116,10 +159,14 @@ def rows_of(units):
 
 
 def check_dummies(primitive):
+    if primitive.kind == CAPACITOR:
+        return check_grid(primitive)
     problems = []
     rows = rows_of(primitive.units)
     if not rows:
         problems.append("no units")
+    if primitive.kind == RESISTOR and len(rows) > 1:
+        problems.append("the segments stand in %d rows, and a resistor primitive is one row" % len(rows))
     for number, row in enumerate(rows, 1):
         if not any(unit.label != DUMMY for unit in row):
             problems.append("row %d holds only dummies" % number)
@@ -151,36 +198,171 @@ def dummy_spacing(primitive, number, row):
     return problems
 
 
+# Capacitor grid
+def lines_of(values, reach):
+    """Values grouped into lines, a new line starting where the next value lies over reach beyond the last."""
+    lines = []
+    for value in sorted(values):
+        if lines and value - lines[-1][-1] <= reach:
+            lines[-1].append(value)
+        else:
+            lines.append([value])
+    return lines
+
+
+def median(values):
+    ordered = sorted(values)
+    middle = len(ordered) // 2
+    return ordered[middle] if len(ordered) % 2 else (ordered[middle - 1] + ordered[middle]) / 2
+
+
+def off_pitch(positions, tolerance):
+    """The pitch of evenly meant positions, and (index, offset) of each position off it by over tolerance."""
+    pitch = (positions[-1] - positions[0]) / (len(positions) - 1)
+    offsets = [(index, position - positions[0] - index * pitch) for index, position in enumerate(positions)]
+    return pitch, [(index, offset) for index, offset in offsets if abs(offset) > tolerance]
+
+
+def check_grid(primitive):
+    """Units on a full grid at one pitch in x and one in y, with only dummies on its outermost places.
+
+    Places are counted from 1 at the lower left, columns from the left and rows from the bottom.
+    """
+    units = primitive.units
+    problems = []
+    sizes = sorted({(unit.box.width(), unit.box.height()) for unit in units})
+    if len(sizes) > 1:
+        problems.append("the units are not of one size (%s um)"
+                        % ", ".join("%.3f x %.3f" % (primitive.um(w), primitive.um(h)) for w, h in sizes))
+
+    # Group the unit centres into columns and rows, each placed at the median of its units
+    width = min(size[0] for size in sizes)
+    height = min(size[1] for size in sizes)
+    columns = [median(line) for line in lines_of([unit.box.center().x for unit in units], width // 2)]
+    rows = [median(line) for line in lines_of([unit.box.center().y for unit in units], height // 2)]
+    if len(columns) < 3 or len(rows) < 3:
+        problems.append("the units stand in %d columns and %d rows, and an array with dummies all round needs "
+                        "3 or more of each" % (len(columns), len(rows)))
+        return Result(primitive.name, "dummies", False, "; ".join(problems))
+
+    # Hold the columns and rows to one pitch each
+    tolerance = GRID_UM / primitive.dbu + 1e-9
+    pitch_x, columns_off = off_pitch(columns, tolerance)
+    pitch_y, rows_off = off_pitch(rows, tolerance)
+    for name, pitch, off in (("column", pitch_x, columns_off), ("row", pitch_y, rows_off)):
+        for index, offset in off:
+            problems.append("%s %d lies %.1f nm off the pitch of %.3f um"
+                            % (name, index + 1, primitive.um(offset) * 1000, primitive.um(pitch)))
+
+    # Give each unit its place, within half the space between units
+    reach_x = (pitch_x - width) / 2
+    reach_y = (pitch_y - height) / 2
+    places = {}
+    for unit in units:
+        centre = unit.box.center()
+        column = min(range(len(columns)), key=lambda index: abs(centre.x - columns[index]))
+        row = min(range(len(rows)), key=lambda index: abs(centre.y - rows[index]))
+        dx, dy = centre.x - columns[column], centre.y - rows[row]
+        if abs(dx) > reach_x + 1e-9 or abs(dy) > reach_y + 1e-9:
+            problems.append("%s at %s lies (%.3f, %.3f) um off its place (column %d, row %d), over half the "
+                            "space between units" % (unit.label, primitive.place(centre), primitive.um(dx),
+                                                     primitive.um(dy), column + 1, row + 1))
+        places.setdefault((column, row), []).append(unit)
+
+    # Fill every place, with only dummies on the outermost ones
+    last_column, last_row = len(columns) - 1, len(rows) - 1
+    active = 0
+    for row in range(len(rows)):
+        for column in range(len(columns)):
+            held = places.get((column, row), [])
+            outer = column in (0, last_column) or row in (0, last_row)
+            corner = column in (0, last_column) and row in (0, last_row)
+            where = "the %s place (column %d, row %d) at %s" % (
+                "corner" if corner else "edge" if outer else "inner", column + 1, row + 1,
+                primitive.place(db.Point(round(columns[column]), round(rows[row]))))
+            if not held:
+                problems.append("%s holds no unit" % where)
+            elif len(held) > 1:
+                problems.append("%s holds %d units" % (where, len(held)))
+            for unit in held:
+                if unit.label != DUMMY:
+                    active += 1
+                    if outer:
+                        problems.append("%s holds %s, where only a dummy may stand" % (where, unit.label))
+    if not active:
+        problems.append("the array holds only dummies")
+    if problems:
+        return Result(primitive.name, "dummies", False, "; ".join(problems))
+    return Result(primitive.name, "dummies", True, "%d x %d places at a pitch of %.3f x %.3f um, with only dummies "
+                  "on the %d outer places" % (len(columns), len(rows), primitive.um(pitch_x), primitive.um(pitch_y),
+                                              2 * (len(columns) + len(rows)) - 4))
+
+
 # Centroids
-def centroid(boxes):
-    """Area-weighted centre of gate boxes, in database units."""
-    area = sum(box.area() for box in boxes)
-    return (sum(box.center().x * box.area() for box in boxes) / area,
-            sum(box.center().y * box.area() for box in boxes) / area)
+def moments(polygon):
+    """Area and first moments in x and y of a polygon, its holes taken away, in database units."""
+    total = [0.0, 0.0, 0.0]
+    loops = [list(polygon.each_point_hull())]
+    loops += [list(polygon.each_point_hole(index)) for index in range(polygon.holes())]
+    for number, points in enumerate(loops):
+        loop = [0.0, 0.0, 0.0]
+        for first, second in zip(points, points[1:] + points[:1]):
+            cross = first.x * second.y - second.x * first.y
+            loop[0] += cross / 2
+            loop[1] += (first.x + second.x) * cross / 6
+            loop[2] += (first.y + second.y) * cross / 6
+
+        # Count the hull in and the holes out, whichever way round their points run
+        sign = (1 if loop[0] > 0 else -1) * (1 if number == 0 else -1)
+        total = [value + sign * part for value, part in zip(total, loop)]
+    return tuple(total)
+
+
+def centroid(polygons):
+    """Area-weighted centre of polygons, in database units."""
+    area = sx = sy = 0.0
+    for polygon in polygons:
+        part, x, y = moments(polygon)
+        area += part
+        sx += x
+        sy += y
+    return sx / area, sy / area
+
+
+def spread(centres):
+    """The larger spread of named centres, over x and y, as (spread, axis, lowest name, highest name)."""
+    worst = None
+    for axis, name in ((0, "x"), (1, "y")):
+        ordered = sorted(centres.items(), key=lambda item: item[1][axis])
+        (low, first), (high, last) = ordered[0], ordered[-1]
+        distance = round(last[axis] - first[axis], 6)
+        if worst is None or distance > worst[0]:
+            worst = (distance, name, low, high)
+    return worst
 
 
 def check_centroids(primitive):
     devices = {}
     for unit in primitive.units:
         if unit.label != DUMMY:
-            devices.setdefault(unit.label, []).extend(unit.gates)
-    if len(devices) < 2:
+            devices.setdefault(unit.label, []).extend(unit.weights)
+    centres = {name: centroid(polygons) for name, polygons in sorted(devices.items())}
+
+    # Hold one resistor of segments to the centre of its dummies, which stand at the ends of its row
+    dummies = [unit.body for unit in primitive.units if unit.label == DUMMY]
+    if primitive.kind == RESISTOR and len(devices) == 1:
+        if not dummies:
+            return Result(primitive.name, "centroids", False, "found one resistor, %s, and no dummies to centre it on"
+                          % next(iter(devices)))
+        centres["the dummies"] = centroid(dummies)
+    elif len(devices) < 2:
         return Result(primitive.name, "centroids", False,
                       "found %d device, and a matched primitive needs two or more" % len(devices))
-    centres = {name: centroid(boxes) for name, boxes in sorted(devices.items())}
-    tolerance = GRID_UM / primitive.dbu
-    worst = None
-    for axis, name in ((0, "x"), (1, "y")):
-        ordered = sorted(centres.items(), key=lambda item: item[1][axis])
-        (low, first), (high, last) = ordered[0], ordered[-1]
-        spread = last[axis] - first[axis]
-        if worst is None or spread > worst[0]:
-            worst = (spread, name, low, high)
-    spread, axis, low, high = worst
+    distance, axis, low, high = spread(centres)
     places = ", ".join("%s (%.4f, %.4f)" % (name, primitive.um(x), primitive.um(y))
                        for name, (x, y) in centres.items())
-    text = "%s um; %s and %s %.1f nm apart in %s" % (places, low, high, primitive.um(spread) * 1000, axis)
-    return Result(primitive.name, "centroids", spread <= tolerance + 1e-9, text)
+    text = "%s um; %s and %s %.1f nm apart in %s" % (places, low, high, primitive.um(distance) * 1000, axis)
+    return Result(primitive.name, "centroids", distance <= GRID_UM / primitive.dbu + 1e-9, text)
 
 
 # Guard ring
@@ -196,7 +378,7 @@ def enclosing_hole(polygon, inside):
 def check_ring(primitive):
     units = db.Region()
     for unit in primitive.units:
-        units.insert(unit.activ)
+        units.insert(unit.body)
     if units.is_empty():
         return Result(primitive.name, "ring", False, "no units to enclose")
 
@@ -208,28 +390,35 @@ def check_ring(primitive):
                       "a ring is missing, open or cut" % len(rings))
     ring, hole = rings[0]
     ring_region = db.Region(ring)
+    if primitive.kind is None:
+        return Result(primitive.name, "ring", False, "%s, so the ring that suits them can't be told"
+                      % mixed_kinds(primitive))
 
-    # Tell the devices' kind from their implant, and hold their well to it
+    # Tell NMOS from PMOS by their implant, and hold their well to it
+    # Capacitors and resistors always take a substrate ring, because rppd bodies lie under pSD too.
     wells = primitive.regions["NWell"]
     implant = primitive.regions["pSD"]
-    pmos = [(db.Region(unit.activ) - implant).is_empty() for unit in primitive.units]
-    if any(pmos) and not all(pmos):
-        return Result(primitive.name, "ring", False, "NMOS and PMOS units, or units with part of their pSD, "
-                      "are enclosed together")
     problems = []
-    if all(pmos) and not (units - wells).is_empty():
-        problems.append("PMOS units lie outside an NWell")
-    if not any(pmos) and not (units & wells).is_empty():
-        problems.append("NMOS units lie in an NWell")
-    if all(pmos):
+    pmos = False
+    if primitive.kind == MOS:
+        flags = [(db.Region(unit.body) - implant).is_empty() for unit in primitive.units]
+        if any(flags) and not all(flags):
+            return Result(primitive.name, "ring", False, "NMOS and PMOS units, or units with part of their pSD, "
+                          "are enclosed together")
+        pmos = all(flags)
+        if pmos and not (units - wells).is_empty():
+            problems.append("PMOS units lie outside an NWell")
+        if not pmos and not (units & wells).is_empty():
+            problems.append("NMOS units lie in an NWell")
+    if pmos:
         kind = "NWell"
-        if not (ring_region & primitive.regions["pSD"]).is_empty():
+        if not (ring_region & implant).is_empty():
             problems.append("pSD lies on the ring")
         if not (ring_region - wells).is_empty() or not (db.Region(hole) - wells).is_empty():
             problems.append("the NWell does not cover the ring and everything inside it")
     else:
         kind = "substrate"
-        if not (ring_region - primitive.regions["pSD"]).is_empty():
+        if not (ring_region - implant).is_empty():
             problems.append("pSD does not cover the ring")
         if not (ring_region & wells).is_empty():
             problems.append("the ring touches an NWell")

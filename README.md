@@ -91,16 +91,22 @@ The pair and the mirror share the drawing of rows, gate bars, straps, dummies an
 
 ## The layout check
 
-`make check` runs `python -m moopa.check` on every GDS in `build/gds/` and judges what DRC and LVS don't: the guard ring, the dummies and the centroids of each matched primitive. It finds a primitive's units from the labels that the generators write on the Exchange0 text layer (the device name, or `dummy`, at the centre of each unit's Activ). It prints one line for each cell and check, and exits with 1 when a check fails, or with 2 when a GDS is missing, can't be read or holds no labels.
+`make check` runs `python -m moopa.check` on every GDS in `build/gds/` and judges what DRC and LVS don't: the guard ring, the dummies and the centroids of each matched primitive. It finds a primitive's units from their bodies and from the labels that the generators write on the Exchange0 text layer (the device name, or `dummy`, at the centre of each unit's body). A unit's body is its Activ with gates for MOS devices, the MIM shape of one cmim for capacitors and the PolyRes shape of one rppd for resistors. A cell holds units of one kind. The check prints one line for each cell and check, and exits with 1 when a check fails, or with 2 when a GDS is missing, can't be read or holds no labels. A missing, open or cut guard ring is a failed check.
 
 | Check | Fails when |
 | --- | --- |
-| `labels` | A label is not a device name, lies on no unit, or a unit has no label |
-| `ring` | No single closed diffusion loop holds every unit, the implant or well does not suit the devices (pSD over a substrate ring, NWell over an NWell ring and its inside), Metal1 leaves part of the ring's diffusion bare, or contacts along the ring are more than 1 um apart |
-| `dummies` | A row of units does not end in a dummy at both sides |
-| `centroids` | The area-weighted gate centroids of the devices differ by more than 5 nm in x or in y |
+| `labels` | A label is not a device name or lies on no unit, a unit has no label, or the cell holds units of more than one kind |
+| `ring` | No single closed diffusion loop holds every unit, the implant or well does not suit the devices, Metal1 leaves part of the ring's diffusion bare, or contacts along the ring are more than 1 um apart |
+| `dummies` | A row of MOS units or resistor segments does not end in a dummy at both sides, a resistor primitive is more than one row, or a capacitor array is not a full grid with dummies on all its outer places |
+| `centroids` | The area-weighted centroids of the devices differ by more than 5 nm in x or in y |
 
-The planted fault `no_substrate_ring` (`tests/faults/no_substrate_ring.patch`) draws the input pair without its ring. `signoff` applies it to a copy of the project, runs `make layout` and expects `make check` to fail.
+NMOS units and every capacitor array and resistor row need a substrate ring, with pSD over the ring and no NWell on it. PMOS units need an NWell ring, with NWell over the ring and everything inside it and no pSD on the ring. MOS units are told apart by the pSD over them. Capacitors and resistors always take the substrate ring, because rppd bodies lie under pSD themselves.
+
+A capacitor array must be a rectangular grid of equal units, at one pitch in x and one in y within 5 nm, and every unit must lie within half the space between units of its place. Each place holds one unit, and the outer places hold only dummies, so every active unit has all eight neighbours. A failure names each place that is empty, doubly filled or holds an active unit, counted from column 1 and row 1 at the lower left.
+
+Centroids are weighted by gate area for MOS devices, MIM area for capacitors and PolyRes area for resistors. A resistor primitive may hold a single resistor of segments (RB, for example), whose centroid is then held to that of its dummies.
+
+The planted fault `no_substrate_ring` (`tests/faults/no_substrate_ring.patch`) draws the input pair without its ring. `signoff` applies it to a copy of the project, runs `make layout` and expects the layout check to fail.
 
 ## Getting started
 
