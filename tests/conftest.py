@@ -42,6 +42,14 @@ def run_netlist(sizes, out, cells=None):
     return subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
 
 
+def run_check(*paths, env=None):
+    """Run the own layout check on GDS files as make check does, print its output and return the process."""
+    command = [sys.executable, "-m", "moopa.check", *map(str, paths)]
+    result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT, env=env)
+    print(result.stdout + result.stderr)
+    return result
+
+
 @pytest.fixture(scope="session")
 def first_cut_gds(tmp_path_factory):
     out = tmp_path_factory.mktemp("first_cut")

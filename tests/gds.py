@@ -1,14 +1,20 @@
 # GDS reading for the tests
 import functools
 from collections import namedtuple
+from pathlib import Path
 
 import klayout.db as db
 
+from conftest import CASES
+from moopa.check.layout import check_file
+from moopa.layout.drawing import Drawing
+from moopa.layout.guard_ring import substrate_ring
 from moopa.pdk import Kit
 
 CONDUCTORS = [("GatPoly", "Cont"), ("Cont", "Metal1"), ("Metal1", "Via1"), ("Via1", "Metal2"),
               ("Metal2", "Via2"), ("Via2", "Metal3")]
 LABELLED = ("Metal1", "Metal2", "Metal3")
+BODIES = ("Activ", "MIM", "PolyRes")
 
 
 def read(path):
@@ -133,18 +139,26 @@ def device_labels(layout, top):
 
 
 def unit_instance(layout, top, point):
-    """The PCell instance of the top cell whose Activ holds point."""
-    activ = layer(layout, "Activ")
-    found = [instance for instance in top.each_inst()
-             if instance.cell.bbox_per_layer(activ).transformed(instance.trans).contains(point)]
-    assert len(found) == 1, "%d PCell instances hold %s" % (len(found), point)
+    """The unit instance of the top cell whose body (Activ, MIM or PolyRes) holds point."""
+    return unit_body(layout, top, point)[0]
+
+
+def unit_body(layout, top, point):
+    """The unit instance that holds point, with the box of its body in the top cell."""
+    found = []
+    for instance in top.each_inst():
+        for name in BODIES:
+            box = instance.cell.bbox_per_layer(layer(layout, name)).transformed(instance.trans)
+            if box.contains(point):
+                found.append((instance, box))
+                break
+    assert len(found) == 1, "%d unit instances hold %s" % (len(found), point)
     return found[0]
 
 
 def unit_box(layout, top, point):
-    """Activ box of the PCell instance that holds point."""
-    instance = unit_instance(layout, top, point)
-    return instance.cell.bbox_per_layer(layer(layout, "Activ")).transformed(instance.trans)
+    """Body box of the unit instance that holds point."""
+    return unit_body(layout, top, point)[1]
 
 
 def move_unit(layout, top, label, dx, dy):
@@ -178,6 +192,18 @@ def ring_sides(outer, inner):
     }
 
 
+def across(box, side, at, width):
+    """A strip of width across a ring side box, starting at position at along the side."""
+    if side in ("bottom", "top"):
+        return db.Box(at, box.bottom, at + width, box.top)
+    return db.Box(box.left, at, box.right, at + width)
+
+
+def along(box, side):
+    """The middle of a ring side box, measured along the side."""
+    return box.center().x if side in ("bottom", "top") else box.center().y
+
+
 def cut(layout, top, name, box):
     """Clear a box out of the top cell's own shapes on one layer."""
     shapes = top.shapes(layer(layout, name))
@@ -204,6 +230,36 @@ def remove_inside(layout, top, name, box):
     return len(doomed)
 
 
+def judge(layout, path):
+    """Write an edited layout and run the check on it in-process, by check."""
+    layout.write(str(path))
+    results = check_file(path)
+    for result in results:
+        print(result.line())
+    return {result.check: result for result in results}
+
+
+def failed(results):
+    return {check for check, result in results.items() if not result.passed}
+
+
+def garble(case, source, path):
+    """Write the bad GDS of a case to path, from a clean source GDS."""
+    # Keep the garbage under another extension, because git ignores every GDS
+    if case == "garbage":
+        path.write_bytes((CASES / "garbled_gds.bin").read_bytes())
+    elif case == "truncated":
+        data = source.read_bytes()
+        path.write_bytes(data[:len(data) // 2])
+    elif case == "no labels":
+        layout = read(source)
+        for cell in layout.each_cell():
+            cell.shapes(layer(layout, "Exchange0", "text")).clear()
+        layout.write(str(path))
+    elif case == "no cells":
+        db.Layout().write(str(path))
+
+
 def tie_plates(layout, top, inner):
     """The dummies' Metal1 tie plates, which reach from the ring's hole across its left or right edge."""
     plates = []
@@ -213,3 +269,97 @@ def tie_plates(layout, top, inner):
         if crosses and inner.bottom < box.bottom and box.top < inner.top:
             plates.append(shape)
     return sorted(plates, key=lambda shape: (shape.bbox().left, -shape.bbox().top))
+
+
+
+# Capacitor arrays and resistor rows drawn in the form of the generators
+# A cmim unit is its MIM on a Metal5 bottom plate under a TopMetal1 top plate, and an rppd segment is its
+# PolyRes body between GatPoly heads with contacts and Metal1, under pSD and a SalBlock, as in the kit's PCells.
+DUMMY = "dummy"
+CMIM_SIDE_UM = 8.0
+RPPD_WIDTH_UM = 0.5
+RPPD_LENGTH_UM = 4.0
+RING_MARGIN_UM = 1.0
+
+# Patterns list rows from the top, with a letter for each device and d for a dummy
+CMIM_ARRAY = {"cell": "cmim_array", "unit": "cmim", "devices": {"A": "CM1", "B": "CM2"},
+              "pattern": ("dddddd", "dABABd", "dBABAd", "dABABd", "dBABAd", "dddddd")}
+RPPD_PAIR = {"cell": "rppd_pair", "unit": "rppd", "devices": {"A": "RIN", "B": "RFB"}, "pattern": ("dABBAABBAd",)}
+RB = {"cell": "rb", "unit": "rppd", "devices": {"A": "RB"}, "pattern": ("dAAAAd",)}
+PASSIVES = (CMIM_ARRAY, RPPD_PAIR, RB)
+
+
+def to_dbu(value_um):
+    return round(value_um / 0.001)
+
+
+def cmim_unit(drawing):
+    side = CMIM_SIDE_UM
+    boxes = [("MIM", 0, 0, side, side), ("Metal5", -0.6, -0.6, side + 0.6, side + 0.6),
+             ("TopMetal1", 0.22, 0.22, side - 0.22, side - 0.22)]
+    return unit_cell(drawing, "cmim_unit", boxes)
+
+
+def rppd_unit(drawing):
+    width, length = RPPD_WIDTH_UM, RPPD_LENGTH_UM
+    boxes = [("PolyRes", 0, 0, width, length), ("SalBlock", -0.2, 0, width + 0.2, length),
+             ("pSD", -0.18, -0.61, width + 0.18, length + 0.61),
+             ("GatPoly", 0, -0.43, width, 0), ("Metal1", 0.02, -0.43, width - 0.02, -0.13),
+             ("Cont", 0.07, -0.36, width - 0.07, -0.2),
+             ("GatPoly", 0, length, width, length + 0.43), ("Metal1", 0.02, length + 0.13, width - 0.02, length + 0.43),
+             ("Cont", 0.07, length + 0.2, width - 0.07, length + 0.36)]
+    return unit_cell(drawing, "rppd_unit", boxes)
+
+
+# Unit cell, body size and pitch in x and y of each unit kind, in um
+UNITS = {"cmim": (cmim_unit, (CMIM_SIDE_UM, CMIM_SIDE_UM), (10.0, 10.0)),
+         "rppd": (rppd_unit, (RPPD_WIDTH_UM, RPPD_LENGTH_UM), (1.5, 6.0))}
+
+
+def unit_cell(drawing, name, boxes):
+    """A subcell of boxes given in um as (layer, left, bottom, right, top)."""
+    cell = drawing.layout.create_cell(name)
+    for layer_name, *corners in boxes:
+        cell.shapes(drawing.layer(layer_name)).insert(db.Box(*map(to_dbu, corners)))
+    return cell
+
+
+def place_units(drawing, array, x=0, y=0):
+    """Place a unit at each letter of an array's pattern, labelled at the centre of its body."""
+    make, (width, height), (pitch_x, pitch_y) = UNITS[array["unit"]]
+    cell = make(drawing)
+    rows = array["pattern"]
+    for number, row in enumerate(rows):
+        for column, letter in enumerate(row):
+            left = x + to_dbu(column * pitch_x)
+            bottom = y + to_dbu((len(rows) - 1 - number) * pitch_y)
+            drawing.place(cell, left, bottom)
+            label = DUMMY if letter == "d" else array["devices"][letter]
+            drawing.text("Exchange0", "text", label, left + to_dbu(width / 2), bottom + to_dbu(height / 2))
+
+
+def ring_around(drawing):
+    """Enclose everything drawn so far in the generators' substrate ring."""
+    margin = to_dbu(RING_MARGIN_UM)
+    substrate_ring(drawing, drawing.top.bbox().enlarged(margin, margin))
+
+
+def draw_passive(folder, array):
+    """Draw a capacitor array or resistor row in its ring into folder/CELL.gds, and return the path."""
+    drawing = Drawing(kit(), array["cell"])
+    place_units(drawing, array)
+    ring_around(drawing)
+    path = Path(folder) / (array["cell"] + ".gds")
+    drawing.write(path)
+    return path
+
+
+def draw_mixed(folder, name="mixed"):
+    """Draw the capacitor array with a resistor row beside it in one ring, into folder/NAME.gds."""
+    drawing = Drawing(kit(), name)
+    place_units(drawing, CMIM_ARRAY)
+    place_units(drawing, RPPD_PAIR, x=drawing.top.bbox().right + to_dbu(2 * RING_MARGIN_UM))
+    ring_around(drawing)
+    path = Path(folder) / (name + ".gds")
+    drawing.write(path)
+    return path

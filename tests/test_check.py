@@ -1,14 +1,12 @@
 # Own layout check
 import os
-import subprocess
-import sys
 
 import klayout.db as db
 import pytest
 
-from conftest import CASES, ROOT, SIZED, run_generator
-from gds import (add, cut, device_labels, kit, layer, move_unit, read, remove_inside, remove_unit, ring_boxes,
-                 ring_sides, shapes_inside, tie_plates, unit_box)
+from conftest import SIZED, run_check, run_generator
+from gds import (across, add, along, cut, device_labels, failed, garble, judge, kit, layer, move_unit, read,
+                 remove_inside, remove_unit, ring_boxes, ring_sides, shapes_inside, tie_plates, unit_box)
 from moopa.cells import MIRRORS, PAIRS
 from moopa.check.layout import CHECKS, DUMMY_REACH, MAX_CONTACT_GAP_UM, CheckError, check_file
 
@@ -48,38 +46,6 @@ def um(layout, value):
 
 def nm(layout, value):
     return um(layout, value * 0.001)
-
-
-def judge(layout, path):
-    """Write an edited layout and run the check on it in-process, by check."""
-    layout.write(str(path))
-    results = check_file(path)
-    for result in results:
-        print(result.line())
-    return {result.check: result for result in results}
-
-
-def failed(results):
-    return {check for check, result in results.items() if not result.passed}
-
-
-def across(box, side, at, width):
-    """A strip of width across a ring side box, starting at position at along the side."""
-    if side in ("bottom", "top"):
-        return db.Box(at, box.bottom, at + width, box.top)
-    return db.Box(box.left, at, box.right, at + width)
-
-
-def along(box, side):
-    """The middle of a ring side box, measured along the side."""
-    return box.center().x if side in ("bottom", "top") else box.center().y
-
-
-def run_check(*paths, env=None):
-    command = [sys.executable, "-m", "moopa.check", *map(str, paths)]
-    result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT, env=env)
-    print(result.stdout + result.stderr)
-    return result
 
 
 # Clean layouts
@@ -377,23 +343,6 @@ def test_centroid_shift(drawn, tmp_path, sizing, cell, moved, axis, shift_nm, pa
 
 
 # Unreadable files
-def garble(case, source, path):
-    """Write the bad GDS of a case to path, from a clean source GDS."""
-    # Keep the garbage under another extension, because git ignores every GDS
-    if case == "garbage":
-        path.write_bytes((CASES / "garbled_gds.bin").read_bytes())
-    elif case == "truncated":
-        data = source.read_bytes()
-        path.write_bytes(data[:len(data) // 2])
-    elif case == "no labels":
-        layout = read(source)
-        for cell in layout.each_cell():
-            cell.shapes(layer(layout, "Exchange0", "text")).clear()
-        layout.write(str(path))
-    elif case == "no cells":
-        db.Layout().write(str(path))
-
-
 @pytest.mark.parametrize("case, says", [("missing", "is missing"), ("garbage", "can't be read"),
                                         ("truncated", "can't be read"), ("no labels", "has no device labels"),
                                         ("no cells", "holds no cells")])
