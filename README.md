@@ -106,7 +106,7 @@ A capacitor array must be a rectangular grid of equal units, at one pitch in x a
 
 Centroids are weighted by gate area for MOS devices, MIM area for capacitors and PolyRes area for resistors. A resistor primitive may hold a single resistor of segments (RB, for example), whose centroid is then held to that of its dummies.
 
-The planted fault `no_substrate_ring` (`tests/faults/no_substrate_ring.patch`) draws the input pair without its ring. `signoff` applies it to a copy of the project, runs `make layout` and expects the layout check to fail.
+The planted fault `no_substrate_ring` (`tests/faults/no_substrate_ring.patch`) draws the input pair without its ring. `signoff` applies it to a copy of the project, runs `make layout` and expects `python -m moopa.check build/gds/*.gds` to exit with 1 and name the missing ring. The fault runs the check directly rather than through `make check`, because make turns every failed command into its own exit code 2, which would hide whether the check failed or could not read a file.
 
 ## Getting started
 
