@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from moopa.cells import PAIRS
+from moopa.pdk import KIT
 from moopa.sizing import gmid
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -56,3 +57,21 @@ def tables_folder():
     print("building or reusing the 18 gm/ID tables in %s" % TABLES.relative_to(ROOT))
     gmid.build_tables(TABLES)
     return TABLES
+
+
+def run_ngspice(folder, deck):
+    """Run deck in folder with the kit's .spiceinit and return the output, failing on any error."""
+    shutil.copyfile(os.path.join(os.environ["PDK_ROOT"], KIT, "libs.tech", "ngspice", ".spiceinit"),
+                    folder / ".spiceinit")
+    (folder / "check.spice").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "check.spice"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, PDK=KIT))
+    output = result.stdout + result.stderr
+    assert result.returncode == 0 and not gmid.ERROR_LINE.search(output), output
+    return output
+
+
+def printed(output, name):
+    values = [line.split("=")[1] for line in output.splitlines() if line.strip().startswith(name + " =")]
+    assert len(values) == 1, output
+    return float(values[0])

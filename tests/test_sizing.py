@@ -1,20 +1,16 @@
 # Sizing checks of amp_classab
 import json
 import math
-import os
-import shutil
-import subprocess
 import tomllib
 
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, printed, run_ngspice
 from moopa.corners import LIMITS
-from moopa.pdk import FINGER_GRID_UM, KIT, MIN_FINGER_UM, KitError
+from moopa.pdk import FINGER_GRID_UM, MIN_FINGER_UM, KitError
 from moopa.sizing import amp_classab, classab, smallsignal
 from moopa.sizing.budget import Budgets
-from moopa.sizing.gmid import ERROR_LINE
 from moopa.sizing.kitmodels import KitModels
 
 BRANCH = 20e-6
@@ -141,33 +137,17 @@ def test_sizing_run_writes_drawable_devices(tables_folder, tmp_path, capsys):
             assert math.isfinite(estimate[figure]), "%s: %s is %r" % (name, figure, estimate[figure])
 
 
-def run_ngspice(folder, deck):
-    """Run deck in folder with the kit's .spiceinit and return the output, failing on any error."""
-    shutil.copyfile(os.path.join(os.environ["PDK_ROOT"], KIT, "libs.tech", "ngspice", ".spiceinit"),
-                    folder / ".spiceinit")
-    (folder / "check.spice").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "check.spice"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK=KIT))
-    output = result.stdout + result.stderr
-    assert result.returncode == 0 and not ERROR_LINE.search(output), output
-    return output
-
-
-def printed(output, name):
-    values = [line.split("=")[1] for line in output.splitlines() if line.strip().startswith(name + " =")]
-    assert len(values) == 1, output
-    return float(values[0])
-
-
-@pytest.mark.parametrize("corner, temp", [("typ", 27), ("wcs", 125)])
-def test_rppd_matches_ngspice(corner, temp, tmp_path):
-    expected = KitModels().rppd(0.5, 75, corner, temp)
+# The short segments make the bend length and the extracted share of the ends move R by 4 % or more
+@pytest.mark.parametrize("corner, temp, length, bends, postsim", [
+    ("typ", 27, 75, 0, 0), ("wcs", 125, 75, 0, 0), ("typ", 27, 2, 2, 0), ("typ", 27, 0.5, 0, 1)])
+def test_rppd_matches_ngspice(corner, temp, length, bends, postsim, tmp_path):
+    expected = KitModels().rppd(0.5, length, corner, temp, bends, postsim)
     deck = "\n".join([
-        "* rppd of 0.5 by 75 um fed by 10 uA",
+        "* rppd of 0.5 by %g um fed by 10 uA" % length,
         ".lib cornerRES.lib res_%s" % corner,
         ".temp %d" % temp,
         "I1 0 a 10u",
-        "XR a 0 0 rppd w=0.5u l=75u",
+        "XR a 0 0 rppd w=0.5u l=%gu b=%d postsim=%d" % (length, bends, postsim),
         ".control",
         "set num_threads=1",
         "op",
@@ -177,8 +157,8 @@ def test_rppd_matches_ngspice(corner, temp, tmp_path):
         "",
     ])
     simulated = printed(run_ngspice(tmp_path, deck), "v(a)") / 10e-6
-    print("rppd 0.5 by 75 um at %s, %d C: KitModels %.1f ohm, ngspice %.1f ohm, must agree within 0.5 %%"
-          % (corner, temp, expected, simulated))
+    print("rppd 0.5 by %g um, b=%d, postsim=%d at %s, %d C: KitModels %.1f ohm, ngspice %.1f ohm, must agree "
+          "within 0.5 %%" % (length, bends, postsim, corner, temp, expected, simulated))
     assert expected == pytest.approx(simulated, rel=0.005)
 
 

@@ -38,6 +38,9 @@ class KitModels:
         self.rppd_width_gain = self._param(rppd, "weff", expression=r"w\s*\+\s*([0-9.eE+-]+)") * 1e6
         self.rppd_xw = self._param(rppd, "xw")
         self.rppd_end = self._param(rppd, "rzspec")
+        self.rppd_extracted_end = self._param(rppd, "rqrc")
+        self.rppd_kappa = self._param(rppd, "kappa")
+        self.rppd_bend_length = self._param(rppd, "ps") * 1e6
         self.rppd_tc1 = self._param(rppd, "tc1")
         self.rppd_tc2 = self._param(rppd, "tc2")
 
@@ -82,11 +85,16 @@ class KitModels:
         except ValueError:
             raise ModelError("kit model value %s is not a number (%s)" % (name, found.group(1)))
 
-    def rppd(self, w, l, corner, temp):
-        """Resistance in ohms of a straight rppd of w and l in um."""
+    def rppd(self, w, l, corner, temp, bends=0, postsim=False):
+        """Resistance in ohms of an rppd of w and l in um with b bends.
+
+        With postsim, as Magic's extraction with resistance writes it, the share of each end that the
+        extracted wiring already holds is left out."""
         sheet = self.rppd_sheet[corner]
-        body = sheet * l / (w + self.rppd_width_gain + self.rppd_xw)
-        ends = 2 * self.rppd_end / (w * 1e-6)
+        length = (bends + 1) * l + (2 / self.rppd_kappa * (w + self.rppd_width_gain) + self.rppd_bend_length) * bends
+        body = sheet * length / (w + self.rppd_width_gain + self.rppd_xw)
+        end = self.rppd_end - (self.rppd_extracted_end if postsim else 0)
+        ends = 2 * end / (w * 1e-6)
         delta = temp - 27
         return body * (1 + self.rppd_tc1 * delta + self.rppd_tc2 * delta ** 2) + ends
 
