@@ -1,0 +1,221 @@
+# Extracted passives checks
+import math
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import CASES, ROOT, printed, run_ngspice
+from moopa import extracted
+from moopa.sizing.kitmodels import KitModels
+
+FIXTURES = ROOT / "tests" / "fixtures"
+FREQUENCY = 1e6
+CURRENT = 10e-6
+
+# A factor of 2 is 100 % off, and a swapped plate moves the driven port's capacitance to vss and to the
+# substrate by 30 % or more, so 1 % catches both. The wiring share is held to its own simulated value, so
+# a wire left out is caught as well.
+AGREEMENT = 0.01
+
+
+@pytest.fixture(scope="module")
+def models():
+    return KitModels()
+
+
+def figures_of(path, models):
+    print("reading %s" % path.relative_to(ROOT))
+    found = extracted.figures(extracted.read(path), models)
+    for line in extracted.lines(found):
+        print(line)
+    return found
+
+
+# Failures
+def test_missing_netlist_fails(tmp_path, capsys):
+    path = tmp_path / "cmim_array.spice"
+    print("a netlist that is not there must fail")
+    status = extracted.main([str(path)])
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 1
+    assert error == "error: extracted netlist %s is missing\n" % path
+
+
+@pytest.mark.parametrize("case, message", [
+    ("extracted_garbled.spice", "line 5: Cw1 a b is not a name, two nodes and a value"),
+    ("extracted_no_ports.spice", "line 2: subcircuit cell has no ports"),
+    ("extracted_plate_not_port.spice", "line 3: cap_cmim X0 has its bottom plate on inner, which is not a port of "
+                                       "cell (top vss)"),
+    ("extracted_one_end_port.spice", "line 3: the rppd segments X0, X1 reach the port a1 of cell, but a resistor "
+                                     "must join exactly two"),
+])
+def test_unreadable_netlist_fails(case, message, capsys):
+    path = CASES / case
+    print("%s must fail with: %s" % (case, message))
+    status = extracted.main([str(path)])
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 1
+    assert error == "error: %s %s\n" % (path, message)
+
+
+# Figures of hand-written cells
+@pytest.mark.parametrize("case, larger", [("extracted_a_larger.spice", "a"), ("extracted_b_larger.spice", "b")])
+def test_difference_names_the_larger(case, larger, models):
+    found = figures_of(CASES / case, models)
+    unit = models.cmim(8, 8, "typ")
+    segment = models.rppd(0.5, 10, "typ", 27, postsim=True)
+
+    # Sum the larger side by hand: three units with 1.5 fF of wiring, three segments with 30 ohm of wires
+    big_capacitor, small_capacitor = 3 * unit + 1.5e-15, 2 * unit + 0.25e-15
+    big_resistor, small_resistor = 3 * segment + 30, 2 * segment + 5
+    print("larger side %s: %.3f and %.3f fF, %.2f and %.2f ohm"
+          % (larger, big_capacitor * 1e15, small_capacitor * 1e15, big_resistor, small_resistor))
+
+    capacitor, = found.capacitor_differences
+    resistor, = found.resistor_differences
+    assert (capacitor.first, capacitor.second) == ("C(top_a, bottom)", "C(top_b, bottom)")
+    assert (resistor.first, resistor.second) == ("R(a1, a2)", "R(b1, b2)")
+    sign = 1 if larger == "a" else -1
+    assert capacitor.value == pytest.approx(sign * (big_capacitor - small_capacitor), rel=1e-9)
+    assert capacitor.percent == pytest.approx(
+        sign * 100 * (big_capacitor - small_capacitor) / ((big_capacitor + small_capacitor) / 2), rel=1e-9)
+    assert resistor.value == pytest.approx(sign * (big_resistor - small_resistor), rel=1e-9)
+    assert resistor.percent == pytest.approx(
+        sign * 100 * (big_resistor - small_resistor) / ((big_resistor + small_resistor) / 2), rel=1e-9)
+    assert capacitor.larger == "C(top_%s, bottom)" % larger
+    assert resistor.larger == "R(%s1, %s2)" % (larger, larger)
+
+
+def test_pieces_count_as_their_net(models):
+    found = figures_of(CASES / "extracted_a_larger.spice", models)
+
+    # Check the sums over pieces, and that wiring within one net is dropped
+    assert dict(found.wiring["top_a"]) == pytest.approx({"vss": 3e-15, "bottom": 1.5e-15, "top_b": 0.1e-15})
+    assert dict(found.wiring["top_b"]) == pytest.approx({"untied_substrate": 0.7e-15, "bottom": 0.25e-15,
+                                                         "top_a": 0.1e-15})
+    assert [len(item.units) for item in found.capacitors] == [3, 2]
+    assert [len(item.segments) for item in found.resistors] == [3, 2]
+
+    # Check that the pieces of an extraction with resistance give the same capacitance as one without
+    for cell in ("proto_cap", "proto_res"):
+        pieces = figures_of(FIXTURES / ("%s_rc.spice" % cell), models)
+        whole = figures_of(FIXTURES / ("%s_c.spice" % cell), models)
+        for port, row in whole.wiring.items():
+            assert dict(pieces.wiring[port]) == pytest.approx(dict(row), rel=1e-9), port
+
+
+def test_nodal_solution_of_a_ladder():
+    branches = [("a", "n1", 100.0), ("n1", "b", 200.0), ("n1", "n2", 300.0), ("n2", "b", 400.0),
+                ("x", "y", 50.0)]
+    expected = 100 + 1 / (1 / 200 + 1 / (300 + 400))
+    solved = extracted.resistance(branches, "a", "b")
+    print("ladder a to b: nodal %.6f ohm, hand %.6f ohm" % (solved, expected))
+    assert solved == pytest.approx(expected, rel=1e-12)
+    with pytest.raises(extracted.ExtractedError, match="no path from a to x"):
+        extracted.resistance(branches, "a", "x")
+
+
+def test_report_records_its_run(tmp_path, capsys):
+    report = tmp_path / "passives.md"
+    arguments = [str(CASES / "extracted_a_larger.spice"), "--report", str(report)]
+    status = extracted.main(arguments)
+    output = capsys.readouterr()
+    print(output.out + output.err)
+    assert status == 0
+
+    # Check the first lines against git
+    commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    first, _, second = report.read_text().splitlines()[:3]
+    print(first)
+    print(second)
+    assert first.startswith("Generated by `python -m moopa.extracted %s`" % " ".join(arguments))
+    assert second.startswith("Commit `%s`, " % commit)
+    assert "C(top_a, bottom) - C(top_b, bottom) is +98.530 fF" in report.read_text()
+
+
+# Second simulation
+def test_capacitance_matches_ngspice(tmp_path, models):
+    path = FIXTURES / "proto_cap_rc.spice"
+    found = figures_of(path, models)
+    capacitor, = found.capacitors
+    row = dict(found.wiring["a"])
+    folder = tmp_path / "ac"
+    folder.mkdir()
+    shutil.copyfile(path, folder / "cell.spice")
+
+    # Drive the top plate and hold every other port at AC ground, so each port's source carries its share
+    deck = "\n".join([
+        "* proto_cap driven on its top plate a",
+        ".lib cornerCAP.lib cap_typ",
+        ".include cell.spice",
+        "VA a 0 dc 0 ac 1",
+        "VB b 0 dc 0 ac 0",
+        "VS vss 0 dc 0 ac 0",
+        "X1 a b vss proto_cap",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=12",
+        "ac lin 1 %g %g" % (FREQUENCY, FREQUENCY),
+        "print imag(i(VA)) imag(i(VB)) imag(i(VS))",
+        ".endc",
+        ".end",
+        "",
+    ])
+    output = run_ngspice(folder, deck)
+    omega = 2 * math.pi * FREQUENCY
+    driven, bottom, ring = (printed(output, "imag(i(%s))" % name) / omega for name in ("va", "vb", "vs"))
+
+    # The rest of the driven current goes to ground through the substrate tie
+    simulated = {"C(a, b)": bottom, "a to vss": ring, "a to untied_substrate": -driven - bottom - ring}
+    tool = {"C(a, b)": capacitor.total, "a to vss": row["vss"], "a to untied_substrate": row["untied_substrate"]}
+    for name, value in simulated.items():
+        print("%s: tool %.4f fF, ngspice %.4f fF, must agree within %g %%"
+              % (name, tool[name] * 1e15, value * 1e15, AGREEMENT * 100))
+    for name, value in simulated.items():
+        assert tool[name] == pytest.approx(value, rel=AGREEMENT), name
+
+
+def test_resistance_matches_ngspice(tmp_path, models):
+    path = FIXTURES / "proto_res_rc.spice"
+    found = figures_of(path, models)
+    resistor, = found.resistors
+    folder = tmp_path / "dc"
+    folder.mkdir()
+
+    # Copy the cell once as extracted and once with every wire shorted, for the share of the segments alone
+    text = path.read_text()
+    shorted = [" ".join(line.split()[:3] + ["1e-6"]) if line.startswith("Rw") else line
+               for line in text.replace("proto_res", "proto_res_shorted").splitlines()]
+    (folder / "cell.spice").write_text(text + "\n".join(shorted) + "\n")
+
+    # Force the current into the first port, with the second and the body on ground
+    deck = "\n".join([
+        "* proto_res fed by 10 uA from a to b, as extracted and with its wires shorted",
+        ".lib cornerRES.lib res_typ",
+        ".include cell.spice",
+        "I1 0 a %g" % CURRENT,
+        "I2 0 a_shorted %g" % CURRENT,
+        "X1 a 0 0 proto_res",
+        "X2 a_shorted 0 0 proto_res_shorted",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=12",
+        "op",
+        "print v(a) v(a_shorted)",
+        ".endc",
+        ".end",
+        "",
+    ])
+    output = run_ngspice(folder, deck)
+    total, segments = (printed(output, name) / CURRENT for name in ("v(a)", "v(a_shorted)"))
+
+    simulated = {"total": total, "rppd share": segments, "wiring share": total - segments}
+    tool = {"total": resistor.total, "rppd share": resistor.devices, "wiring share": resistor.wiring}
+    for name, value in simulated.items():
+        print("%s: tool %.3f ohm, ngspice %.3f ohm, must agree within %g %%"
+              % (name, tool[name], value, AGREEMENT * 100))
+    for name, value in simulated.items():
+        assert tool[name] == pytest.approx(value, rel=AGREEMENT), name
