@@ -8,13 +8,18 @@ VENV_STAMP := $(VENV)/.installed
 SIZES := build/sizing/amp_classab.json
 SPEC := signoff/amp_classab.toml
 
+# Cells whose matched passives make passives reports, and the configuration that lists them
+PASSIVES_CONFIG ?= $(SPEC)
+PASSIVES_CELLS ?= cmim_array rppd_pair rb
+PASSIVES_REPORT ?= doc/passives.md
+
 # Newest first. Set BASE_PYTHON to use one interpreter instead.
 PYTHON_CANDIDATES := python3.13 python3.12 python3.11 python3
 BASE_PYTHON ?=
 
 DEBIAN_PACKAGES := python3-venv
 
-.PHONY: setup sizing layout netlist schematic match check study signoff test clean debian-packages
+.PHONY: setup sizing layout netlist schematic match check study passives signoff test clean debian-packages
 
 setup: $(VENV_STAMP)
 
@@ -100,6 +105,12 @@ match: netlist schematic
 study: netlist
 	$(VENV)/bin/python -m moopa.study --netlist build/netlist/amp_classab.spice --sizes $(SIZES) \
 	  --out build/study --report doc/sizing.rst
+
+# Extract the matched capacitors and resistors and report them
+passives: setup layout netlist
+	@command -v signoff >/dev/null || { echo "error: signoff not found on PATH; it is installed on the machine, not in this repository" >&2; exit 1; }
+	signoff extract $(PASSIVES_CONFIG) $(PASSIVES_CELLS)
+	$(VENV)/bin/python -m moopa.extracted --report $(PASSIVES_REPORT) $(PASSIVES_CELLS:%=build/extracted/%.spice)
 
 # Run sign-off on the fresh views
 signoff: setup layout netlist

@@ -102,6 +102,28 @@ The pair and the mirror share the drawing of rows, gate bars, straps, dummies an
 
 The planted fault `no_substrate_ring` (`tests/faults/no_substrate_ring.patch`) draws the input pair without its ring. `signoff` applies it to a copy of the project, runs `make layout` and expects `make check` to fail.
 
+## The extracted passives
+
+`make passives` extracts the test cells `cmim_array`, `rppd_pair` and `rb` with `signoff extract` and reports their matched capacitors and resistors with `python -m moopa.extracted`. The tool reads the flat netlists in `build/extracted/`, prints the figures of each cell and writes `doc/passives.md`, whose first lines give the command, the commit and whether the working tree was clean.
+
+The tool finds the devices from the netlist itself, so it needs no table of cells. Every piece of a net that Magic writes as `NET__...` counts as `NET`, and dummies, whose terminals share one net, are left out. A capacitor is the set of cap_cmim units between one pair of ports, named by its top and bottom plate, so `C(top_a, bottom)` is CM1 and `C(top_b, bottom)` is CM2. A resistor is the set of rppd segments that joins two ports, named from its first port to its second, so `R(a1, a2)` is RIN and `R(b1, b2)` is RFB in `rppd_pair`, and `R(a1, a2)` is RB in `rb`.
+
+| Figure | Calculation |
+| --- | --- |
+| Wiring capacitance | Every Cw between a port and another net, summed over the pieces |
+| Capacitor total | Its units from the kit's typ model, plus the wiring capacitance between its two plates |
+| Resistor total | Nodal analysis from its first port to its second through the extracted wires, with every segment from the kit's typ model at 27 C |
+| rppd share | The same with every wire shorted |
+| Difference | Between every two capacitors or resistors of a cell, in fF or ohm and in percent of their mean, with the larger named |
+
+Magic's extraction with resistance writes `postsim=1` on each rppd. The kit's model then leaves out the part of each end that the extracted wiring already holds, and the tool does the same. The tool exits with 1 and names the file and line when a netlist is missing or holds a line it can't read, when a capacitor's plate is on a net that is not a port, when a resistor's segments do not join exactly two ports, and when a cell holds neither.
+
+`PASSIVES_CONFIG`, `PASSIVES_CELLS` and `PASSIVES_REPORT` set the configuration, the cells and the report. To try the target on scratch cells, list them in a configuration under `build/` and write the report there too:
+
+```sh
+make passives PASSIVES_CONFIG=build/proto.toml PASSIVES_CELLS="proto_cap proto_res" PASSIVES_REPORT=build/passives.md
+```
+
 ## Getting started
 
 You need `PDK_ROOT` set to a folder that holds `ihp-sg13g2`, and KLayout, ngspice, xschem 3.4, Magic, Netgen and `signoff` on your PATH. The `signoff` tool is installed on the machine and is not part of this repository. The Python packages are installed into a virtual environment in `.venv`, for which you need Python 3.11 or newer and Debian's `python3-venv`.
@@ -133,6 +155,7 @@ CI runs `.ci/run`, which takes the same steps, runs `make schematic match check`
 | `match` | Runs `netlist` and `schematic`, then compares the two netlists of the amplifier device by device |
 | `check` | Checks the guard rings, dummies and centroids of every GDS in `build/gds/` |
 | `study` | Runs `netlist`, then simulates the amplifier's schematic and writes `doc/sizing.rst` |
+| `passives` | Runs `layout` and `netlist`, extracts `cmim_array`, `rppd_pair` and `rb` with `signoff extract` and writes `doc/passives.md` |
 | `signoff` | Runs `setup`, `layout` and `netlist`, then `signoff run signoff/amp_classab.toml` |
 | `test` | Runs `setup`, then pytest |
 | `clean` | Removes `build/` and `.venv` |
