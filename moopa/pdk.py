@@ -34,6 +34,10 @@ RULES = (
     "NW.e",    # NWell enclosure of an NWell tie
     "pSD.c1",  # pSD enclosure of p+ Activ in PWell
     "pSD.d",   # pSD space to n+ Activ
+    "Rppd.a",  # rppd width
+    "Rppd.b",  # pSD enclosure of rppd poly
+    "Rppd.d",  # EXTBlock enclosure of rppd poly
+    "Sal.c",   # SalBlock extension over poly
 )
 
 

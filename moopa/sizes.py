@@ -10,7 +10,7 @@ TYPES = ("nmos", "pmos")
 FIELDS = {"type": str, "w_unit": (int, float), "l": (int, float), "units": int, "fingers": int}
 PASSIVE_FIELDS = {
     "capacitors": {"w": (int, float), "l": (int, float), "units": int},
-    "resistors": {"w": (int, float), "l": (int, float)},
+    "resistors": {"w": (int, float), "l": (int, float), "segments": int},
 }
 
 
@@ -182,3 +182,57 @@ def check_mirror(devices, least_length=None):
         return mirror_pattern(counts)
     except SizeError as error:
         raise SizeError("%s: %s" % (" and ".join(device.name for device in devices), error))
+
+
+# Resistors of equal rppd segments
+@dataclass(frozen=True)
+class Resistor:
+    name: str
+    w: float
+    l: float
+    segments: int
+
+
+def load_resistors(path, names):
+    """The named resistors of a sizes file, in order."""
+    entries = select(load_passives(path, "resistors"), names, path)
+    return [Resistor(name=name, **entry) for name, entry in zip(names, entries)]
+
+
+def check_segment(resistor, least_width, least_length):
+    """Stop on a segment that the kit's rppd PCell can't draw."""
+    for label, value, least, rule in (("width", resistor.w, least_width, "Rppd.a"),
+                                      ("length", resistor.l, least_length, "the rppd PCell's Lmin")):
+        if value < least - 1e-9:
+            raise SizeError("%s: segment %s %g um is under %s (%g um)" % (resistor.name, label, value, rule, least))
+        steps = value / FINGER_GRID_UM
+        if abs(steps - round(steps)) > 1e-6:
+            raise SizeError("%s: segment %s %g um is off the %g um grid, which keeps the segment's centre on "
+                            "the drawing grid" % (resistor.name, label, value, FINGER_GRID_UM))
+
+
+def check_resistors(resistors, least_width=None, least_length=None):
+    """Stop on resistors that can't be drawn as one row of equal segments, and return the row's letters.
+
+    One resistor takes consecutive segments, and a pair is interleaved A B B A. Without the least sizes the
+    segments themselves are not checked, as for the netlist, which draws nothing.
+    """
+    if len(resistors) not in (1, 2):
+        raise SizeError("a resistor row holds one resistor or a pair, not %d" % len(resistors))
+    if least_width is not None:
+        for resistor in resistors:
+            check_segment(resistor, least_width, least_length)
+    if len(resistors) == 1:
+        return [LETTERS[0]] * resistors[0].segments
+    first, second = resistors
+    names = "%s and %s" % (first.name, second.name)
+    if abs(first.w - second.w) > 1e-9 or abs(first.l - second.l) > 1e-9:
+        raise SizeError("%s: a matched pair needs one segment size, not %g x %g and %g x %g um"
+                        % (names, first.w, first.l, second.w, second.l))
+    if first.segments != second.segments:
+        raise SizeError("%s: a matched pair needs the same segment count on both sides, not %d and %d"
+                        % (names, first.segments, second.segments))
+    if first.segments % 2:
+        raise SizeError("%s: %d segments a side can't share a centroid; the pattern A B B A needs an even "
+                        "count a side" % (names, first.segments))
+    return [LETTERS[0], LETTERS[1], LETTERS[1], LETTERS[0]] * (first.segments // 2)
