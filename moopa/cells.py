@@ -28,3 +28,15 @@ MIRRORS = {
     "mirror_nmos": {"devices": ("M10", "M11"), "diode": False},
     "mirror_pmos": {"devices": ("M4", "M5"), "diode": False},
 }
+
+
+# Test cells of the resistors, a pair interleaved in one row and one resistor alone
+RESISTORS = {
+    "rppd_pair": ("RIN", "RFB"),
+    "rb": ("RB",),
+}
+
+
+def resistor_ports(count):
+    """Port names of a resistor cell: both ends of each resistor, lettered in order, and the substrate."""
+    return [letter + end for letter in LETTERS[:count] for end in "12"] + ["vss"]

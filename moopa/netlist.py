@@ -6,7 +6,7 @@ from pathlib import Path
 import jinja2
 
 from moopa import sizes as sizing
-from moopa.cells import AMPLIFIER, BODY, LETTERS, MIRRORS, PAIRS, mirror_ports
+from moopa.cells import AMPLIFIER, BODY, LETTERS, MIRRORS, PAIRS, RESISTORS, mirror_ports, resistor_ports
 
 TEMPLATES = Path(__file__).parent / "templates"
 AMPLIFIER_DEVICES = ("MB1", "MB2", "MB3", "MB4", "MS1", "MS2", "MS3", "MS4", "MCPB", "MCPA", "MCPS", "MCNS",
@@ -36,6 +36,14 @@ def render_mirror(name, devices, sizes_path):
     return template.render(name=name, type=members[0].type, devices=list(zip(LETTERS, members)),
                            pattern=" ".join(pattern).upper(), diode=cell["diode"], body=BODY[members[0].type],
                            ports=mirror_ports(members, cell["diode"]), sizes=Path(sizes_path).name)
+
+
+def render_resistors(name, sizes_path):
+    resistors = sizing.load_resistors(sizes_path, RESISTORS[name])
+    pattern = sizing.check_resistors(resistors)
+    template = _environment().get_template("resistors.spice.j2")
+    return template.render(name=name, resistors=list(zip(LETTERS, resistors)), pattern=" ".join(pattern).upper(),
+                           ports=resistor_ports(len(resistors)), sizes=Path(sizes_path).name)
 
 
 def _amplifier_parts(devices, capacitors, resistors, sizes_name):
@@ -72,14 +80,17 @@ def render(name, sizes_path, templates=TEMPLATES):
         return render_pair(name, devices, sizes_path)
     if name in MIRRORS:
         return render_mirror(name, devices, sizes_path)
-    raise sizing.SizeError("cell %s is not a known cell (%s)" % (name, ", ".join([AMPLIFIER, *PAIRS, *MIRRORS])))
+    if name in RESISTORS:
+        return render_resistors(name, sizes_path)
+    raise sizing.SizeError("cell %s is not a known cell (%s)"
+                           % (name, ", ".join([AMPLIFIER, *PAIRS, *MIRRORS, *RESISTORS])))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Render the schematics from a sizes file.")
     parser.add_argument("--sizes", default="build/sizing/amp_classab.json")
     parser.add_argument("--out", default="build/netlist")
-    parser.add_argument("--cells", default=",".join([AMPLIFIER, *PAIRS, *MIRRORS]))
+    parser.add_argument("--cells", default=",".join([AMPLIFIER, *PAIRS, *MIRRORS, *RESISTORS]))
     options = parser.parse_args(argv)
     try:
         out = Path(options.out)

@@ -7,9 +7,10 @@ import traceback
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
 
 from moopa import sizes as sizing  # noqa: E402
-from moopa.cells import MIRRORS, PAIRS  # noqa: E402
+from moopa.cells import MIRRORS, PAIRS, RESISTORS  # noqa: E402
 from moopa.layout.diffpair import draw_pair  # noqa: E402
 from moopa.layout.mirror import draw_mirror  # noqa: E402
+from moopa.layout.resistor import draw_resistors  # noqa: E402
 from moopa.pdk import Kit, KitError  # noqa: E402
 
 
@@ -27,8 +28,12 @@ def build(sizes_path, out, names, kit_name):
             cell = MIRRORS[name]
             print("drawing %s (%s)" % (name, ", ".join(cell["devices"])), flush=True)
             drawing = draw_mirror(kit, name, sizing.select(devices, cell["devices"], sizes_path), cell["diode"])
+        elif name in RESISTORS:
+            print("drawing %s (%s)" % (name, ", ".join(RESISTORS[name])), flush=True)
+            drawing = draw_resistors(kit, name, sizing.load_resistors(sizes_path, RESISTORS[name]))
         else:
-            raise sizing.SizeError("cell %s is not a known test cell (%s)" % (name, ", ".join([*PAIRS, *MIRRORS])))
+            raise sizing.SizeError("cell %s is not a known test cell (%s)"
+                                   % (name, ", ".join([*PAIRS, *MIRRORS, *RESISTORS])))
         path = os.path.join(out, name + ".gds")
         drawing.write(path)
         print("wrote %s" % path, flush=True)
@@ -36,7 +41,7 @@ def build(sizes_path, out, names, kit_name):
 
 def main():
     options = globals()
-    names = options.get("cells") or ",".join([*PAIRS, *MIRRORS])
+    names = options.get("cells") or ",".join([*PAIRS, *MIRRORS, *RESISTORS])
     try:
         build(options.get("sizes", "build/sizing/amp_classab.json"), options.get("out", "build/gds"),
               [name for name in names.split(",") if name], options.get("kit", "ihp-sg13g2"))

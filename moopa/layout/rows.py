@@ -7,6 +7,7 @@ DUMMY = "dummy"
 LABEL = ("Exchange0", "text")
 STRAP_WIDTH = 300
 STRAP_PITCH = 600
+PIN_LENGTH = 4 * STRAP_WIDTH
 CLEARANCE = 300
 RING_MARGIN = 500
 COLUMN_OVERLAP = 100
@@ -101,10 +102,11 @@ class UnitLayout:
         for y in (low, high):
             self.d.box(via, x - self.via // 2, y - self.via // 2, x + self.via // 2, y + self.via // 2)
 
-    def draw_straps(self, labelled_row=0, hidden=(), labelled=None):
+    def draw_straps(self, labelled_row=0, hidden=(), labelled=None, right_pins=()):
         """Draw every strap on Metal2 and label the straps of one row as ports, apart from the hidden nets.
 
-        labelled, where given, names the nets to label instead, in whichever row their strap lies.
+        labelled, where given, names the nets to label instead, in whichever row their strap lies. A port
+        pin lies at the left end of its strap, or at the right end for the nets in right_pins.
         """
         d = self.d
         reach = self.via // 2 + self.via_enclosure
@@ -115,7 +117,10 @@ class UnitLayout:
             if wanted:
                 boxes[net] = box
         for net, box in boxes.items():
-            pin = pya.Box(box.left, box.bottom, min(box.right, box.left + 4 * STRAP_WIDTH), box.top)
+            if net in right_pins:
+                pin = pya.Box(max(box.left, box.right - PIN_LENGTH), box.bottom, box.right, box.top)
+            else:
+                pin = pya.Box(box.left, box.bottom, min(box.right, box.left + PIN_LENGTH), box.top)
             d.port("Metal2", net, pin)
 
     # Ring and dummies

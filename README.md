@@ -11,6 +11,8 @@ The amplifier is sized by a script from gm/ID tables of the kit's own models, an
 | `diffpair_cross` | layout and netlist | M1 and M2 in two rows, A B over B A, with a dummy at both ends of each row |
 | `mirror_nmos` | layout and netlist | The NMOS mirror M10, M11 in one row A B B A, with a dummy at each end, in a substrate ring |
 | `mirror_pmos` | layout and netlist | The folded PMOS sources M4, M5 in one interdigitated row, with a dummy at each end, in an NWell ring |
+| `rppd_pair` | layout and netlist | The FFT bench's resistors RIN and RFB, interleaved in one row of rppd segments, in a substrate ring |
+| `rb` | layout and netlist | The bias resistor RB as one row of rppd segments, in a substrate ring |
 
 ## The amplifier
 
@@ -88,6 +90,20 @@ The gates are joined on one Metal2 strap above the row. Below the row each devic
 | `vss` or `vdd` | Metal1 | guard ring and dummies, the body of the devices |
 
 The pair and the mirror share the drawing of rows, gate bars, straps, dummies and rings (`moopa/layout/rows.py` and `moopa/layout/guard_ring.py`).
+
+## The resistors
+
+`moopa/layout/resistor.py` draws a resistor as equal straight segments of the kit's `rppd` PCell, side by side in one row and joined in series on metal. In the sizes file each resistor gives the width `w` and length `l` of one segment and the count of segments (`segments`). A matched pair is interleaved as A B B A A B B A and so on, so that both centroids lie at the middle of the row, and a resistor drawn alone takes consecutive segments. Both resistors of a pair must share the segment size and the count, and the count a side must be even. A width under Rppd.a, a length under the PCell's Lmin (0.5 um each) or a size off the 10 nm grid stops the generator with the resistor's name and the rule.
+
+The segments are placed at one pitch, dummies included, at the least poly space (Gat.b), where the pSD, SalBlock and EXTBlock of neighbours merge. Each end of the row holds a dummy segment with both heads tied to the ring on Metal1, so LVS drops it as a shorted device. The body of every segment is the substrate, which the ring ties to vss. The rows, straps and ring are drawn by the same code as those of the pair and the mirror.
+
+Every head rises on Metal1 to a Via1 on a Metal2 track. Each resistor has a track of its own above the row and one below, and its segments are joined in the order of the row, alternately over the top and the bottom heads. In a pair, RIN takes the inner track above and RFB the inner track below. Both ports of a resistor run along its track past the dummies, and the pins of every resistor lie at the same places at the two ends of the row. Both paths of a pair therefore hold the same length of Metal2 and of Metal1 risers, and one Via1 for each head. They differ only in where the length lies, because RIN's joins over the top span three pitches and those under the bottom one, and RFB's the other way round.
+
+| Port | Metal | Net |
+| --- | --- | --- |
+| `a1`, `a2` | Metal2 | ends of the first resistor (RIN in `rppd_pair`, RB in `rb`) |
+| `b1`, `b2` | Metal2 | ends of RFB, in `rppd_pair` only |
+| `vss` | Metal1 | substrate ring, dummies and the bodies of the segments |
 
 ## The layout check
 
