@@ -19,6 +19,9 @@ PREFIXES = (("t", 1e12), ("g", 1e9), ("meg", 1e6), ("k", 1e3), ("", 1.0), ("m", 
             ("n", 1e-9), ("p", 1e-12), ("f", 1e-15))
 RELATIVE_TOLERANCE = 1e-9
 
+# Models whose numbered instances are segments in series, each with nets of its own, rather than units in parallel
+SEGMENTED = ("rppd",)
+
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?(meg|[fpnumkgt])?", re.IGNORECASE)
 NAME = re.compile(r"[a-z_][a-z0-9_]*", re.IGNORECASE)
 TOKEN = re.compile(r"\{[^{}]*\}|'[^']*'|=|[^\s={}']+|\S")
@@ -257,10 +260,10 @@ def read_netlist(path, params=None):
         if instance.lower() in first_seen:
             raise MatchError("%s: instance %s is already in %s" % (where, instance, first_seen[instance.lower()]))
         first_seen[instance.lower()] = where
-        name = UNIT_SUFFIX.sub("", instance[1:])
+        model, nets, values, units = unit(tokens, known, where)
+        name = instance[1:] if model in SEGMENTED else UNIT_SUFFIX.sub("", instance[1:])
         if not name:
             raise MatchError("%s: instance %s names no device" % (where, instance))
-        model, nets, values, units = unit(tokens, known, where)
         device = devices.get(name.lower())
         if device is None:
             devices[name.lower()] = Device(name, model, nets, values, units, instance)

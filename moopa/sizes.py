@@ -10,7 +10,7 @@ TYPES = ("nmos", "pmos")
 FIELDS = {"type": str, "w_unit": (int, float), "l": (int, float), "units": int, "fingers": int}
 PASSIVE_FIELDS = {
     "capacitors": {"w": (int, float), "l": (int, float), "units": int},
-    "resistors": {"w": (int, float), "l": (int, float)},
+    "resistors": {"w": (int, float), "l": (int, float), "segments": int},
 }
 
 

@@ -1,4 +1,5 @@
 # Shared fixtures
+import json
 import os
 import shutil
 import subprocess
@@ -40,6 +41,13 @@ def run_netlist(sizes, out, cells=None):
     command = [sys.executable, "-m", "moopa.netlist", "--sizes", str(sizes), "--out", str(out),
                "--cells", ",".join(cells)]
     return subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
+
+
+@pytest.fixture(scope="session")
+def sized():
+    """The sizes file that make sizing writes."""
+    assert SIZED.is_file(), "%s is missing; make sizing writes it" % SIZED.relative_to(ROOT)
+    return json.loads(SIZED.read_text())
 
 
 @pytest.fixture(scope="session")

@@ -48,16 +48,16 @@ def differing(out):
 def test_equal_netlists_agree(capsys):
     status, out, err = run(capsys)
     assert status == 0
-    assert out.splitlines()[-1] == "match: all 10 devices agree"
+    assert out.splitlines()[-1] == "match: all 11 devices agree"
     assert not err
 
 
 def test_progress_for_each_netlist(capsys):
     out = run(capsys)[1]
     lines = out.splitlines()
-    for role, path, instances in (("reference", REFERENCE, 18), ("schematic", SCHEMATIC, 10)):
+    for role, path, instances in (("reference", REFERENCE, 19), ("schematic", SCHEMATIC, 11)):
         assert "reading %s netlist %s" % (role, path) in lines
-        assert "%s: %d instances, 10 devices, subcircuit fold" % (path, instances) in lines
+        assert "%s: %d instances, 11 devices, subcircuit fold" % (path, instances) in lines
     assert lines.index("reading reference netlist %s" % REFERENCE) < lines.index(
         "reading schematic netlist %s" % SCHEMATIC)
 
@@ -67,16 +67,26 @@ def test_entry_point():
     result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
     print(result.stdout + result.stderr)
     assert result.returncode == 0
-    assert result.stdout.splitlines()[-1] == "match: all 10 devices agree"
+    assert result.stdout.splitlines()[-1] == "match: all 11 devices agree"
 
 
 # Device differences
-def test_changed_width_names_the_device(capsys, tmp_path):
-    params = edited(PARAMS, tmp_path, {"w_M5=13.66u": "w_M5=12u"})
-    status, out, _ = run(capsys, params=params)
+ONE_DIFFERENCE = {
+    "changed width": ("params", {"w_M5=13.66u": "w_M5=12u"}, "M5",
+                      "M5: w is 13.66u in the reference and 12u in the schematic"),
+    "segment on the wrong net": ("schematic", {"XRB_2 rb1 vss vss": "XRB_2 sb vss vss"}, "RB_2",
+                                 "RB_2: terminal 1 is rb1 in the reference and sb in the schematic"),
+}
+
+
+@pytest.mark.parametrize("case", list(ONE_DIFFERENCE))
+def test_one_difference_names_the_device(capsys, tmp_path, case):
+    role, replacements, device, message = ONE_DIFFERENCE[case]
+    path = edited({"params": PARAMS, "schematic": SCHEMATIC}[role], tmp_path, replacements)
+    status, out, _ = run(capsys, **{role: path})
     assert status == 1
-    assert differing(out) == ["M5"]
-    assert "M5: w is 13.66u in the reference and 12u in the schematic" in out.splitlines()
+    assert differing(out) == [device]
+    assert message in out.splitlines()
 
 
 def test_swapped_gates_name_exactly_the_pair(capsys, tmp_path):
@@ -154,6 +164,16 @@ def test_conflicting_parameter_is_an_error(capsys, tmp_path):
     assert "parameter w_M5=12u was defined as 13.66u before" in err
 
 
+# Resistor segments
+def test_one_resistor_for_two_segments_names_each(capsys, tmp_path):
+    schematic = edited(SCHEMATIC, tmp_path, {"XRB_1 sb rb1 vss": "XRB sb vss vss",
+                                             "XRB_2 rb1 vss vss rppd w={w_RB} l={l_RB} m=1 b=0\n": ""})
+    status, out, _ = run(capsys, schematic=schematic)
+    assert status == 1
+    assert differing(out) == ["RB_1", "RB_2", "RB"]
+    assert "RB_1: missing from the schematic" in out.splitlines()
+
+
 def test_compare_lists_each_difference():
     params = match.read_params(PARAMS)
     reference = match.read_netlist(REFERENCE, params)
@@ -177,6 +197,15 @@ def test_renamed_internal_net_passes(capsys, tmp_path, swapped):
     assert "renamed nets matched by connection: %s" % ("net3 to f1" if swapped else "f1 to net3") in out
 
 
+@pytest.mark.parametrize("swapped", [False, True])
+def test_renamed_net_between_segments_passes(capsys, tmp_path, swapped):
+    schematic = edited(SCHEMATIC, tmp_path, {"XRB_1 sb rb1": "XRB_1 sb net7", "XRB_2 rb1 vss": "XRB_2 net7 vss"})
+    reference, schematic = (schematic, REFERENCE) if swapped else (REFERENCE, schematic)
+    status, out, _ = run(capsys, reference, schematic)
+    assert status == 0
+    assert "renamed nets matched by connection: %s" % ("net7 to rb1" if swapped else "rb1 to net7") in out
+
+
 def test_mapping_tie_is_the_same_in_both_orders(capsys):
     joined, split = FOLDER / "tie_joined.spice", FOLDER / "tie_split.spice"
     status, out, _ = run(capsys, joined, split, None)
@@ -192,7 +221,7 @@ def test_missing_port_fails(capsys, tmp_path):
     status, out, _ = run(capsys, schematic=schematic)
     assert status == 1
     assert "subcircuit fold: port out is missing from the schematic" in out.splitlines()
-    assert out.splitlines()[-1] == "match: the subcircuit header differs, and 0 of 10 devices differ"
+    assert out.splitlines()[-1] == "match: the subcircuit header differs, and 0 of 11 devices differ"
 
 
 # Inputs the check can't read

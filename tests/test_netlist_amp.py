@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from conftest import CASES, ROOT, SIZED, run_netlist
+from conftest import CASES, SIZED, run_netlist
 from moopa import netlist
 from moopa.sizes import SizeError
 
@@ -17,12 +17,6 @@ MODELS = {
     "cap_cmim": (2, {"w", "l"}),
     "rppd": (3, {"w", "l"}),
 }
-
-
-@pytest.fixture(scope="module")
-def sized():
-    assert SIZED.is_file(), "%s is missing; make sizing writes it" % SIZED.relative_to(ROOT)
-    return json.loads(SIZED.read_text())
 
 
 @pytest.fixture(scope="module")
@@ -107,18 +101,42 @@ def test_every_sized_part_is_rendered(rendered, sized):
             assert values["ng"] == device["fingers"], key
         claimed.update(found)
 
-    # Check the capacitor arrays and the resistor
-    for section, model in (("capacitors", "cap_cmim"), ("resistors", "rppd")):
-        for name, part in sized[section].items():
+    # Check the capacitor arrays and the resistor, whose units are its segments
+    for section, model, names, count in (("capacitors", "cap_cmim", netlist.AMPLIFIER_CAPACITORS, "units"),
+                                         ("resistors", "rppd", netlist.AMPLIFIER_RESISTORS, "segments")):
+        for name in names:
+            part = sized[section][name]
             found = copies(instances, name)
-            assert len(found) == part.get("units", 1), "%s: %d instances" % (name, len(found))
+            assert len(found) == part[count], "%s: %d instances, %d %s" % (name, len(found), part[count], count)
             for key, instance in found.items():
                 assert instance["model"] == model, key
                 assert instance["values"] == pytest.approx({"w": part["w"], "l": part["l"]}), key
             claimed.update(found)
     print("%d devices, %d capacitor arrays and %d resistors in %d instances"
-          % (len(sized["devices"]), len(sized["capacitors"]), len(sized["resistors"]), len(instances)))
+          % (len(sized["devices"]), len(netlist.AMPLIFIER_CAPACITORS), len(netlist.AMPLIFIER_RESISTORS),
+             len(instances)))
     assert set(instances) == claimed
+
+
+def test_rb_segments_run_in_series_from_sb_to_vss(rendered, sized):
+    segments = sized["resistors"]["RB"]["segments"]
+    instances = parse(rendered)[1]
+    chain = [instances["XRB_%d" % number]["nodes"] for number in range(1, segments + 1)]
+    for number, nodes in enumerate(chain, 1):
+        print("XRB_%d %s" % (number, " ".join(nodes)))
+    assert chain[0][0] == "sb" and chain[-1][1] == "vss"
+    assert all(nodes[2] == "vss" for nodes in chain)
+    inner = [nodes[1] for nodes in chain[:-1]]
+    assert inner == [nodes[0] for nodes in chain[1:]]
+    assert len(set(inner)) == segments - 1 and not set(inner) & {"sb", "vss"}
+
+
+def test_miller_bottom_plates_are_on_out(rendered):
+    instances = parse(rendered)[1]
+    for name, top in (("CM1", "f2"), ("CM2", "s9")):
+        found = copies(instances, name)
+        print("%s: %s" % (name, sorted({" ".join(instance["nodes"]) for instance in found.values()})))
+        assert found and all(instance["nodes"] == [top, "out"] for instance in found.values())
 
 
 def without(sized, folder, section, name=None):

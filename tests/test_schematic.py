@@ -58,8 +58,8 @@ def test_schematic_matches_the_sizing(rendered, tmp_path, capsys):
     code, output, named = compare(rendered, netlist, capsys)
     assert code == 0, output
     assert "reading reference netlist" in output and "reading schematic netlist" in output
-    assert re.search(r"amp_classab\.xschem\.spice: 38 instances, 38 devices, subcircuit amp_classab", output)
-    assert output.strip().endswith("match: all 38 devices agree")
+    assert re.search(r"amp_classab\.xschem\.spice: 41 instances, 41 devices, subcircuit amp_classab", output)
+    assert output.strip().endswith("match: all 41 devices agree")
 
 
 def test_changed_width_is_named(rendered, tmp_path, capsys):
@@ -83,17 +83,30 @@ def test_swapped_pair_gates_are_named(rendered, tmp_path, capsys):
     assert "M1: terminal g is inn in the reference and inp in the schematic" in output
 
 
-def test_left_out_device_is_named(rendered, tmp_path, capsys):
+@pytest.mark.parametrize("device", ["MCNB", "RB_4"])
+def test_left_out_device_is_named(rendered, tmp_path, capsys, device):
     def drop(text):
-        lines = [line for line in text.splitlines() if "{name=MCNB " not in line]
+        lines = [line for line in text.splitlines() if "{name=%s " % device not in line]
         assert len(lines) == len(text.splitlines()) - 1
         return "\n".join(lines) + "\n"
 
     netlist = netlist_copy(tmp_path, drop)
     code, output, named = compare(rendered, netlist, capsys)
     assert code == 1
-    assert named == ["MCNB"]
-    assert "MCNB: missing from the schematic" in output
+    assert named == [device]
+    assert "%s: missing from the schematic" % device in output
+
+
+def test_swapped_miller_plates_are_named(rendered, tmp_path, capsys):
+    def swap(text):
+        text = replace_once(text, "{name=l94 sig_type=std_logic lab=f2}", "{name=l94 sig_type=std_logic lab=out}")
+        return replace_once(text, "{name=l95 sig_type=std_logic lab=out}", "{name=l95 sig_type=std_logic lab=f2}")
+
+    netlist = netlist_copy(tmp_path, swap)
+    code, output, named = compare(rendered, netlist, capsys)
+    assert code == 1
+    assert named == ["CM1"]
+    assert "CM1: terminal plus is f2 in the reference and out in the schematic" in output
 
 
 def test_unit_count_is_compared(rendered, tmp_path, capsys):

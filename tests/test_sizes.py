@@ -1,7 +1,10 @@
 # Size checks of the generators
+import json
+import re
+
 import pytest
 
-from moopa.sizes import Device, SizeError, check_pair, check_unit
+from moopa.sizes import Device, SizeError, check_pair, check_unit, load_passives
 
 LEAST_LENGTH = 0.13
 
@@ -49,3 +52,26 @@ def test_odd_count_on_side_b_is_refused():
 
 def test_unequal_widths_are_drawn():
     check_pair(unit(w_unit=10.0), unit("M2", w_unit=8.0), LEAST_LENGTH)
+
+
+def resistors_file(folder, **entry):
+    path = folder / "amp_classab.json"
+    path.write_text(json.dumps({"resistors": {"RB": entry}}))
+    return path
+
+
+def test_resistor_of_four_segments_is_read(tmp_path):
+    path = resistors_file(tmp_path, w=0.5, l=18.87, segments=4)
+    assert load_passives(path, "resistors") == {"RB": {"w": 0.5, "l": 18.87, "segments": 4}}
+
+
+@pytest.mark.parametrize("segments", [None, 0, 2.5, 4.0, "4"])
+def test_resistor_without_a_whole_positive_segment_count_is_refused(tmp_path, segments):
+    entry = {"w": 0.5, "l": 18.87}
+    if segments is not None:
+        entry["segments"] = segments
+    path = resistors_file(tmp_path, **entry)
+    expected = "%s: resistor RB needs a positive 'segments', not %r" % (path, segments)
+    print("segments %r must be refused with: %s" % (segments, expected))
+    with pytest.raises(SizeError, match=re.escape(expected)):
+        load_passives(path, "resistors")

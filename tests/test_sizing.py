@@ -131,6 +131,15 @@ def test_sizing_run_writes_drawable_devices(tables_folder, tmp_path, capsys):
     print("%d devices, every finger on the %g um grid and at least %g um"
           % (len(data["devices"]), FINGER_GRID_UM, MIN_FINGER_UM))
 
+    # Check the resistors and the ratio error of the feedback pair
+    for name, resistor in data["resistors"].items():
+        print("%s: %d segments of %g by %g um" % (name, resistor["segments"], resistor["w"], resistor["l"]))
+        steps = resistor["l"] / FINGER_GRID_UM
+        assert abs(steps - round(steps)) < 1e-6, "%s: segment of %g um is off the grid" % (name, resistor["l"])
+    assert data["resistors"]["RIN"] == data["resistors"]["RFB"]
+    assert data["resistors"]["RIN"]["segments"] % 2 == 0
+    assert data["matching"]["RIN/RFB"]["ratio_sigma_pct"] > 0
+
     # Check that every corner of the specification has its estimates
     names = [corner["name"] for corner in tomllib.loads(LIMITS.read_text())["corner"]]
     print("corners of the specification: %s" % ", ".join(names))
@@ -139,6 +148,33 @@ def test_sizing_run_writes_drawable_devices(tables_folder, tmp_path, capsys):
         estimate = data["estimates"][name]
         for figure in ("supply_current", "output_current", "dc_gain_db", "ugf_hz", "phase_margin_deg"):
             assert math.isfinite(estimate[figure]), "%s: %s is %r" % (name, figure, estimate[figure])
+
+
+def feedback_sizer(**changes):
+    intent = dict(amp_classab.INTENT, feedback=dict(amp_classab.INTENT["feedback"], **changes))
+    return amp_classab.Sizer(None, KitModels(), intent)
+
+
+def test_feedback_segments_give_the_resistance():
+    sizer = feedback_sizer(resistance=20e3, w=2, segments=4)
+    sizer.size_feedback()
+    resistor = sizer.resistors["RIN"]
+    total = resistor["segments"] * sizer.models.rppd(resistor["w"], resistor["l"], "typ", 27)
+    # Half a grid step on each of the four segments moves the string by up to 2.6 ohm
+    print("RIN: %d segments of %g by %g um, %.1f ohm" % (resistor["segments"], resistor["w"], resistor["l"], total))
+    assert sizer.resistors["RFB"] == resistor
+    assert total == pytest.approx(20e3, abs=2.6)
+
+
+def test_odd_feedback_segment_count_is_refused():
+    with pytest.raises(amp_classab.SizingError, match="RIN and RFB: 3 segments each can't be interleaved"):
+        feedback_sizer(segments=3).size_feedback()
+
+
+def test_resistance_under_its_contact_ends_is_refused():
+    # The two ends of a 2 um segment, 17.5 ohm each, exceed its share of 25 ohm
+    with pytest.raises(amp_classab.SizingError, match="4 rppd segments 2 um wide can't make 100 ohm"):
+        feedback_sizer(resistance=100).size_feedback()
 
 
 def run_ngspice(folder, deck):
@@ -159,15 +195,17 @@ def printed(output, name):
     return float(values[0])
 
 
+@pytest.mark.parametrize("name", ["RIN", "RB"])
 @pytest.mark.parametrize("corner, temp", [("typ", 27), ("wcs", 125)])
-def test_rppd_matches_ngspice(corner, temp, tmp_path):
-    expected = KitModels().rppd(0.5, 75, corner, temp)
+def test_rppd_segment_matches_ngspice(sized, name, corner, temp, tmp_path):
+    segment = sized["resistors"][name]
+    expected = KitModels().rppd(segment["w"], segment["l"], corner, temp)
     deck = "\n".join([
-        "* rppd of 0.5 by 75 um fed by 10 uA",
+        "* one rppd segment of %s, %g by %g um, fed by 10 uA" % (name, segment["w"], segment["l"]),
         ".lib cornerRES.lib res_%s" % corner,
         ".temp %d" % temp,
         "I1 0 a 10u",
-        "XR a 0 0 rppd w=0.5u l=75u",
+        "XR a 0 0 rppd w=%gu l=%gu" % (segment["w"], segment["l"]),
         ".control",
         "set num_threads=1",
         "op",
@@ -177,19 +215,20 @@ def test_rppd_matches_ngspice(corner, temp, tmp_path):
         "",
     ])
     simulated = printed(run_ngspice(tmp_path, deck), "v(a)") / 10e-6
-    print("rppd 0.5 by 75 um at %s, %d C: KitModels %.1f ohm, ngspice %.1f ohm, must agree within 0.5 %%"
-          % (corner, temp, expected, simulated))
+    print("%s segment of %g by %g um at %s, %d C: sheet and ends %.1f ohm, ngspice %.1f ohm, must agree within 0.5 %%"
+          % (name, segment["w"], segment["l"], corner, temp, expected, simulated))
     assert expected == pytest.approx(simulated, rel=0.005)
 
 
-def test_cmim_matches_ngspice(tmp_path):
-    expected = KitModels().cmim(8, 8, "typ")
+def test_cmim_unit_matches_ngspice(sized, tmp_path):
+    unit = sized["capacitors"]["CM1"]
+    expected = KitModels().cmim(unit["w"], unit["l"], "typ")
     frequency = 1e6
     deck = "\n".join([
-        "* cap_cmim of 8 by 8 um driven by 1 V AC",
+        "* one cap_cmim unit of CM1, %g by %g um, driven by 1 V AC" % (unit["w"], unit["l"]),
         ".lib cornerCAP.lib cap_typ",
         "VA a 0 dc 0 ac 1",
-        "XC a 0 cap_cmim w=8u l=8u",
+        "XC a 0 cap_cmim w=%gu l=%gu" % (unit["w"], unit["l"]),
         ".control",
         "set num_threads=1",
         "ac lin 1 %g %g" % (frequency, frequency),
@@ -200,9 +239,67 @@ def test_cmim_matches_ngspice(tmp_path):
     ])
     # The current flows into VA's negative terminal, so its imaginary part is negative
     simulated = -printed(run_ngspice(tmp_path, deck), "imag(i(va))") / (2 * math.pi * frequency)
-    print("cap_cmim 8 by 8 um at typ: KitModels %.2f fF, ngspice %.2f fF, must agree within 1 %%"
-          % (expected * 1e15, simulated * 1e15))
+    print("cap_cmim unit of CM1, %g by %g um at typ: area and perimeter %.2f fF, ngspice %.2f fF, "
+          "must agree within 1 %%" % (unit["w"], unit["l"], expected * 1e15, simulated * 1e15))
     assert expected == pytest.approx(simulated, rel=0.01)
+
+
+# Sample sigma of n normal samples has a relative standard error of 1 / sqrt(2 (n - 1)), 3.5 % at 400 samples,
+# so the Monte Carlo sigma is held to the estimate within four of those (14 %).
+MONTE_CARLO_SAMPLES = 400
+MONTE_CARLO_TOLERANCE = 4 / math.sqrt(2 * (MONTE_CARLO_SAMPLES - 1))
+
+
+def string_lines(name, resistor, top):
+    """Instance lines of a resistor's segments in series from top to ground."""
+    nodes = [top] + ["%s_%d" % (top, number) for number in range(1, resistor["segments"])] + ["0"]
+    return ["X%s_%d %s %s 0 rppd w=%gu l=%gu" % (name, number, nodes[number - 1], nodes[number], resistor["w"],
+                                                 resistor["l"])
+            for number in range(1, resistor["segments"] + 1)]
+
+
+def test_feedback_ratio_sigma_matches_monte_carlo(sized, tmp_path):
+    pair = sized["resistors"]["RIN"], sized["resistors"]["RFB"]
+    estimate = sized["matching"]["RIN/RFB"]["ratio_sigma_pct"]
+    print("RIN and RFB: %d segments of %g by %g um each, Pelgrom ratio sigma %.4f %%"
+          % (pair[0]["segments"], pair[0]["w"], pair[0]["l"], estimate))
+
+    # Feed each string from its own source, and draw the kit's rppd mismatch at seeds 1 to N
+    # The kit's gauss() draws its values while the netlist is read, so mc_source reads it again at each seed.
+    deck = "\n".join([
+        "* RIN and RFB of the sizing with the kit's rppd mismatch, seeds 1 to %d" % MONTE_CARLO_SAMPLES,
+        ".lib cornerRES.lib res_typ_mismatch",
+        "IIN 0 in 10u",
+        *string_lines("RIN", pair[0], "in"),
+        "IFB 0 fb 10u",
+        *string_lines("RFB", pair[1], "fb"),
+        ".control",
+        "set num_threads=1",
+        "let seed = 1",
+        "while seed <= %d" % MONTE_CARLO_SAMPLES,
+        "setseed $&seed",
+        "mc_source",
+        "op",
+        "print v(in)/v(fb)",
+        "let seed = seed + 1",
+        "end",
+        ".endc",
+        ".end",
+        "",
+    ])
+    folder = tmp_path / "monte_carlo"
+    folder.mkdir()
+    output = run_ngspice(folder, deck)
+    ratios = np.array([float(line.split("=")[1]) for line in output.splitlines()
+                       if line.strip().startswith("v(in)/v(fb) =")])
+    assert len(ratios) == MONTE_CARLO_SAMPLES, output[-2000:]
+    simulated = np.std(ratios, ddof=1) / np.mean(ratios) * 100
+    print("Monte Carlo of %d seeds: ratio mean %.5f, sigma %.4f %%; estimate %.4f %%, simulation over estimate "
+          "%.3f, must lie within %.1f %%" % (len(ratios), np.mean(ratios), simulated, estimate,
+                                             simulated / estimate, MONTE_CARLO_TOLERANCE * 100))
+    assert estimate == pytest.approx(KitModels().rppd_sigma(pair[0]["w"], pair[0]["l"], pair[0]["segments"])
+                                     * math.sqrt(2) * 100, rel=1e-9)
+    assert simulated == pytest.approx(estimate, rel=MONTE_CARLO_TOLERANCE)
 
 
 def test_rc_pole_of_the_small_signal_model():

@@ -32,10 +32,12 @@ N 400 -495 440 -495 {}
 N 440 -510 440 -495 {}
 N 440 -495 440 -420 {}
 N 440 -420 440 -360 {}
-N 440 -360 440 -210 {}
-N 440 -150 440 -120 {}
-N 440 -120 440 -90 {}
-N 440 -30 440 0 {}
+N 440 -360 440 -350 {}
+N 440 -290 440 -280 {}
+N 440 -220 440 -210 {}
+N 440 -150 440 -140 {}
+N 440 -80 440 -70 {}
+N 440 -10 440 0 {}
 N 660 -540 660 -570 {}
 N 660 -60 660 -30 {}
 N 660 -570 660 -600 {}
@@ -183,12 +185,18 @@ C {devices/lab_pin.sym} 20 -480 0 1 {name=l7 sig_type=std_logic lab=s3}
 C {devices/lab_pin.sym} 20 -240 0 1 {name=l8 sig_type=std_logic lab=st}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 -60 0 0 {name=MS1 l=\{l_MS1\} w=\{w_MS1\} ng=\{ng_MS1\} m=\{m_MS1\} model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 -540 0 0 {name=MB3 l=\{l_MB3\} w=\{w_MB3\} ng=\{ng_MB3\} m=\{m_MB3\} model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -180 0 0 {name=MB2 l=\{l_MB2\} w=\{w_MB2\} ng=\{ng_MB2\} m=\{m_MB2\} model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 400 -180 0 0 {name=l12 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 440 -180 0 1 {name=l13 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -320 0 0 {name=MB2 l=\{l_MB2\} w=\{w_MB2\} ng=\{ng_MB2\} m=\{m_MB2\} model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 400 -320 0 0 {name=l12 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 440 -320 0 1 {name=l13 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 440 -420 0 1 {name=l14 sig_type=std_logic lab=vbp}
-C {sg13g2_pr/rppd.sym} 440 -60 0 0 {name=RB model=rppd w=\{w_RB\} l=\{l_RB\} b=0 m=1 body=vss value="from the sizing" spiceprefix=X}
-C {devices/lab_pin.sym} 440 -120 0 1 {name=l16 sig_type=std_logic lab=sb}
+C {sg13g2_pr/rppd.sym} 440 -250 0 0 {name=RB_1 model=rppd w=\{w_RB\} l=\{l_RB\} b=0 m=1 body=vss value="from the sizing" spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 440 -180 0 0 {name=RB_2 model=rppd w=\{w_RB\} l=\{l_RB\} b=0 m=1 body=vss value="from the sizing" spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 440 -110 0 0 {name=RB_3 model=rppd w=\{w_RB\} l=\{l_RB\} b=0 m=1 body=vss value="from the sizing" spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 440 -40 0 0 {name=RB_4 model=rppd w=\{w_RB\} l=\{l_RB\} b=0 m=1 body=vss value="from the sizing" spiceprefix=X}
+C {devices/lab_pin.sym} 440 -280 0 0 {name=l16 sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 440 -210 0 0 {name=l99 sig_type=std_logic lab=rb1}
+C {devices/lab_pin.sym} 440 -140 0 0 {name=l100 sig_type=std_logic lab=rb2}
+C {devices/lab_pin.sym} 440 -70 0 0 {name=l101 sig_type=std_logic lab=rb3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 -540 0 0 {name=MB4 l=\{l_MB4\} w=\{w_MB4\} ng=\{ng_MB4\} m=\{m_MB4\} model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -540 0 0 {name=l18 sig_type=std_logic lab=vbp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 -60 0 0 {name=MB1 l=\{l_MB1\} w=\{w_MB1\} ng=\{ng_MB1\} m=\{m_MB1\} model=sg13_lv_nmos spiceprefix=X}
@@ -266,8 +274,8 @@ C {devices/lab_pin.sym} 3200 -540 0 0 {name=l90 sig_type=std_logic lab=gp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3220 -60 0 0 {name=MON l=\{l_MON\} w=\{w_MON\} ng=\{ng_MON\} m=\{m_MON\} model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3200 -60 0 0 {name=l92 sig_type=std_logic lab=gn}
 C {sg13g2_pr/cap_cmim.sym} 3660 -450 0 0 {name=CM1 model=cap_cmim w=\{w_CM1\} l=\{l_CM1\} m=\{m_CM1\} spiceprefix=X}
-C {devices/lab_pin.sym} 3660 -480 0 0 {name=l94 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 3660 -420 0 0 {name=l95 sig_type=std_logic lab=f2}
+C {devices/lab_pin.sym} 3660 -480 0 0 {name=l94 sig_type=std_logic lab=f2}
+C {devices/lab_pin.sym} 3660 -420 0 0 {name=l95 sig_type=std_logic lab=out}
 C {sg13g2_pr/cap_cmim.sym} 3660 -150 0 0 {name=CM2 model=cap_cmim w=\{w_CM2\} l=\{l_CM2\} m=\{m_CM2\} spiceprefix=X}
-C {devices/lab_pin.sym} 3660 -180 0 0 {name=l97 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 3660 -120 0 0 {name=l98 sig_type=std_logic lab=s9}
+C {devices/lab_pin.sym} 3660 -180 0 0 {name=l97 sig_type=std_logic lab=s9}
+C {devices/lab_pin.sym} 3660 -120 0 0 {name=l98 sig_type=std_logic lab=out}

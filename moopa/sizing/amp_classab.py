@@ -37,7 +37,10 @@ INTENT = {
     "cascode_bias": {"pmos_replica_units": 2, "pmos_density_ratio": 14,
                      "nmos_replica_share": 0.8, "nmos_density_ratio": 25},
     "miller": {"ugf": 25e6, "unit": 8},
-    "rb_width": 0.5,
+    # Each further segment of RB adds two contact ends, whose temperature coefficient is not the body's
+    "rb": {"w": 0.5, "segments": 4},
+    # The FFT bench's feedback pair is 2 um wide to hold the sigma of its ratio near 0.13 %
+    "feedback": {"resistance": 20e3, "w": 2, "segments": 4},
     "startup": {"MS1": ("nmos", 1.0, 0.5), "MS3": ("pmos", 0.3, 10), "MS4": ("pmos", 0.3, 10)},
     "startup_pull_down_units": 2,
 }
@@ -104,6 +107,7 @@ class Sizer:
         self.devices = {}
         self.capacitors = {}
         self.resistors = {}
+        self.matching = {}
 
     # Table access
     def lookup(self, device_type, process, temp, device, by, value, out, vds=0.6, vsb=0.0):
@@ -200,10 +204,11 @@ class Sizer:
         self.size_class_ab(cascode)
 
         # Size RB so that the core carries the unit current
-        resistance = self.core_resistance(unit_current)
-        width = intent["rb_width"]
-        length = round(self.models.rppd_length(resistance, width) / FINGER_GRID_UM) * FINGER_GRID_UM
-        self.resistors["RB"] = {"w": width, "l": round(length, 3)}
+        spec = intent["rb"]
+        self.resistors["RB"] = self.segmented(self.core_resistance(unit_current), spec["w"], spec["segments"])
+
+        # Size the feedback pair of the FFT bench
+        self.size_feedback()
 
         # Size each Miller capacitor for the unity-gain frequency at tt
         point = corner_table.corners()[0]
@@ -212,6 +217,35 @@ class Sizer:
         count = max(1, round(gm1 / (2 * math.pi * intent["miller"]["ugf"]) / 2 / self.models.cmim(unit, unit, "typ")))
         for name in ("CM1", "CM2"):
             self.capacitors[name] = {"w": unit, "l": unit, "units": count}
+
+    def size_feedback(self):
+        """The feedback pair of the FFT bench, and the ratio error of its two resistors."""
+        spec = self.intent["feedback"]
+        if spec["segments"] % 2:
+            raise SizingError("RIN and RFB: %d segments each can't be interleaved A B B A; the count must be even"
+                              % spec["segments"])
+        for name in ("RIN", "RFB"):
+            self.resistors[name] = self.segmented(spec["resistance"], spec["w"], spec["segments"])
+        self.matching["RIN/RFB"] = {"ratio_sigma_pct": self.ratio_sigma("RIN", "RFB") * 100}
+
+    def segmented(self, resistance, width, segments):
+        """A resistor of equal straight rppd segments in series, with the segment length on the 10 nm grid."""
+        length = self.models.rppd_length(resistance / segments, width)
+        if not length > 0:
+            raise SizingError("%d rppd segments %g um wide can't make %.4g ohm; their contact ends alone exceed it"
+                              % (segments, width, resistance))
+        length = round(length / FINGER_GRID_UM) * FINGER_GRID_UM
+        return {"w": width, "l": round(length, 3), "segments": segments}
+
+    def resistance(self, name, point):
+        """Series resistance of every segment of a resistor at a point."""
+        resistor = self.resistors[name]
+        return resistor["segments"] * self.models.rppd(resistor["w"], resistor["l"], point.res, point.temp)
+
+    def ratio_sigma(self, first, second):
+        """Relative one sigma of the ratio of two resistors from the kit's rppd mismatch."""
+        return math.hypot(*(self.models.rppd_sigma(self.resistors[name]["w"], self.resistors[name]["l"],
+                                                   self.resistors[name]["segments"]) for name in (first, second)))
 
     def width_vgs(self, device_type, current, spec, guess):
         probe = Device("probe", device_type, 5, spec["l"], 1, 1)
@@ -354,8 +388,7 @@ class Sizer:
         """Current of the core at a point, from RB at its corner and temperature."""
         mb1 = self.devices["MB1"]
         mb2 = self.devices["MB2"]
-        rb = self.resistors["RB"]
-        resistance = self.models.rppd(rb["w"], rb["l"], point.res, point.temp)
+        resistance = self.resistance("RB", point)
         process = point.device_process("nmos")
 
         def gap(current):
@@ -456,14 +489,13 @@ class Sizer:
         tail = COMMON_MODE - self.operate_simple("nmos", point, self.devices["M1"], currents["M1"], 0.5, 0.3)[0]
         vgs_mon = self.operate_simple("nmos", point, self.devices["MON"], currents["MON"], half_supply)[0]
         vgs_mdn1 = self.operate_simple("nmos", point, self.devices["MDN1"], currents["MDN1"], 0.4)[0]
-        rb = self.resistors["RB"]
         voltage = {name: (0.6, 0.0) for name in currents}
         voltage.update({
             "M1": (0.5, tail), "M2": (0.5, tail), "M3": (tail, 0.0), "M4": (0.25, 0.0),
             "M5": (0.25, 0.0), "M6": (0.3, 0.25), "M7": (0.3, 0.25), "M8": (0.2, 0.25), "M9": (0.3, 0.25),
             "M10": (0.25, 0.0), "M11": (0.25, 0.0), "MAP": (0.2, 0.0), "MAN": (0.2, vgs_mon),
             "MDN2": (0.4, vgs_mdn1), "MOP": (half_supply, 0.0), "MON": (half_supply, 0.0),
-            "MB2": (0.6, currents["MB2"] * self.models.rppd(rb["w"], rb["l"], point.res, point.temp)),
+            "MB2": (0.6, currents["MB2"] * self.resistance("RB", point)),
         })
         if devices is None:
             return voltage
@@ -639,6 +671,20 @@ def overview(evaluations):
     return lines
 
 
+def resistors(sizer):
+    """One line a resistor with its segments and resistance, and the estimated ratio errors."""
+    lines = ["%-18s %8s %6s %8s %9s" % ("resistor", "segments", "w", "l", "R at typ")]
+    lines.append("%-18s %8s %6s %8s %9s" % ("", "", "um", "um", "kOhm"))
+    for name, resistor in sizer.resistors.items():
+        resistance = resistor["segments"] * sizer.models.rppd(resistor["w"], resistor["l"], "typ", 27)
+        lines.append("%-18s %8d %6g %8g %9.3f" % (name, resistor["segments"], resistor["w"], resistor["l"],
+                                                  resistance / 1e3))
+    for pair, figures in sizer.matching.items():
+        lines.append("%s ratio sigma %.3f %% (one sigma, Pelgrom from the kit's rppd mismatch)"
+                     % (pair, figures["ratio_sigma_pct"]))
+    return lines
+
+
 def write(path, sizer, evaluations):
     """The sizes file that the generators and templates read."""
     data = {
@@ -649,6 +695,7 @@ def write(path, sizer, evaluations):
                     for name, device in sizer.devices.items()},
         "capacitors": sizer.capacitors,
         "resistors": sizer.resistors,
+        "matching": sizer.matching,
         "estimates": {
             result.point.name: {
                 "supply_current": result.supply_current, "output_current": result.split.output,
@@ -696,6 +743,9 @@ def main(argv=None):
 
     print()
     for line in overview(evaluations):
+        print(line)
+    print()
+    for line in resistors(sizer):
         print(line)
     rows = check(evaluations)
     print()

@@ -1,4 +1,5 @@
 # Model values read from the kit
+import math
 import re
 from dataclasses import dataclass
 
@@ -15,6 +16,13 @@ class Mismatch:
     current: float    # um, one sigma of the current factor times sqrt(W L)
     width: float      # um, one sigma of W
     length: float     # um, one sigma of L
+
+
+@dataclass(frozen=True)
+class ResistorMismatch:
+    sheet: float      # % um, one sigma of the sheet resistance times sqrt(W L)
+    width: float      # um, one sigma of W times sqrt(L)
+    length: float     # um, one sigma of L times sqrt(W)
 
 
 class KitModels:
@@ -40,6 +48,14 @@ class KitModels:
         self.rppd_end = self._param(rppd, "rzspec")
         self.rppd_tc1 = self._param(rppd, "tc1")
         self.rppd_tc2 = self._param(rppd, "tc2")
+        self.rppd_end_tc1 = self._param(rppd, "tc1rc")
+
+        # Read the rppd mismatch of R3-CMC, which the mismatch library switches on
+        rppd = self._subcircuit(self._read("resistors_mod_mismatch.lib"), "rppd")
+        if self._param(rppd, "sw_mman") != 1:
+            raise ModelError("resistors_mod_mismatch.lib does not switch on the mismatch of rppd (sw_mman)")
+        self.rppd_mismatch = ResistorMismatch(self._param(rppd, "smm_rsh"), self._param(rppd, "smm_w"),
+                                              self._param(rppd, "smm_l"))
 
         # Read the MIM capacitance per area of each corner and per perimeter
         corners = self._read("cornerCAP.lib")
@@ -82,18 +98,36 @@ class KitModels:
         except ValueError:
             raise ModelError("kit model value %s is not a number (%s)" % (name, found.group(1)))
 
+    def rppd_body(self, w, l, corner="typ"):
+        """Resistance in ohms at 27 C of a straight rppd of w and l in um between its contact ends."""
+        return self.rppd_sheet[corner] * l / (w + self.rppd_width_gain + self.rppd_xw)
+
     def rppd(self, w, l, corner, temp):
-        """Resistance in ohms of a straight rppd of w and l in um."""
-        sheet = self.rppd_sheet[corner]
-        body = sheet * l / (w + self.rppd_width_gain + self.rppd_xw)
+        """Resistance in ohms of a straight rppd of w and l in um, both contact ends included."""
         ends = 2 * self.rppd_end / (w * 1e-6)
         delta = temp - 27
-        return body * (1 + self.rppd_tc1 * delta + self.rppd_tc2 * delta ** 2) + ends
+        return (self.rppd_body(w, l, corner) * (1 + self.rppd_tc1 * delta + self.rppd_tc2 * delta ** 2)
+                + ends * (1 + self.rppd_end_tc1 * delta))
 
     def rppd_length(self, resistance, w, corner="typ"):
         """Length in um of a straight rppd of width w with the given resistance at 27 C."""
         ends = 2 * self.rppd_end / (w * 1e-6)
         return (resistance - ends) * (w + self.rppd_width_gain + self.rppd_xw) / self.rppd_sheet[corner]
+
+    def rppd_sigma(self, w, l, segments):
+        """Relative one sigma at typ, 27 C of equal straight rppd segments of w and l in um joined in series.
+
+        R3-CMC varies each segment on its own. The sheet resistance moves by smm_rsh / sqrt(L W) percent,
+        W by smm_w / sqrt(L) and L by smm_l / sqrt(W), where W is the width that the kit's subcircuit hands
+        the model (drawn plus its width gain) and L the drawn length. The contact ends don't vary.
+        """
+        mismatch = self.rppd_mismatch
+        model_width = w + self.rppd_width_gain
+        variance = ((0.01 * mismatch.sheet) ** 2 / (l * model_width)
+                    + mismatch.width ** 2 / (l * (model_width + self.rppd_xw) ** 2)
+                    + mismatch.length ** 2 / (model_width * l ** 2))
+        body = self.rppd_body(w, l)
+        return body * math.sqrt(variance / segments) / self.rppd(w, l, "typ", 27)
 
     def cmim(self, w, l, corner):
         """Capacitance in F of one cap_cmim of w and l in um."""

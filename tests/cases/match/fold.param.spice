@@ -1,6 +1,7 @@
 * fold: sizes of the schematic's devices
 .param w_MB1=9.38u l_MB1=2u ng_MB1=2 m_MB1=1
-.param w_RB=0.5u l_RB=76.33u
+* RB: 2 segments in series, XRB_1 to XRB_2, each of w_RB and l_RB
+.param w_RB=0.5u l_RB=38.09u
 .param w_MB3=13.66u l_MB3=4u ng_MB3=2 m_MB3=1
 .param w_M1=9.16u l_M1=2u ng_M1=2 m_M1=3
 .param w_M2=9.16u l_M2=2u ng_M2=2 m_M2=3

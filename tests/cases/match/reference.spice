@@ -4,7 +4,8 @@
 
 * Bias
 XMB1 vbn vbn sb vss sg13_lv_nmos w=9.38u l=2u ng=2
-XRB sb vss vss rppd w=0.5u l=76.33u
+XRB_1 sb rb1 vss rppd w=0.5u l=38.09u
+XRB_2 rb1 vss vss rppd w=0.5u l=38.09u
 XMB3 vbp vbp vdd vdd sg13_lv_pmos w=13.66u l=4u ng=2
 
 * Input pair and tail

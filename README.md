@@ -14,7 +14,7 @@ The amplifier is sized by a script from gm/ID tables of the kit's own models, an
 
 ## The amplifier
 
-An NMOS input pair (M1, M2) with its tail M3 is folded into PMOS sources (M4, M5) and PMOS cascodes (M6, M7), which feed a cascoded NMOS mirror (M8 to M11). The output devices MOP and MON are driven from the two ends of the summing branch, and a floating class-AB control (MAP, MAN) sets their quiescent current through two translinear loops with the stacks MDP1, MDP2 and MDN1, MDN2. MDP2 and MAP each sit in an NWell tied to their own source. Two cascoded Miller capacitors (CM1 to the source of M7, CM2 to the source of M9) compensate the loop. A constant-gm bias cell with one rppd resistor (RB) and a start-up branch sets every current, and two replica branches give the cascode gates their bias.
+An NMOS input pair (M1, M2) with its tail M3 is folded into PMOS sources (M4, M5) and PMOS cascodes (M6, M7), which feed a cascoded NMOS mirror (M8 to M11). The output devices MOP and MON are driven from the two ends of the summing branch, and a floating class-AB control (MAP, MAN) sets their quiescent current through two translinear loops with the stacks MDP1, MDP2 and MDN1, MDN2. MDP2 and MAP each sit in an NWell tied to their own source. Two cascoded Miller capacitors (CM1 to the source of M7, CM2 to the source of M9) compensate the loop. Their top plates are on those sources, and their bottom plates, which lie nearer the substrate and carry the larger parasitic capacitance, are on `out`, which is driven. A constant-gm bias cell with one rppd resistor (RB, drawn as four segments in series) and a start-up branch sets every current, and two replica branches give the cascode gates their bias.
 
 | Pin | Direction | Description |
 | --- | --- | --- |
@@ -28,23 +28,26 @@ An NMOS input pair (M1, M2) with its tail M3 is folded into PMOS sources (M4, M5
 
 `make sizing` sweeps `sg13_lv_nmos` and `sg13_lv_pmos` in ngspice with the kit's corner libraries and caches the gm/ID tables in `build/gmid/`. Each table holds ID/W, gm/ID, gds/ID, VGS, VDSAT, the gate capacitances and the drain junction against VGS, for L of 0.13 to 4 um, VDS of 0.15, 0.3 and 0.6 V, source-bulk voltages of 0 to 0.6 V and finger widths of 0.3 to 10 um, at tt, ss and ff and at -40, 27 and 125 C. A table is swept again only when its deck changes.
 
-`python -m moopa.sizing.amp_classab` then turns the design choices at the top of `moopa/sizing/amp_classab.py` (currents, gm/ID, lengths and densities) into devices, solves both class-AB loops together and evaluates the sized amplifier at the three corners of the specification, at each of them moved to 1.26 V and 125 C, and at every crossing of the plan. It prints the currents, the MAP and MAN split, every headroom margin, A0, UGF, phase and gain margin from a small-signal model of the loop, gm7 + gm9 over gm1, the mirror pole over UGF, the offset sigma from the kit's mismatch coefficients and Iq. A budget that is missed is printed as `MISSED` with its margin, and the script exits non-zero. It writes `build/sizing/amp_classab.json`, which every generator and template reads.
+`python -m moopa.sizing.amp_classab` then turns the design choices at the top of `moopa/sizing/amp_classab.py` (currents, gm/ID, lengths and densities) into devices, solves both class-AB loops together and evaluates the sized amplifier at the three corners of the specification, at each of them moved to 1.26 V and 125 C, and at every crossing of the plan. It prints the currents, the MAP and MAN split, every headroom margin, A0, UGF, phase and gain margin from a small-signal model of the loop, gm7 + gm9 over gm1, the mirror pole over UGF, the offset sigma from the kit's mismatch coefficients and Iq. It then prints every resistor with its segments and resistance, and the ratio sigma of the FFT bench's feedback pair. A budget that is missed is printed as `MISSED` with its margin, and the script exits non-zero. It writes `build/sizing/amp_classab.json`, which every generator and template reads.
 
 The sizes file lists devices by instance name, in um, with the capacitor arrays and resistors in their own tables:
 
 ```json
 {"devices": {"M1": {"type": "nmos", "w_unit": 9.16, "l": 2, "units": 6, "fingers": 2}},
  "capacitors": {"CM1": {"w": 8, "l": 8, "units": 8}},
- "resistors": {"RB": {"w": 0.5, "l": 76.33}}}
+ "resistors": {"RB": {"w": 0.5, "l": 18.87, "segments": 4}},
+ "matching": {"RIN/RFB": {"ratio_sigma_pct": 0.133}}}
 ```
 
 Here `w_unit` is the width of one unit, drawn as `fingers` gates of `w_unit / fingers` each. The netlist repeats each unit as its own instance (`XM4_1` to `XM4_12`) and places no `m=`.
+
+A resistor is drawn as `segments` equal straight rppd segments joined in series on metal, and its `w` and `l` are those of one segment. Every resistor entry must give `segments` as a positive whole number. The sizing solves the segment length on the 0.01 um grid so that all segments in series, each with its two contact ends, give the wanted resistance at tt and 27 C. The netlist renders RB as `XRB_1` to `XRB_4` in series from `sb` to `vss`, with the nets between them named `rb1` to `rb3`. The resistors table also holds RIN and RFB, the input and feedback resistors of the FFT bench (an inverting gain of -1, 20 kOhm each), which have an even segment count so that their segments can be interleaved. `matching` gives the one-sigma error of their ratio in percent, from the kit's rppd mismatch as R3-CMC scales it with each segment's W and L.
 
 `make study` simulates the rendered netlist as a unity-gain follower at the three corners (operating point with every device's saturation margin, loop gain with the loop broken by a large inductor and capacitor, power-up from 0 V with ramps of 1 us and 100 us, and 200 mismatch samples at tt). It holds the figures to the schematic budgets, compares them with the script's estimates at tt and writes `doc/sizing.rst`, which records the run that made its figures.
 
 ## The schematic
 
-`xschem/amp_classab.sch` draws the amplifier with the kit's `sg13_lv_nmos`, `sg13_lv_pmos`, `cap_cmim` and `rppd` symbols and the instance names of the netlist. The bias cell is on the left, the input pair and folded cascode in the middle, and the class-AB control and output stage on the right. Every size is a parameter (`w_M1`, `l_M1`, `ng_M1`, `m_M1`, and `w_CM1`, `l_CM1`, `m_CM1` for the capacitor arrays) that `make netlist` writes from the sizing into `build/netlist/amp_classab.param.spice`. A device's unit count is its `m`, which the kit's devices pass on to the model. The schematic places no `m=` on a subcircuit of the project's own. `xschem/amp_classab.sym` is the block's symbol, with the pins above.
+`xschem/amp_classab.sch` draws the amplifier with the kit's `sg13_lv_nmos`, `sg13_lv_pmos`, `cap_cmim` and `rppd` symbols and the instance names of the netlist. The bias cell is on the left, the input pair and folded cascode in the middle, and the class-AB control and output stage on the right. Every size is a parameter (`w_M1`, `l_M1`, `ng_M1` and `m_M1` for the transistors, `w_CM1`, `l_CM1` and `m_CM1` for the capacitor arrays, and `w_RB` and `l_RB` for one segment of RB) that `make netlist` writes from the sizing into `build/netlist/amp_classab.param.spice`. A device's unit count is its `m`, which the kit's devices pass on to the model. RB is drawn as the rppd symbols `RB_1` to `RB_4` in series, so a change of its segment count in the sizing must be drawn as well, and `make match` names the segments that differ. The schematic places no `m=` on a subcircuit of the project's own. `xschem/amp_classab.sym` is the block's symbol, with the pins above.
 
 `xschem/amp_classab_tb.sch` places the block as a unit-gain follower with the specification's load (5 pF, and 10 kOhm to 0.6 V) at tt and runs an operating point and an AC sweep. To simulate it by hand, run `make netlist`, then open it from the `xschem` folder with the kit's xschemrc:
 
@@ -57,7 +60,7 @@ PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$PWD xschem --rcfile $PDK_ROOT/ihp-sg13g
 
 `make schematic` netlists both schematics with `xschem -n -s -q -x` and the kit's xschemrc, in a HOME of its own under `build/xschem/`, into `build/netlist/amp_classab.xschem.spice` and `build/netlist/amp_classab_tb.xschem.spice`. It stops with an error when xschem or the kit's xschemrc is missing, or when xschem leaves a netlist empty, cut off or with a symbol it could not find.
 
-`make match` compares the schematic's netlist with the one rendered from the sizing, device by device. It checks each device's model, the net on every terminal, W, L, ng, the unit count and the capacitor and resistor sizes. Pins are matched by name, and internal nets whose names differ are matched through the devices that they connect. Every device that differs is named with what differs, and the command exits with 1, or with 2 when a netlist or the parameter file can't be read.
+`make match` compares the schematic's netlist with the one rendered from the sizing, device by device. It checks each device's model, the net on every terminal, W, L, ng, the unit count and the capacitor and resistor sizes. Pins are matched by name, and internal nets whose names differ are matched through the devices that they connect. The numbered instances of an rppd (`XRB_1` to `XRB_4`) are segments in series, so each is compared as a device of its own, while the numbered units of a transistor or capacitor are gathered into one device. Every device that differs is named with what differs, and the command exits with 1, or with 2 when a netlist or the parameter file can't be read.
 
 ## The differential pair
 
