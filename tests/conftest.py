@@ -1,4 +1,5 @@
 # Shared fixtures
+import json
 import os
 import shutil
 import subprocess
@@ -49,6 +50,13 @@ def run_check(*paths, env=None):
     result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT, env=env)
     print(result.stdout + result.stderr)
     return result
+
+
+@pytest.fixture(scope="session")
+def sized():
+    """The sizes file that make sizing writes."""
+    assert SIZED.is_file(), "%s is missing; make sizing writes it" % SIZED.relative_to(ROOT)
+    return json.loads(SIZED.read_text())
 
 
 @pytest.fixture(scope="session")
