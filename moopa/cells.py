@@ -28,3 +28,8 @@ MIRRORS = {
     "mirror_nmos": {"devices": ("M10", "M11"), "diode": False},
     "mirror_pmos": {"devices": ("M4", "M5"), "diode": False},
 }
+
+
+# Test cell of the Miller capacitors, the top plates on their own ports and the bottom plates shared
+CAPACITOR_ARRAYS = {"cmim_array": {"capacitors": ("CM1", "CM2")}}
+CAPACITOR_PORTS = ("top_a", "top_b", "bottom", "vss")

@@ -6,7 +6,7 @@ from pathlib import Path
 import jinja2
 
 from moopa import sizes as sizing
-from moopa.cells import AMPLIFIER, BODY, LETTERS, MIRRORS, PAIRS, mirror_ports
+from moopa.cells import AMPLIFIER, BODY, CAPACITOR_ARRAYS, CAPACITOR_PORTS, LETTERS, MIRRORS, PAIRS, mirror_ports
 
 TEMPLATES = Path(__file__).parent / "templates"
 AMPLIFIER_DEVICES = ("MB1", "MB2", "MB3", "MB4", "MS1", "MS2", "MS3", "MS4", "MCPB", "MCPA", "MCPS", "MCNS",
@@ -38,6 +38,15 @@ def render_mirror(name, devices, sizes_path):
                            ports=mirror_ports(members, cell["diode"]), sizes=Path(sizes_path).name)
 
 
+def render_capacitor_array(name, sizes_path):
+    capacitors = sizing.load_capacitors(sizes_path, CAPACITOR_ARRAYS[name]["capacitors"])
+    pattern = sizing.check_capacitors(capacitors)
+    template = _environment().get_template("cmim_array.spice.j2")
+    return template.render(name=name, ports=CAPACITOR_PORTS, plates=list(zip(capacitors, CAPACITOR_PORTS)),
+                           bottom=CAPACITOR_PORTS[2], sizes=Path(sizes_path).name,
+                           pattern=" / ".join(" ".join(row).upper() for row in pattern))
+
+
 def _amplifier_parts(devices, capacitors, resistors, sizes_name):
     for names, table, kind in ((AMPLIFIER_DEVICES, devices, "device"),
                                (AMPLIFIER_CAPACITORS, capacitors, "capacitor"),
@@ -64,6 +73,8 @@ def render_parameters(sizes_path, templates=TEMPLATES):
 
 
 def render(name, sizes_path, templates=TEMPLATES):
+    if name in CAPACITOR_ARRAYS:
+        return render_capacitor_array(name, sizes_path)
     devices = sizing.load(sizes_path)
     if name == AMPLIFIER:
         return render_amplifier(devices, sizing.load_passives(sizes_path, "capacitors"),
@@ -72,14 +83,15 @@ def render(name, sizes_path, templates=TEMPLATES):
         return render_pair(name, devices, sizes_path)
     if name in MIRRORS:
         return render_mirror(name, devices, sizes_path)
-    raise sizing.SizeError("cell %s is not a known cell (%s)" % (name, ", ".join([AMPLIFIER, *PAIRS, *MIRRORS])))
+    raise sizing.SizeError("cell %s is not a known cell (%s)"
+                           % (name, ", ".join([AMPLIFIER, *PAIRS, *MIRRORS, *CAPACITOR_ARRAYS])))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Render the schematics from a sizes file.")
     parser.add_argument("--sizes", default="build/sizing/amp_classab.json")
     parser.add_argument("--out", default="build/netlist")
-    parser.add_argument("--cells", default=",".join([AMPLIFIER, *PAIRS, *MIRRORS]))
+    parser.add_argument("--cells", default=",".join([AMPLIFIER, *PAIRS, *MIRRORS, *CAPACITOR_ARRAYS]))
     options = parser.parse_args(argv)
     try:
         out = Path(options.out)

@@ -29,12 +29,34 @@ RULES = (
     "V1.c1",   # Metal1 endcap enclosure of Via1
     "Mn.a",    # Metal2 to Metal5 width
     "Mn.b",    # Metal2 to Metal5 space
+    "Mn.d",    # Metal2 to Metal5 area
+    "Mn.e",    # Metal2 to Metal5 space next to a line wider than 0.39 um
+    "Mn.f",    # Metal2 to Metal5 space next to a wide line
+    "Mn.f_w",  # width from which Mn.f applies
     "Vn.a",    # Via2 to Via4 size
+    "Vn.b",    # Via2 to Via4 space
     "Vn.c1",   # metal endcap enclosure of Via2 to Via4
+    "TV1.a",   # TopVia1 size
+    "TV1.b",   # TopVia1 space
+    "TV1.c",   # Metal5 enclosure of TopVia1
+    "TV1.d",   # TopMetal1 enclosure of TopVia1
+    "TM1.a",   # TopMetal1 width
+    "TM1.b",   # TopMetal1 space
+    "TV2.a",   # TopVia2 size
+    "TV2.b",   # TopVia2 space
+    "TV2.c",   # TopMetal1 enclosure of TopVia2
+    "TV2.d",   # TopMetal2 enclosure of TopVia2
+    "TM2.a",   # TopMetal2 width
+    "TM2.b",   # TopMetal2 space
+    "MIM.a",   # MIM width
+    "MIM.b",   # MIM space
     "NW.e",    # NWell enclosure of an NWell tie
     "pSD.c1",  # pSD enclosure of p+ Activ in PWell
     "pSD.d",   # pSD space to n+ Activ
 )
+
+# Rules that the deck's settings file spells in its own way
+SPELLING = {"MIM.a": "Mim_a", "MIM.b": "Mim_b"}
 
 
 class KitError(RuntimeError):
@@ -68,7 +90,7 @@ class Kit:
         """Value in um of a rule named as in the kit's DRC deck, such as rule('Cnt.b')."""
         if name not in RULES:
             raise KitError("rule %s is not one that the generators use" % name)
-        key = name.replace(".", "_")
+        key = SPELLING.get(name, name.replace(".", "_"))
         if key not in self.rules:
             raise KitError("rule %s is not in the kit's DRC deck settings" % name)
         return self.rules[key]

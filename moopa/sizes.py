@@ -6,6 +6,8 @@ from pathlib import Path
 from moopa.cells import LETTERS
 from moopa.pdk import FINGER_GRID_UM, MIN_FINGER_UM
 
+CAPACITOR_LETTERS = "ab"
+
 TYPES = ("nmos", "pmos")
 FIELDS = {"type": str, "w_unit": (int, float), "l": (int, float), "units": int, "fingers": int}
 PASSIVE_FIELDS = {
@@ -30,6 +32,14 @@ class Device:
     @property
     def finger(self):
         return self.w_unit / self.fingers
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    name: str
+    w: float
+    l: float
+    units: int
 
 
 def read(path):
@@ -182,3 +192,76 @@ def check_mirror(devices, least_length=None):
         return mirror_pattern(counts)
     except SizeError as error:
         raise SizeError("%s: %s" % (" and ".join(device.name for device in devices), error))
+
+
+def load_capacitors(path, names):
+    """The named capacitor arrays of a sizes file, in order."""
+    entries = load_passives(path, "capacitors")
+    missing = [name for name in names if name not in entries]
+    if missing:
+        raise SizeError("%s: the sizes file has no capacitor %s" % (path, ", ".join(missing)))
+    return [Capacitor(name=name, **entries[name]) for name in names]
+
+
+def fold(index, count):
+    return min(index, count - 1 - index)
+
+
+def capacitor_pattern(units):
+    """Rows of letters a and b, from the top row down, for two capacitors of units each in one array.
+
+    The array has R rows and C columns, both even, with R x C = 2 units, R <= C and R as large as that allows.
+    Folding the rows (or columns) before the checkerboard makes a half turn about the centre exchange a and b,
+    so the wiring of b can be drawn as the wiring of a turned. With R and C both 2 more than a multiple of 4 the
+    plain checkerboard is the only choice, and there a mirror in x exchanges the two instead.
+    """
+    if units < 2 or units % 2:
+        raise SizeError("%d units a side can't share one centroid; a common-centroid array needs an even unit count"
+                        % units)
+    total = 2 * units
+    rows = max(count for count in range(2, int(total ** 0.5) + 1, 2) if total % count == 0 and total // count % 2 == 0)
+    columns = total // rows
+    pattern = []
+    for row in range(rows):
+        letters = []
+        for column in range(columns):
+            if rows % 4 == 0:
+                even = (fold(row, rows) + column) % 2 == 0
+            elif columns % 4 == 0:
+                even = (row + fold(column, columns)) % 2 == 0
+            else:
+                even = (row + column) % 2 == 0
+            letters.append(CAPACITOR_LETTERS[0] if even else CAPACITOR_LETTERS[1])
+        pattern.append(letters)
+    return pattern
+
+
+def check_capacitors(capacitors, least_size=None):
+    """Stop on two capacitors that can't share one common-centroid array, and return its rows of letters.
+
+    Without least_size the unit size is not checked against the kit, as for the netlist, which draws nothing.
+    """
+    if len(capacitors) != len(CAPACITOR_LETTERS):
+        raise SizeError("a capacitor array holds two capacitors, not %d" % len(capacitors))
+    first, second = capacitors
+    names = "%s and %s" % (first.name, second.name)
+    for capacitor in capacitors:
+        for key in ("w", "l"):
+            value = getattr(capacitor, key)
+            if least_size is not None and value < least_size - 1e-9:
+                raise SizeError("%s: unit %s of %g um is under MIM.a (%g um)"
+                                % (capacitor.name, key, value, least_size))
+            steps = value / FINGER_GRID_UM
+            if abs(steps - round(steps)) > 1e-6:
+                raise SizeError("%s: unit %s of %g um is off the %g um grid"
+                                % (capacitor.name, key, value, FINGER_GRID_UM))
+        if capacitor.units % 2:
+            raise SizeError("%s: %d units can't share a centroid with the other capacitor; "
+                            "a common-centroid array needs an even unit count" % (capacitor.name, capacitor.units))
+    if abs(first.w - second.w) > 1e-9 or abs(first.l - second.l) > 1e-9:
+        raise SizeError("%s: units of %g x %g um and %g x %g um can't share one array, "
+                        "which needs one unit size" % (names, first.w, first.l, second.w, second.l))
+    if first.units != second.units:
+        raise SizeError("%s: %d and %d units can't share one centroid, "
+                        "which needs the same unit count in both" % (names, first.units, second.units))
+    return capacitor_pattern(first.units)

@@ -7,8 +7,10 @@ import klayout.db as db
 from moopa.pdk import Kit
 
 CONDUCTORS = [("GatPoly", "Cont"), ("Cont", "Metal1"), ("Metal1", "Via1"), ("Via1", "Metal2"),
-              ("Metal2", "Via2"), ("Via2", "Metal3")]
-LABELLED = ("Metal1", "Metal2", "Metal3")
+              ("Metal2", "Via2"), ("Via2", "Metal3"), ("Metal3", "Via3"), ("Via3", "Metal4"),
+              ("Metal4", "Via4"), ("Via4", "Metal5"), ("Metal5", "TopVia1"), ("TopVia1", "TopMetal1"),
+              ("TopMetal1", "TopVia2"), ("TopVia2", "TopMetal2")]
+LABELLED = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 
 
 def read(path):
@@ -42,14 +44,15 @@ def gates_by_net(path, cell_name):
 
 
 def trace(layout, top):
-    """Nets of a cell traced through poly, contacts, metals and vias and named by the port texts.
+    """Nets of a cell traced through poly, contacts, metals and vias up to TopMetal2 and named by the port texts.
 
-    Returns the extracted LayoutToNetlist and its conductor layers by name, for probing.
+    MIM and Vmim are left out, so the plates of a capacitor stay apart. Returns the extracted LayoutToNetlist
+    and its conductor layers by name, for probing.
     """
     kit = Kit()
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     layers = {}
-    for name in ("GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3"):
+    for name in dict.fromkeys(name for pair in CONDUCTORS for name in pair):
         layers[name] = l2n.make_layer(layout.layer(*kit.layer(name)), name)
         l2n.connect(layers[name])
     for lower, upper in CONDUCTORS:

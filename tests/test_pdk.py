@@ -16,8 +16,15 @@ def test_every_rule_has_a_value():
     kit = Kit()
     values = {name: kit.rule(name) for name in RULES}
     print(values)
-    assert all(0 < value < 1 for value in values.values())
+    assert all(0 < value <= 10 for value in values.values())
     assert kit.rule("Cnt.a") == pytest.approx(0.16)
+    assert kit.rule("TM2.b") == pytest.approx(2.0)
+
+
+def test_rules_spelled_otherwise_in_the_deck_settings_are_found():
+    kit = Kit()
+    assert kit.rule("MIM.a") == pytest.approx(1.14)
+    assert kit.rule("MIM.b") == pytest.approx(0.6)
 
 
 def test_grid_is_5_nm():

@@ -7,7 +7,8 @@ import traceback
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
 
 from moopa import sizes as sizing  # noqa: E402
-from moopa.cells import MIRRORS, PAIRS  # noqa: E402
+from moopa.cells import CAPACITOR_ARRAYS, MIRRORS, PAIRS  # noqa: E402
+from moopa.layout.cap_array import draw_capacitor_array  # noqa: E402
 from moopa.layout.diffpair import draw_pair  # noqa: E402
 from moopa.layout.mirror import draw_mirror  # noqa: E402
 from moopa.pdk import Kit, KitError  # noqa: E402
@@ -15,20 +16,25 @@ from moopa.pdk import Kit, KitError  # noqa: E402
 
 def build(sizes_path, out, names, kit_name):
     kit = Kit(kit_name)
-    devices = sizing.load(sizes_path)
     os.makedirs(out, exist_ok=True)
     for name in names:
-        if name in PAIRS:
+        if name in CAPACITOR_ARRAYS:
+            capacitors = sizing.load_capacitors(sizes_path, CAPACITOR_ARRAYS[name]["capacitors"])
+            print("drawing %s (%s)" % (name, ", ".join(capacitor.name for capacitor in capacitors)), flush=True)
+            drawing = draw_capacitor_array(kit, name, capacitors)
+        elif name in PAIRS:
             cell = PAIRS[name]
-            side_a, side_b = sizing.select(devices, (cell["side_a"], cell["side_b"]), sizes_path)
+            side_a, side_b = sizing.select(sizing.load(sizes_path), (cell["side_a"], cell["side_b"]), sizes_path)
             print("drawing %s (%s)" % (name, cell["style"]), flush=True)
             drawing = draw_pair(kit, name, side_a, side_b, cell["style"])
         elif name in MIRRORS:
             cell = MIRRORS[name]
             print("drawing %s (%s)" % (name, ", ".join(cell["devices"])), flush=True)
-            drawing = draw_mirror(kit, name, sizing.select(devices, cell["devices"], sizes_path), cell["diode"])
+            members = sizing.select(sizing.load(sizes_path), cell["devices"], sizes_path)
+            drawing = draw_mirror(kit, name, members, cell["diode"])
         else:
-            raise sizing.SizeError("cell %s is not a known test cell (%s)" % (name, ", ".join([*PAIRS, *MIRRORS])))
+            raise sizing.SizeError("cell %s is not a known test cell (%s)"
+                                   % (name, ", ".join([*PAIRS, *MIRRORS, *CAPACITOR_ARRAYS])))
         path = os.path.join(out, name + ".gds")
         drawing.write(path)
         print("wrote %s" % path, flush=True)
@@ -36,7 +42,7 @@ def build(sizes_path, out, names, kit_name):
 
 def main():
     options = globals()
-    names = options.get("cells") or ",".join([*PAIRS, *MIRRORS])
+    names = options.get("cells") or ",".join([*PAIRS, *MIRRORS, *CAPACITOR_ARRAYS])
     try:
         build(options.get("sizes", "build/sizing/amp_classab.json"), options.get("out", "build/gds"),
               [name for name in names.split(",") if name], options.get("kit", "ihp-sg13g2"))

@@ -1,7 +1,11 @@
 # Guard rings
+import math
+
 import pya
 
-from moopa.layout.drawing import contact_row, up
+from moopa.layout.drawing import contact_row, dbu, up
+
+STACK = (("Via1", "Metal2"), ("Via2", "Metal3"), ("Via3", "Metal4"), ("Via4", "Metal5"))
 
 
 def ring_width(drawing):
@@ -33,6 +37,29 @@ def nwell_ring(drawing, inner, width=None, net="vdd"):
     grow = drawing.rule("NW.e")
     drawing.box("NWell", outer.left - grow, outer.bottom - grow, outer.right + grow, outer.top + grow)
     return outer
+
+
+def stack_pad(drawing):
+    """Side of the square pads of a via stack, which holds one via of every level and meets Mn.d."""
+    cut = max(drawing.rule("V1.a"), drawing.rule("Vn.a"))
+    enclosure = max(drawing.rule("V1.c1"), drawing.rule("Vn.c1"))
+    return up(max(cut + 2 * enclosure, dbu(math.sqrt(drawing.kit.rule("Mn.d")))))
+
+
+def via_stack(drawing, x, y, upper="Metal5"):
+    """Stack vias at x, y from Metal1 up to the metal upper, with a pad on every metal below it.
+
+    Returns the Metal1 pad, which the caller runs to the ring.
+    """
+    half = stack_pad(drawing) // 2
+    pad = drawing.box("Metal1", x - half, y - half, x + half, y + half)
+    for via, metal in STACK:
+        cut = drawing.rule("V1.a" if via == "Via1" else "Vn.a") // 2
+        drawing.box(via, x - cut, y - cut, x + cut, y + cut)
+        if metal == upper:
+            break
+        drawing.box(metal, x - half, y - half, x + half, y + half)
+    return pad
 
 
 def _ring(drawing, inner, width, net):

@@ -26,6 +26,7 @@ class Unit:
         self.gate_side = gate_side
         self.pad = None
         self.pad_far = None
+        self.column = None
 
 
 class UnitLayout:
@@ -72,6 +73,27 @@ class UnitLayout:
             units.append(self.place_unit(letter, dummy, x, bottom(letter), row))
             x += self.geometry[letter]["body"].width() + gap
         return units
+
+    def place_grid(self, pattern, dummy_letter, pitch_x, pitch_y):
+        """Place rows of letters, from the top row down, in a full grid centred on the origin with a ring of dummies.
+
+        Every place has the same pitch in x and in y, and pitch minus a body's size must be an even number of
+        grid steps, so that the grid is symmetric about the origin. Returns the units by (row, column).
+        """
+        letters = [[None] * (len(pattern[0]) + 2)] + [[None] + list(row) + [None] for row in pattern]
+        letters.append(letters[0])
+        rows, columns = len(letters), len(letters[0])
+        body = self.geometry[dummy_letter]["body"]
+        grid = {}
+        for row, row_letters in enumerate(letters):
+            for column, letter in enumerate(row_letters):
+                dummy = letter is None
+                x = (2 * column - columns) * pitch_x // 2 + (pitch_x - body.width()) // 2
+                y = (rows - 2 - 2 * row) * pitch_y // 2 + (pitch_y - body.height()) // 2
+                unit = self.place_unit(dummy_letter if dummy else letter, dummy, x, y, row)
+                unit.column = column
+                grid[(row, column)] = unit
+        return grid
 
     # Straps
 

@@ -11,6 +11,7 @@ The amplifier is sized by a script from gm/ID tables of the kit's own models, an
 | `diffpair_cross` | layout and netlist | M1 and M2 in two rows, A B over B A, with a dummy at both ends of each row |
 | `mirror_nmos` | layout and netlist | The NMOS mirror M10, M11 in one row A B B A, with a dummy at each end, in a substrate ring |
 | `mirror_pmos` | layout and netlist | The folded PMOS sources M4, M5 in one interdigitated row, with a dummy at each end, in an NWell ring |
+| `cmim_array` | layout and netlist | The Miller capacitors CM1 and CM2 in one common-centroid array of cap_cmim units, in a ring of dummy units and a substrate ring |
 
 ## The amplifier
 
@@ -87,7 +88,37 @@ The gates are joined on one Metal2 strap above the row. Below the row each devic
 | `da`, `db`, ... | Metal2 | drain of each device, lettered from the reference on |
 | `vss` or `vdd` | Metal1 | guard ring and dummies, the body of the devices |
 
-The pair and the mirror share the drawing of rows, gate bars, straps, dummies and rings (`moopa/layout/rows.py` and `moopa/layout/guard_ring.py`).
+## The capacitor array
+
+`moopa/layout/cap_array.py` draws the Miller capacitors CM1 and CM2 as one array of equal units of the kit's `cmim` PCell, with the unit size and count of the sizes file. The active units form R rows and C columns, with R x C twice the unit count, R and C even and R no larger than C, as square as that allows. A complete ring of dummy units surrounds them, so every active unit has all eight neighbours. Every unit has the same pitch in x and in y, set by MIM.b, TM1.b and the Metal5 space between the bottom plate and the dummies (Mn.f once the bottom plate is 10 um wide, Mn.e below that). The pitch in x is also wide enough for two TopMetal2 lines a column.
+
+CM1 (A) takes the place in row r and column c where fold(r) + c is even when R is a multiple of 4, where r + fold(c) is even when C is, and where r + c is even otherwise, with fold(i) = min(i, D - 1 - i) over the D rows or columns. The sizing's 8 units a side give the pattern below. Both capacitors share one centroid, the squared and cross terms of a gradient cancel as well, and a half turn about the centre exchanges CM1 and CM2. With 2 units a side the pattern is A B over B A, which a mirror in x exchanges instead.
+
+```
+A B A B
+B A B A
+B A B A
+A B A B
+```
+
+The Metal5 bottom plates of the active units are merged into one sheet. Via4s take it down to a Metal4 strap across the middle of the array, which runs out to both sides. Each column holds two TopMetal2 lines, the line of CM1 right of the column's centre and the line of CM2 left of it, and each line has TopVia2s only on the top plates of its own capacitor. The lines of CM1 run down to a trunk below the array and the lines of CM2 up to a trunk above it, so every line has the same length and the same via count. Where a half turn exchanges the capacitors, the wiring of CM2 is the wiring of CM1 turned by 180 degrees.
+
+| Port | Metal | Net |
+| --- | --- | --- |
+| `top_a` | TopMetal2 | top plates of CM1 (`f2` in the amplifier) |
+| `top_b` | TopMetal2 | top plates of CM2 (`s9` in the amplifier) |
+| `bottom` | Metal4 | the common bottom plate (`out` in the amplifier) |
+| `vss` | Metal1 | substrate ring and dummies |
+
+The kit's first terminal (PLUS) is the top plate on TopMetal1 and the second (MINUS) the bottom plate on Metal5. The bottom plate lies nearer the substrate and has the larger capacitance to it, so it takes the driven output.
+
+Every dummy has both plates on vss. Its TopMetal1 plate is extended outwards past its MIM onto TopVia1s on its own Metal5. The dummies' Metal5 forms one frame around the bottom plate, and via stacks at the four corners tie the frame down to the Metal1 of the substrate ring. LVS drops the dummies as shorted devices, so the schematic holds none of them.
+
+The generator stops with the capacitors' names and the rule when the two capacitors differ in unit size or count, when the count is odd, when a unit is under MIM.a or off the 10 nm grid, or when a unit's TopMetal1 plate can't hold the TopVia2s of two TopMetal2 lines (TM2.a, TM2.b, TV2.c and TV2.d). The least unit that is drawn is 6.18 by 2.4 um.
+
+## Shared drawing
+
+The pair, the mirror and the capacitor array share the placing and labelling of units, and the pair and the mirror also share the drawing of rows, gate bars and straps (`moopa/layout/rows.py`). Guard rings and the via stacks that tie to them are drawn by `moopa/layout/guard_ring.py`.
 
 ## The layout check
 
