@@ -10,6 +10,12 @@ from moopa.layout.rows import DUMMY, UnitLayout
 from moopa.sizes import CAPACITOR_LETTERS, SizeError, check_capacitors
 
 PORT_LENGTH = 1000
+
+# The kit's second terminal (MINUS), the bottom plate on Metal5, takes bottom (out in the amplifier), because it
+# has the larger capacitance to the substrate. The kit's cap_cmim model notes that PLUS is the top plate, and Magic
+# extracts every unit with its TopMetal1 plate first. The extraction of cmim_array from the sizing at 491761c
+# (signoff run with drc, lvs and pex) gave bottom 31.3 fF to vss, and top_a and top_b 12.0 fF each to vss,
+# 8.9 fF each to bottom and 28.2 fF to one another.
 TOP_A, TOP_B, BOTTOM, RING = CAPACITOR_PORTS
 TOPS = dict(zip(CAPACITOR_LETTERS, (TOP_A, TOP_B)))
 
