@@ -30,6 +30,11 @@ MIRRORS = {
 }
 
 
+# Test cell of the Miller capacitors, the top plates on their own ports and the bottom plates shared
+CAPACITOR_ARRAYS = {"cmim_array": {"capacitors": ("CM1", "CM2")}}
+CAPACITOR_PORTS = ("top_a", "top_b", "bottom", "vss")
+
+
 # Test cells of the resistors, a pair interleaved in one row and one resistor alone
 RESISTORS = {
     "rppd_pair": ("RIN", "RFB"),
