@@ -122,10 +122,14 @@ Cases of the design review
        in the GDS while the netlist has the cut one, so ``input_w_cut`` fails
        LVS and never reaches the offset row. A fault entry without a
        ``build`` leaves the copy's views unchanged.
-     - One unit width per side from the sizing JSON (drawn). A ``build`` on
-       every fault entry.
+     - One unit width per side from the sizing JSON (drawn), and in the same
+       way one unit size per capacitor and one segment size per resistor,
+       each read from its own entry. A matched pair whose sides differ is
+       refused by name. A ``build`` on every fault entry.
      - ``tests/test_diffpair.py::test_unequal_widths_reach_gds_and_netlist``,
-       the ``input_w_cut`` fault in ``signoff run``
+       the refusals of unequal capacitors and resistors in
+       ``tests/test_caps.py`` and ``tests/test_resistors.py``, the
+       ``input_w_cut`` fault in ``signoff run``
      - partly covered
    * - DR9
      - medium

@@ -197,7 +197,7 @@ make test
 
 The last line that `signoff` prints decides the result. Only `SIGNOFF PASS` means the block is signed off. `SIGNOFF OPEN` means that every failure found is an item on the pending list in `signoff/pending`, and any other result is a failure.
 
-CI runs `.ci/run`, which takes the same steps, runs `make schematic match check`, prints the pending list and ends with `signoff`, whose exit code it returns.
+CI runs `.ci/run`, which takes the same steps, runs `make schematic match check`, prints the figures of `make passives` (writing its report into `build/`), prints the pending list and ends with `signoff`, whose exit code it returns.
 
 ## Make targets
 
