@@ -2,7 +2,7 @@
 import klayout.db as db
 import pytest
 
-from conftest import run_check
+from conftest import SIZED, run_check, run_generator
 from gds import (PASSIVES, RPPD_PAIR, across, add, along, cut, device_labels, draw_mixed, draw_passive, failed,
                  garble, judge, layer, move_unit, read, remove_unit, ring_boxes, ring_sides, unit_body, unit_box)
 from moopa.check.layout import CHECKS, CheckError, check_file
@@ -14,10 +14,16 @@ CELLS = CAPACITORS + RESISTORS
 GAP_NM = 5
 
 
-# The tests read only the GDS, so pointing this fixture at the generated cells runs them on those
-@pytest.fixture(scope="module")
-def passives(tmp_path_factory):
+# Run every case on the generators' cells from the sizing and on cells drawn in their form by the tests
+@pytest.fixture(scope="module", params=["generated", "test-drawn"])
+def passives(request, tmp_path_factory):
     out = tmp_path_factory.mktemp("passives")
+    if request.param == "generated":
+        assert SIZED.is_file(), "%s is missing; run make sizing first" % SIZED
+        print("drawing %s from %s" % (", ".join(CELLS), SIZED.name))
+        result = run_generator(SIZED, out, CELLS)
+        assert result.returncode == 0, result.stdout + result.stderr
+        return {cell: out / (cell + ".gds") for cell in CELLS}
     print("drawing %s in the generators' form" % ", ".join(array["cell"] for array in PASSIVES))
     return {array["cell"]: draw_passive(out, array) for array in PASSIVES}
 
