@@ -1,10 +1,8 @@
 # Matched passives of extracted netlists
 import argparse
-import datetime
 import itertools
 import math
 import shlex
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,12 +10,12 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
+from moopa import revision
 from moopa.match import TOKEN, MatchError, logical_lines, number, pairs, subcircuit
 from moopa.pdk import KIT, KitError
 from moopa.sizing.kitmodels import KitModels, ModelError
 
 TEMPLATES = Path(__file__).parent / "templates"
-ROOT = Path(__file__).resolve().parent.parent
 CORNER = "typ"
 TEMPERATURE = 27
 PIECE = "__"
@@ -448,13 +446,11 @@ def difference_lines(differences, scale, unit, kind):
 # Report
 def provenance(argv):
     """Command, commit, working-tree state and date of this run."""
-    commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True)
-    if commit.returncode != 0 or status.returncode != 0 or not commit.stdout.strip():
-        raise ExtractedError("git can't tell the commit of %s: %s" % (ROOT, (commit.stderr + status.stderr).strip()))
-    return {"command": " ".join(["python -m moopa.extracted"] + [shlex.quote(arg) for arg in argv]),
-            "commit": commit.stdout.strip(), "clean": not status.stdout.strip(),
-            "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")}
+    try:
+        run = revision.source()
+    except revision.RevisionError as error:
+        raise ExtractedError(str(error))
+    return dict(run, command=" ".join(["python -m moopa.extracted"] + [shlex.quote(arg) for arg in argv]))
 
 
 def write_report(path, cells, run):

@@ -1,6 +1,5 @@
 # Schematic study of amp_classab
 import argparse
-import datetime
 import math
 import os
 import re
@@ -16,6 +15,7 @@ import jinja2
 import numpy as np
 
 from moopa import corners as corner_table
+from moopa import revision
 from moopa import sizes as sizing
 from moopa.analysis.loop import LoopError, margins
 from moopa.pdk import KIT, Kit, KitError
@@ -24,7 +24,6 @@ from moopa.sizing.amp_classab import (BUDGETED_PATHS, COMMON_MODE, DC_GAIN_DB, G
 from moopa.sizing.budget import Budgets
 
 TEMPLATES = Path(__file__).parent / "templates"
-ROOT = Path(__file__).resolve().parent.parent
 SUBCIRCUIT = ".subckt amp_classab inp inn out vdd vss"
 NETLIST_NAME = "amp_classab.spice"
 LOOP_FILE = "loop.txt"
@@ -447,11 +446,12 @@ def provenance(tools):
     found = re.search(r"(ngspice-\S+ : .*?)\s*$", result.stdout, re.M)
     if result.returncode != 0 or not found:
         raise StudyError("ngspice -v printed no version line")
-    revision = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
-    if revision.returncode != 0 or not revision.stdout.strip():
-        raise StudyError("git describe failed in %s: %s" % (ROOT, revision.stderr.strip()))
-    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    return {"date": date, "ngspice": found.group(1), "revision": revision.stdout.strip()}
+    try:
+        run = revision.source()
+    except revision.RevisionError as error:
+        raise StudyError(str(error))
+    source = run["commit"][:7] + ("" if run["clean"] else "-dirty")
+    return {"date": run["date"], "ngspice": found.group(1), "revision": source}
 
 
 def estimate_points(estimates):

@@ -170,6 +170,14 @@ def move_unit(layout, top, label, dx, dy):
     label.shape.transform(db.Trans(dx, dy))
 
 
+def end_dummy(layout, top, end):
+    """The label of the dummy at the left or right end of a cell's top row."""
+    dummies = [label for label in device_labels(layout, top) if label.text == "dummy"]
+    row = sorted((label for label in dummies if label.point.y == max(label.point.y for label in dummies)),
+                 key=lambda label: label.point.x)
+    return row[0] if end == "left" else row[-1]
+
+
 def remove_unit(layout, top, label):
     """Delete the PCell instance under a label and the label."""
     unit_instance(layout, top, label.point).delete()

@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from conftest import SIZED, run_check, run_generator
-from gds import (across, add, along, cut, device_labels, failed, garble, judge, kit, layer, move_unit, read,
+from gds import (across, add, along, cut, device_labels, end_dummy, failed, garble, judge, kit, layer, move_unit, read,
                  remove_inside, remove_unit, ring_boxes, ring_sides, shapes_inside, tie_plates, unit_box)
 from moopa.cells import MIRRORS, PAIRS
 from moopa.check.layout import CHECKS, DUMMY_REACH, MAX_CONTACT_GAP_UM, CheckError, check_file
@@ -217,10 +217,7 @@ def test_nwell_ring_without_nwell_fails(drawn, tmp_path):
 @pytest.mark.parametrize("cell", CELLS)
 def test_missing_end_dummy_fails(drawn, tmp_path, cell, end):
     layout, top = edit(drawn, "sized", cell)
-    dummies = [label for label in device_labels(layout, top) if label.text == DUMMY]
-    top_row = [label for label in dummies if label.point.y == max(label.point.y for label in dummies)]
-    top_row.sort(key=lambda label: label.point.x)
-    doomed = top_row[0] if end == "left" else top_row[-1]
+    doomed = end_dummy(layout, top, end)
     print("removing the %s dummy of the top row at %s" % (end, doomed.point))
     remove_unit(layout, top, doomed)
 

@@ -3,8 +3,8 @@ import klayout.db as db
 import pytest
 
 from conftest import SIZED, run_check, run_generator
-from gds import (PASSIVES, RPPD_PAIR, across, add, along, cut, device_labels, draw_mixed, draw_passive, failed,
-                 garble, judge, layer, move_unit, read, remove_unit, ring_boxes, ring_sides, unit_body, unit_box)
+from gds import (PASSIVES, RPPD_PAIR, across, add, along, cut, device_labels, draw_mixed, draw_passive, end_dummy,
+                 failed, garble, judge, layer, move_unit, read, remove_unit, ring_boxes, ring_sides, unit_body, unit_box)
 from moopa.check.layout import CHECKS, CheckError, check_file
 
 DUMMY = "dummy"
@@ -187,9 +187,7 @@ def test_capacitor_unit_of_another_size_fails(passives, tmp_path):
 @pytest.mark.parametrize("cell", RESISTORS)
 def test_missing_resistor_end_dummy_fails(passives, tmp_path, cell, end):
     layout, top = edit(passives, cell)
-    dummies = sorted((label for label in device_labels(layout, top) if label.text == DUMMY),
-                     key=lambda label: label.point.x)
-    doomed = dummies[0] if end == "left" else dummies[-1]
+    doomed = end_dummy(layout, top, end)
     print("removing the %s dummy at %s" % (end, doomed.point))
     remove_unit(layout, top, doomed)
 

@@ -193,7 +193,8 @@ def test_feedback_segments_give_the_resistance():
 
 
 def test_odd_feedback_segment_count_is_refused():
-    with pytest.raises(amp_classab.SizingError, match="RIN and RFB: 3 segments each can't be interleaved"):
+    refusal = "RIN and RFB: 3 segments a side can't share a centroid; the pattern A B B A needs an even count"
+    with pytest.raises(amp_classab.SizingError, match=refusal):
         feedback_sizer(segments=3).size_feedback()
 
 

@@ -11,7 +11,7 @@ from moopa import corners as corner_table
 from moopa.analysis.loop import margins as loop_margins
 from moopa.netlist import render_amplifier
 from moopa.pdk import FINGER_GRID_UM, MIN_FINGER_UM, KitError
-from moopa.sizes import Device, SizeError
+from moopa.sizes import Device, Resistor, SizeError, check_resistors
 from moopa.sizing import budget, classab, smallsignal
 from moopa.sizing.gmid import FINGER_WIDTHS, GmidError, load_tables
 from moopa.sizing.kitmodels import KitModels, ModelError
@@ -221,11 +221,14 @@ class Sizer:
     def size_feedback(self):
         """The feedback pair of the FFT bench, and the ratio error of its two resistors."""
         spec = self.intent["feedback"]
-        if spec["segments"] % 2:
-            raise SizingError("RIN and RFB: %d segments each can't be interleaved A B B A; the count must be even"
-                              % spec["segments"])
         for name in ("RIN", "RFB"):
             self.resistors[name] = self.segmented(spec["resistance"], spec["w"], spec["segments"])
+
+        # Refuse a pair that the resistor row can't interleave, by the generator's own rule
+        try:
+            check_resistors([Resistor(name, **self.resistors[name]) for name in ("RIN", "RFB")])
+        except SizeError as error:
+            raise SizingError(str(error))
         self.matching["RIN/RFB"] = {"ratio_sigma_pct": self.ratio_sigma("RIN", "RFB") * 100}
 
     def segmented(self, resistance, width, segments):
@@ -675,8 +678,9 @@ def resistors(sizer):
     """One line a resistor with its segments and resistance, and the estimated ratio errors."""
     lines = ["%-18s %8s %6s %8s %9s" % ("resistor", "segments", "w", "l", "R at typ")]
     lines.append("%-18s %8s %6s %8s %9s" % ("", "", "um", "um", "kOhm"))
+    typical = corner_table.corners()[0]
     for name, resistor in sizer.resistors.items():
-        resistance = resistor["segments"] * sizer.models.rppd(resistor["w"], resistor["l"], "typ", 27)
+        resistance = sizer.resistance(name, typical)
         lines.append("%-18s %8d %6g %8g %9.3f" % (name, resistor["segments"], resistor["w"], resistor["l"],
                                                   resistance / 1e3))
     for pair, figures in sizer.matching.items():
