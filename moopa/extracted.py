@@ -13,7 +13,7 @@ import numpy as np
 from moopa import revision
 from moopa.match import TOKEN, MatchError, logical_lines, number, pairs, subcircuit
 from moopa.pdk import KIT, KitError
-from moopa.sizing.kitmodels import KitModels, ModelError
+from moopa.kitmodels import KitModels, ModelError
 
 TEMPLATES = Path(__file__).parent / "templates"
 CORNER = "typ"

@@ -7,7 +7,7 @@ import pytest
 
 from conftest import CASES, ROOT, printed, run_ngspice
 from moopa import extracted
-from moopa.sizing.kitmodels import KitModels
+from moopa.kitmodels import KitModels
 
 FIXTURES = ROOT / "tests" / "fixtures"
 FREQUENCY = 1e6

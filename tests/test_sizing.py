@@ -11,7 +11,7 @@ from moopa.corners import LIMITS
 from moopa.pdk import FINGER_GRID_UM, MIN_FINGER_UM, KitError
 from moopa.sizing import amp_classab, classab, smallsignal
 from moopa.sizing.budget import Budgets
-from moopa.sizing.kitmodels import KitModels
+from moopa.kitmodels import KitModels
 
 BRANCH = 20e-6
 HALF = BRANCH / 2

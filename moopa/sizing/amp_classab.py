@@ -14,7 +14,7 @@ from moopa.pdk import FINGER_GRID_UM, MIN_FINGER_UM, KitError
 from moopa.sizes import Device, Resistor, SizeError, check_resistors
 from moopa.sizing import budget, classab, smallsignal
 from moopa.sizing.gmid import FINGER_WIDTHS, GmidError, load_tables
-from moopa.sizing.kitmodels import KitModels, ModelError
+from moopa.kitmodels import KitModels, ModelError
 
 THERMAL_VOLTAGE_PER_K = 8.617333e-5
 
