@@ -71,16 +71,11 @@ sizing: setup
 	$(VENV)/bin/python -m moopa.sizing.gmid --out build/gmid
 	$(VENV)/bin/python -m moopa.sizing.amp_classab --tables build/gmid --out $(SIZES)
 
-# Draw the matched pairs with the kit's PCells
-# Bytecode goes under build/ to keep the kit's folders clean.
+# Draw the test cells with the kit's PCells
+# The run folder takes the bytecode and a temporary folder of this run's own.
 layout: sizing
-	@[ -n "$${PDK_ROOT:-}" ] || { echo "error: PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2" >&2; exit 1; }
-	@[ -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout" ] || { echo "error: $$PDK_ROOT/ihp-sg13g2/libs.tech/klayout not found; PDK_ROOT must hold ihp-sg13g2" >&2; exit 1; }
-	@command -v klayout >/dev/null || { echo "error: klayout not found on PATH" >&2; exit 1; }
-	mkdir -p build/gds build/pycache
-	PYTHONPYCACHEPREFIX="$(CURDIR)/build/pycache" \
-	KLAYOUT_PATH="$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout" \
-	klayout -zz -r moopa/layout/build.py -rd sizes=$(SIZES) -rd out=build/gds
+	mkdir -p build/gds
+	$(VENV)/bin/python -m moopa.layout.run --folder build/layout moopa/layout/build.py sizes=$(SIZES) out=build/gds
 
 # Check the guard rings, dummies and centroids of every built layout
 check: setup

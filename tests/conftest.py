@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from moopa.cells import PAIRS
+from moopa.layout import run as klayout_run
 from moopa.pdk import KIT
 from moopa.sizing import gmid
 
@@ -20,20 +21,14 @@ SIZED = ROOT / "build" / "sizing" / "amp_classab.json"
 
 
 def run_generator(sizes, out, cells=None, kit=None):
-    """Run the layout generator in KLayout as make layout does, and return the finished process."""
-    klayout = shutil.which("klayout")
-    assert klayout, "klayout is not on PATH"
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    env = dict(os.environ)
-    env["KLAYOUT_PATH"] = os.path.join(env["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-    env["PYTHONPYCACHEPREFIX"] = str(Path(out) / "pycache")
-    command = [klayout, "-zz", "-r", str(ROOT / "moopa" / "layout" / "build.py"),
-               "-rd", "sizes=%s" % sizes, "-rd", "out=%s" % out]
+    """Run the layout generator in KLayout as make layout does, with out as its run folder, and return the process."""
+    variables = ["sizes=%s" % sizes, "out=%s" % out]
     if cells:
-        command += ["-rd", "cells=%s" % ",".join(cells)]
+        variables.append("cells=%s" % ",".join(cells))
     if kit:
-        command += ["-rd", "kit=%s" % kit]
-    return subprocess.run(command, capture_output=True, text=True, cwd=ROOT, env=env)
+        variables.append("kit=%s" % kit)
+    return klayout_run.run(ROOT / "moopa" / "layout" / "build.py", out, variables,
+                           capture_output=True, text=True, cwd=ROOT)
 
 
 def run_netlist(sizes, out, cells=None):

@@ -1,8 +1,5 @@
 # Current mirror generator
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import klayout.db as db
@@ -12,6 +9,7 @@ from conftest import CASES, ROOT, SIZED, run_generator, run_netlist
 from gds import centroid, gates_by_net, layer, read, trace, unit_labels, units
 from moopa import sizes as sizing
 from moopa.cells import BODY, MIRRORS
+from moopa.layout import run as klayout_run
 
 GRID_NM = 5
 DUMMY = "dummy"
@@ -263,19 +261,13 @@ print("wrote {out}")
 
 def draw_by_script(out, cell, diode):
     """Run draw_mirror in KLayout from a script of its own, with the kit found as make layout finds it."""
-    klayout = shutil.which("klayout")
-    assert klayout, "klayout is not on PATH"
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
     assert SIZED.is_file(), "%s is missing; run make sizing first" % SIZED
     path = out / (cell + ".gds")
     script = out / "draw_mirror.py"
     script.write_text(MIRROR_SCRIPT.format(root=str(ROOT), sizes=str(SIZED), cell=cell, diode=diode,
                                            out=str(path)))
-    env = dict(os.environ)
-    env["KLAYOUT_PATH"] = os.path.join(env["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-    env["PYTHONPYCACHEPREFIX"] = str(out / "pycache")
     print("drawing %s (diode %s)" % (cell, diode))
-    result = subprocess.run([klayout, "-zz", "-r", str(script)], capture_output=True, text=True, cwd=ROOT, env=env)
+    result = klayout_run.run(script, out, capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 0 and path.is_file(), result.stdout + result.stderr
     return path
 

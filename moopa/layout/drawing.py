@@ -74,6 +74,8 @@ class Drawing:
     def write(self, path):
         options = pya.SaveLayoutOptions()
         options.format = "GDS2"
+        # Leave out the time stamps, so that one build gives the same bytes every time
+        options.gds2_write_timestamps = False
         self.layout.write(str(path), options)
 
 
