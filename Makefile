@@ -19,7 +19,7 @@ BASE_PYTHON ?=
 
 DEBIAN_PACKAGES := python3-venv
 
-.PHONY: setup sizing layout netlist schematic match check study passives signoff test clean debian-packages
+.PHONY: setup sizing budgets layout netlist schematic match check study passives signoff test clean debian-packages
 
 setup: $(VENV_STAMP)
 
@@ -71,6 +71,10 @@ sizing: setup
 	$(VENV)/bin/python -m moopa.sizing.gmid --out build/gmid
 	$(VENV)/bin/python -m moopa.sizing.amp_classab --tables build/gmid --out $(SIZES)
 
+# Judge the budgets that make sizing wrote, without sizing again
+budgets: setup
+	$(VENV)/bin/python -m moopa.sizing.budget $(SIZES)
+
 # Draw the test cells with the kit's PCells
 # The run folder takes the bytecode and a temporary folder of this run's own.
 layout: sizing
@@ -107,9 +111,10 @@ passives: setup layout netlist
 	signoff extract $(PASSIVES_CONFIG) $(PASSIVES_CELLS)
 	$(VENV)/bin/python -m moopa.extracted --report $(PASSIVES_REPORT) $(PASSIVES_CELLS:%=build/extracted/%.spice)
 
-# Run sign-off on the fresh views
+# Run sign-off on the fresh views, once the sizing meets its budgets
 signoff: setup layout netlist
 	@command -v signoff >/dev/null || { echo "error: signoff not found on PATH; it is installed on the machine, not in this repository" >&2; exit 1; }
+	$(MAKE) --no-print-directory budgets
 	signoff run $(SPEC)
 
 test: setup

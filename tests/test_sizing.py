@@ -8,10 +8,10 @@ import pytest
 
 from conftest import CASES, ROOT, printed, run_ngspice
 from moopa.corners import LIMITS
+from moopa.kitmodels import KitModels
 from moopa.pdk import FINGER_GRID_UM, MIN_FINGER_UM, KitError
 from moopa.sizing import amp_classab, classab, smallsignal
 from moopa.sizing.budget import Budgets
-from moopa.kitmodels import KitModels
 
 BRANCH = 20e-6
 HALF = BRANCH / 2
