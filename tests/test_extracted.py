@@ -25,7 +25,7 @@ def models():
 
 
 def figures_of(path, models):
-    print("reading %s" % path.relative_to(ROOT))
+    print("reading %s" % path)
     found = extracted.figures(extracted.read(path), models)
     for line in extracted.lines(found):
         print(line)
@@ -44,21 +44,50 @@ def test_missing_netlist_fails(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("extracted_garbled.spice", "line 5: Cw1 a b is not a name, two nodes and a value"),
-    ("extracted_no_ports.spice", "line 2: subcircuit cell has no ports"),
-    ("extracted_plate_not_port.spice", "line 3: cap_cmim X0 has its bottom plate on inner, which is not a port of "
+    ("extracted_garbled.spice", " line 5: Cw1 a b is not a name, two nodes and a value"),
+    ("extracted_no_ports.spice", " line 2: subcircuit cell has no ports"),
+    ("extracted_plate_not_port.spice", " line 3: cap_cmim X0 has its bottom plate on inner, which is not a port of "
                                        "cell (top vss)"),
-    ("extracted_one_end_port.spice", "line 3: the rppd segments X0, X1 reach the port a1 of cell, but a resistor "
+    ("extracted_one_end_port.spice", " line 3: the rppd segments X0, X1 reach the port a1 of cell, but a resistor "
                                      "must join exactly two"),
+    ("extracted_no_wiring.spice", ": subcircuit rb has no wiring capacitance (Cw) or wire (Rw), so it is not an "
+                                  "extracted netlist"),
+    ("extracted_rb_no_vss.spice", " line 2: subcircuit rb has the ports a1 a2, but a resistor cell of RB has "
+                                  "a1 a2 vss (missing vss)"),
+    ("extracted_rb_extra_port.spice", " line 2: subcircuit rb has the ports a1 a2 vss sub, but a resistor cell of "
+                                      "RB has a1 a2 vss (extra sub)"),
+    ("extracted_cmim_ring.spice", " line 2: subcircuit cmim_array has the ports top_a top_b bottom ring, but a "
+                                  "capacitor array of CM1 and CM2 has top_a top_b bottom vss (missing vss, extra ring)"),
+    ("extracted_cmim_swapped.spice", " line 2: subcircuit cmim_array has the ports top_b top_a bottom vss, but a "
+                                     "capacitor array of CM1 and CM2 has top_a top_b bottom vss (in another order)"),
+    ("extracted_subnormal_wire.spice", ": resistor R(a1, a2) of pair has a total of nan ohm and an rppd share of "
+                                       "15600.37 ohm, which are not both finite"),
 ])
 def test_unreadable_netlist_fails(case, message, capsys):
     path = CASES / case
     print("%s must fail with: %s" % (case, message))
     status = extracted.main([str(path)])
-    error = capsys.readouterr().err
-    print(error)
+    output = capsys.readouterr()
+    print(output.err)
     assert status == 1
-    assert error == "error: %s %s\n" % (path, message)
+    assert output.err == "error: %s%s\n" % (path, message)
+    assert "wrote" not in output.out
+
+
+# Ports of the test cells
+@pytest.mark.parametrize("case, kind", [("extracted_rb.spice", "a resistor cell of RB"),
+                                        ("extracted_cmim_array.spice", "a capacitor array of CM1 and CM2")])
+def test_test_cell_with_its_ports_passes(case, kind, models):
+    found = figures_of(CASES / case, models)
+    assert found.cell.kind == kind
+    assert "ports as %s has them" % kind in extracted.lines(found)
+
+
+@pytest.mark.parametrize("fixture", ["proto_cap_rc.spice", "proto_res_rc.spice"])
+def test_scratch_cell_says_its_ports_are_not_checked(fixture, models):
+    found = figures_of(FIXTURES / fixture, models)
+    assert found.cell.kind is None
+    assert "ports not checked, because the project draws no cell %s" % found.cell.name in extracted.lines(found)
 
 
 # Figures of hand-written cells
@@ -107,6 +136,7 @@ def test_pieces_count_as_their_net(models):
             assert dict(pieces.wiring[port]) == pytest.approx(dict(row), rel=1e-9), port
 
 
+# Nodal solution
 def test_nodal_solution_of_a_ladder():
     branches = [("a", "n1", 100.0), ("n1", "b", 200.0), ("n1", "n2", 300.0), ("n2", "b", 400.0),
                 ("x", "y", 50.0)]
@@ -118,6 +148,92 @@ def test_nodal_solution_of_a_ladder():
         extracted.resistance(branches, "a", "x")
 
 
+def test_tiny_wire_keeps_its_total(tmp_path, models):
+    segment = models.rppd(0.5, 10, "typ", 27, postsim=True)
+    found = figures_of(CASES / "extracted_tiny_wire.spice", models)
+    side_a = found.resistors[0]
+    print("R(a1, a2) with a 1e-11 ohm wire: %.6f ohm, by hand %.6f ohm" % (side_a.total, 3 * segment + 20))
+    assert side_a.devices == pytest.approx(3 * segment, rel=1e-12)
+    assert side_a.total == pytest.approx(3 * segment + 20 + 1e-11, rel=1e-12)
+
+    # Short the first port's wire of the extracted fixture, which must take exactly that wire off the total
+    text = (FIXTURES / "proto_res_rc.spice").read_text()
+    wire = "Rw1 a a__label0xt0 15.0005"
+    assert wire in text
+    path = tmp_path / "proto_res.spice"
+    path.write_text(text.replace(wire, "Rw1 a a__label0xt0 1e-11"))
+    whole, = figures_of(FIXTURES / "proto_res_rc.spice", models).resistors
+    shorted, = figures_of(path, models).resistors
+    print("proto_res: %.6f ohm as extracted, %.6f ohm with its 15.0005 ohm wire at a shorted"
+          % (whole.total, shorted.total))
+    assert shorted.total == pytest.approx(whole.total - 15.0005, rel=1e-9)
+
+
+def resistor(devices, total):
+    return extracted.Resistor("a1", "a2", (), devices, total)
+
+
+@pytest.mark.parametrize("devices, total", [(1000.0, 1000.0), (1000.0, math.nextafter(1000.0, math.inf)),
+                                            (5e-324, 5e-324)])
+def test_resistor_check_passes(devices, total):
+    print("rppd share %r ohm and total %r ohm must pass" % (devices, total))
+    extracted.check_resistor(extracted.read(CASES / "extracted_rb.spice"), resistor(devices, total))
+
+
+@pytest.mark.parametrize("devices, total, fault", [
+    (1000.0, math.nextafter(1000.0, 0), "has a total of 1000.00 ohm, 1.14e-13 ohm under its rppd share of 1000.00 ohm"),
+    (38817.69, -1185.0, "has a total of -1185.00 ohm, 4e+04 ohm under its rppd share of 38817.69 ohm"),
+    (0.0, 0.0, "has an rppd share of 0 ohm, which is not positive"),
+    (-5e-324, 1000.0, "has an rppd share of -4.94066e-324 ohm, which is not positive"),
+    (1000.0, math.nan, "has a total of nan ohm and an rppd share of 1000.00 ohm, which are not both finite"),
+    (1000.0, math.inf, "has a total of inf ohm and an rppd share of 1000.00 ohm, which are not both finite"),
+    (math.nan, 1000.0, "has a total of 1000.00 ohm and an rppd share of nan ohm, which are not both finite"),
+])
+def test_resistor_check_fails(devices, total, fault):
+    cell = extracted.read(CASES / "extracted_rb.spice")
+    message = "%s: resistor R(a1, a2) of rb %s" % (cell.path, fault)
+    print("rppd share %r ohm and total %r ohm must fail with: %s" % (devices, total, message))
+    with pytest.raises(extracted.ExtractedError) as error:
+        extracted.check_resistor(cell, resistor(devices, total))
+    assert str(error.value) == message
+
+
+# Differences
+@pytest.mark.parametrize("first, second, shown, percent, larger", [
+    (20081.78, 20081.78, "0.000 ohm", "0.0000 %", "neither"),
+    (20081.78, 20081.7804, "0.000 ohm", "0.0000 %", "neither"),
+    (20081.7804, 20081.78, "0.000 ohm", "0.0000 %", "neither"),
+    (20081.78, 20081.7806, "-0.001 ohm", "0.0000 %", "R(b1, b2)"),
+    (20081.7806, 20081.78, "+0.001 ohm", "0.0000 %", "R(a1, a2)"),
+])
+def test_difference_under_the_printed_resolution_names_neither(first, second, shown, percent, larger):
+    difference = extracted.Difference("R(a1, a2)", "R(b1, b2)", first, second, 1, "ohm")
+    print("%r - %r ohm: %s, %s, larger %s" % (first, second, difference.shown, difference.shown_percent,
+                                              difference.larger))
+    assert (difference.shown, difference.shown_percent, difference.larger) == (shown, percent, larger)
+
+
+@pytest.mark.parametrize("first, second, percent, larger", [(1e-15, 1.0004e-15, "-0.0400 %", "C(top_b, bottom)"),
+                                                            (1.0004e-15, 1e-15, "+0.0400 %", "C(top_a, bottom)")])
+def test_difference_shown_in_percent_only_names_the_larger(first, second, percent, larger):
+    difference = extracted.Difference("C(top_a, bottom)", "C(top_b, bottom)", first, second, 1e15, "fF")
+    print("%r - %r F: %s, %s, larger %s" % (first, second, difference.shown, difference.shown_percent,
+                                            difference.larger))
+    assert (difference.shown, difference.shown_percent, difference.larger) == ("0.000 fF", percent, larger)
+
+
+def test_report_of_equal_sides_names_neither(tmp_path, capsys):
+    report = tmp_path / "passives.md"
+    status = extracted.main([str(CASES / "extracted_rounds_to_zero.spice"), "--report", str(report)])
+    output = capsys.readouterr()
+    print(output.out + output.err)
+    assert status == 0
+    text = report.read_text()
+    assert "C(top_a, bottom) - C(top_b, bottom) is 0.000 fF (0.0000 %), so neither is larger." in text
+    assert "R(a1, a2) - R(b1, b2) is 0.000 ohm (0.0000 %), so neither is larger." in text
+
+
+# Report
 def test_report_records_its_run(tmp_path, capsys):
     report = tmp_path / "passives.md"
     arguments = [str(CASES / "extracted_a_larger.spice"), "--report", str(report)]
@@ -219,3 +335,70 @@ def test_resistance_matches_ngspice(tmp_path, models):
               % (name, tool[name], value, AGREEMENT * 100))
     for name, value in simulated.items():
         assert tool[name] == pytest.approx(value, rel=AGREEMENT), name
+
+
+def refused(arguments, capsys):
+    """Run the tool, which must exit with 1 before it reads a netlist, and return its error."""
+    status = extracted.main([str(argument) for argument in arguments])
+    output = capsys.readouterr()
+    print(output.out + output.err)
+    assert status == 1
+    assert "reading" not in output.out and "wrote" not in output.out
+    return output.err
+
+
+@pytest.mark.parametrize("spelling", ["same", "dot", "symlink", "hard link"])
+def test_report_on_a_netlist_is_refused(spelling, tmp_path, monkeypatch, capsys):
+    netlist = tmp_path / "rb.spice"
+    shutil.copyfile(CASES / "extracted_rb.spice", netlist)
+    text = netlist.read_text()
+    monkeypatch.chdir(tmp_path)
+    report = {"same": "rb.spice", "dot": "./rb.spice", "symlink": "link.spice", "hard link": "hard.spice"}[spelling]
+    if spelling == "symlink":
+        (tmp_path / report).symlink_to(netlist)
+    elif spelling == "hard link":
+        (tmp_path / report).hardlink_to(netlist)
+    print("--report %s on the netlist rb.spice must be refused" % report)
+    error = refused(["--report", report, "rb.spice"], capsys)
+    assert error == "error: the report %s is the input rb.spice, so nothing is written\n" % report
+    assert netlist.read_text() == text
+
+
+def test_report_on_the_template_is_refused(tmp_path, monkeypatch, capsys):
+    templates = tmp_path / "templates"
+    shutil.copytree(extracted.TEMPLATES, templates)
+    monkeypatch.setattr(extracted, "TEMPLATES", templates)
+    template = templates / extracted.TEMPLATE
+    text = template.read_text()
+    print("--report on the template must be refused")
+    error = refused(["--report", template, CASES / "extracted_rb.spice"], capsys)
+    assert error == "error: the report %s is the input %s, so nothing is written\n" % (template, template)
+    assert template.read_text() == text
+
+
+@pytest.mark.parametrize("first_line", ['{"devices": {}}', extracted.HEADER[:-1], "x" + extracted.HEADER])
+def test_report_on_a_file_of_another_tool_is_refused(first_line, tmp_path, capsys):
+    report = tmp_path / "amp_classab.json"
+    report.write_text(first_line + "\n")
+    print("--report on a file that begins %r must be refused" % first_line)
+    error = refused(["--report", report, CASES / "extracted_rb.spice"], capsys)
+    assert error == ('error: the report %s exists and does not begin with "%s", so it was not written by this tool '
+                     'and is left as it is\n' % (report, extracted.HEADER))
+    assert report.read_text() == first_line + "\n"
+
+
+def test_report_on_a_folder_is_refused(tmp_path, capsys):
+    print("--report on a folder must be refused")
+    error = refused(["--report", tmp_path, CASES / "extracted_rb.spice"], capsys)
+    assert error == "error: the report %s is not a file, so nothing is written\n" % tmp_path
+
+
+def test_report_of_this_tool_is_written_again(tmp_path, capsys):
+    report = tmp_path / "passives.md"
+    report.write_text(extracted.HEADER + "\n")
+    print("--report on a file that begins with the tool's own header must be written again")
+    status = extracted.main([str(CASES / "extracted_rb.spice"), "--report", str(report)])
+    output = capsys.readouterr()
+    print(output.out + output.err)
+    assert status == 0
+    assert "## rb" in report.read_text()
