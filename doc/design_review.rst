@@ -8,10 +8,12 @@ change holds. A row stays open until that test or run exists and passes in CI.
 When you add the test or run that a row names, change its status in the same
 landing.
 
-The status column shows the project with the differential pair generator
-drawn in both styles and its two test cells passing DRC, LVS and extraction in
-``signoff run``. No sizing script, amplifier netlist, bench, own layout check
-or planted fault exists yet.
+The status column shows the project with the sizing script, the amplifier's
+netlist and schematic, the test cells of the pair, the mirrors, the Miller
+capacitor array and the rppd resistors passing DRC, LVS and extraction in
+``signoff run``, the own layout check and the planted fault
+``no_substrate_ring``. No bench and no layout of the whole amplifier exists
+yet.
 
 Cases of the design review
 --------------------------
@@ -112,10 +114,12 @@ Cases of the design review
        clean build and ``no_substrate_ring`` could not be shown caught.
      - A dummy at both ends of each row (drawn).
      - Layout check tests on ``diffpair_cross`` with and without its
-       dummies. Until the own layout check exists, the generator's test
-       ``test_dummies_at_both_ends_of_every_row`` reads the dummies back from
-       the GDS.
-     - open
+       dummies.
+       Now ``tests/test_check.py::test_clean_cell_passes`` passes the
+       clean ``diffpair_cross``, and
+       ``tests/test_check.py::test_missing_end_dummy_fails`` fails it with
+       either end dummy of its top row removed.
+     - covered
    * - DR8
      - medium
      - A generator that draws both sides from one unit width keeps the old W
@@ -160,10 +164,8 @@ Cases of the design review
      - The floor run of the FFT bench
      - open
 
-The differential pair generator already draws the dummies of DR7 and the
-width per side of DR8. DR7 stays open until the own layout check and its tests exist. DR8
-is partly covered, because the width test exists while the ``input_w_cut``
-fault is not planted yet.
+DR8 is partly covered, because the width test exists while the
+``input_w_cut`` fault is not planted yet.
 
 Cases of the second review
 --------------------------
@@ -278,6 +280,87 @@ scale of the table above.
        Now the script budgets Iq at each corner moved to 1.26 V and 125 C
        and at the hot crossings.
      - partly covered
+
+Cases of the fourth review
+--------------------------
+
+A fourth review read the plan for laying out, extracting and viewing the whole
+amplifier against the landed project. Its five cases are named FR1 to FR5 in
+the design review of the MOOPA plan (Fourth review), and the plan was changed
+for each. Severity follows the scale of the first table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 28 29 10
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - FR1
+     - high
+     - The amplifier as sized can't be drawn from the primitives. The mirror
+       generator refuses four of the five bias groups, a mirror row would
+       short the cascodes' sources, about fifteen devices fit no primitive,
+       and MAP and MDP2 need wells tied to ``gp`` and ``dp1``.
+     - A common-gate pair primitive, a single-device primitive whose well
+       may take a named net, and bias rows grouped so that each keeps at most
+       one odd unit count.
+     - The test cells of every device of the amplifier in ``signoff run``
+       and the own layout check, in the step that draws every device before
+       the floorplan.
+     - open
+   * - FR2
+     - high
+     - With CM1 and CM2 cut to a quarter the sizing missed 20 of 146
+       budgets and exited 1, so the build of a size fault stopped before any
+       bench and ``signoff`` saw a failed build instead of a caught fault.
+     - ``make sizing`` writes the sizes and prints every budget, and exits
+       non-zero only when it can't size. ``make budgets`` is the gate that CI
+       and ``make signoff`` run.
+     - ``tests/test_budgets.py::test_weakened_sizing_is_written_and_the_gate_fails``
+       (a fourfold Miller target writes two units a capacitor, ``make
+       sizing`` exits 0 and ``make budgets`` fails naming the phase margin),
+       the gate's own tests in ``tests/test_budgets.py``, and the faults
+       ``miller_quarter`` and ``input_w_cut`` caught by
+       ``spec:phase_margin`` and ``spec:offset`` once the ``loop`` and
+       ``offset`` benches exist.
+     - partly covered
+   * - FR3
+     - medium
+     - The locked pending list holds no ``amp_classab:drc``, ``lvs``,
+       ``pex`` or ``lef`` row, so any failure of these in the landing that
+       sets the amplifier's layout is a sign-off failure, and a kept row
+       under which nothing fails is one too.
+     - The layout is set only once ``signoff run --only drc,lvs,pex`` is
+       clean, a placed but unrouted block is signed off as its cells, and
+       that landing drops the ``*/schematic`` row and every met row.
+     - CI's ``signoff run`` on the landing that lays out the amplifier.
+     - open
+   * - FR4
+     - medium
+     - The LEF is an input of ``signoff``'s lef check and the datasheet is
+       built from files that every ``signoff run`` empties, so as planned
+       neither is checked or built in CI.
+     - ``make layout`` writes the LEF, which the amplifier's ``[[cell]]``
+       lists, and ``make datasheet`` runs after ``signoff run`` and reads its
+       report.
+     - The lef check in ``signoff run`` and the datasheet's generated-by
+       line, in the step that builds the views.
+     - open
+   * - FR5
+     - medium
+     - Neither the kit's PMOS model nor its Magic extraction carries the
+       capacitance of MAP's NWell on ``gp`` to the substrate, which costs
+       about 0.8 deg of phase margin for 30 fF at ff, 1.14 V, 125 C, bcs.
+     - Each floating well's capacitance is estimated from its area and
+       perimeter and charged to its net's budget, and the well is drawn at
+       its minimum enclosure.
+     - The wiring budget report, in the floorplan step, and the
+       single-device cells of MAP and MDP2.
+     - open
 
 Mirror headroom study
 ---------------------

@@ -2,7 +2,28 @@
 
 MOOPA (Matched Offset-Optimised Primitives for Amplifiers) draws matched layout primitives on the IHP SG13G2 process and proves them on one block, amp_classab. The block is a two-stage class-AB amplifier with a rail-to-rail output for a 1.2 V supply, built only from sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd devices.
 
-The amplifier is sized by a script from gm/ID tables of the kit's own models, and its netlist is rendered from that sizing. Its first layout cells are the input pair, drawn in two arrangements, and two of its current mirrors. Each NMOS cell is enclosed in a closed substrate guard ring tied to vss, and each PMOS cell in a closed NWell guard ring tied to vdd.
+The amplifier is sized by a script from gm/ID tables of the kit's own models, and its netlist is rendered from that sizing. Its layout cells so far are the input pair in two arrangements, two of its current mirrors, the Miller capacitor array and two rows of rppd resistors. Each NMOS, capacitor and resistor cell is enclosed in a closed substrate guard ring tied to vss, and each PMOS cell in a closed NWell guard ring tied to vdd.
+
+## Getting started
+
+You need `PDK_ROOT` set to a folder that holds `ihp-sg13g2`, and KLayout, ngspice, xschem 3.4, Magic, Netgen and `signoff` on your PATH. The `signoff` tool is installed on the machine and is not part of this repository, and the project needs it for sign-off. The Python packages are installed into a virtual environment in `.venv`, for which you need Python 3.11 or newer and Debian's `python3-venv`.
+
+Two commands cover normal work:
+
+```sh
+make signoff
+make test
+```
+
+`make signoff` sizes the amplifier, builds every layout and netlist from source, stops if the sizing misses a budget (`make budgets`) and runs sign-off on the views. `make test` runs the pytest suite. Both install what they need into the virtual environment first.
+
+The last line that `signoff` prints decides the result. Only `SIGNOFF PASS` means the block is signed off. `SIGNOFF OPEN` means that every failure found is an item on the pending list in `signoff/pending`, and any other result is a failure. `amp_classab` is listed for sign-off with its netlist and no layout yet, so its specification rows stay open on the pending list until its benches and layout exist.
+
+CI runs `.ci/run`, which takes the same steps, runs `make budgets`, `make schematic match check`, prints the figures of `make passives` (writing its report into `build/`), runs `make test`, prints the pending list and ends with `signoff`, whose exit code it returns.
+
+## Cells
+
+The sections after this table describe each cell and the tools around it, and serve as the reference part of this guide.
 
 | Cell | View | Contents |
 | --- | --- | --- |
@@ -31,7 +52,9 @@ An NMOS input pair (M1, M2) with its tail M3 is folded into PMOS sources (M4, M5
 
 `make sizing` sweeps `sg13_lv_nmos` and `sg13_lv_pmos` in ngspice with the kit's corner libraries and caches the gm/ID tables in `build/gmid/`. Each table holds ID/W, gm/ID, gds/ID, VGS, VDSAT, the gate capacitances and the drain junction against VGS, for L of 0.13 to 4 um, VDS of 0.15, 0.3 and 0.6 V, source-bulk voltages of 0 to 0.6 V and finger widths of 0.3 to 10 um, at tt, ss and ff and at -40, 27 and 125 C. A table is swept again only when its deck changes.
 
-`python -m moopa.sizing.amp_classab` then turns the design choices at the top of `moopa/sizing/amp_classab.py` (currents, gm/ID, lengths and densities) into devices, solves both class-AB loops together and evaluates the sized amplifier at the three corners of the specification, at each of them moved to 1.26 V and 125 C, and at every crossing of the plan. It prints the currents, the MAP and MAN split, every headroom margin, A0, UGF, phase and gain margin from a small-signal model of the loop, gm7 + gm9 over gm1, the mirror pole over UGF, the offset sigma from the kit's mismatch coefficients and Iq. It then prints every resistor with its segments and resistance, and the ratio sigma of the FFT bench's feedback pair. A budget that is missed is printed as `MISSED` with its margin, and the script exits non-zero. It writes `build/sizing/amp_classab.json`, which every generator and template reads.
+`python -m moopa.sizing.amp_classab` then turns the design choices at the top of `moopa/sizing/amp_classab.py` (currents, gm/ID, lengths and densities) into devices, solves both class-AB loops together and evaluates the sized amplifier at the three corners of the specification, at each of them moved to 1.26 V and 125 C, and at every crossing of the plan. It prints the currents, the MAP and MAN split, every headroom margin, A0, UGF, phase and gain margin from a small-signal model of the loop, gm7 + gm9 over gm1, the mirror pole over UGF, the offset sigma from the kit's mismatch coefficients and Iq. It then prints every resistor with its segments and resistance, and the ratio sigma of the FFT bench's feedback pair. It writes `build/sizing/amp_classab.json`, which every generator and template reads, with every budget row in its `budgets` table. A budget that is missed is printed as `MISSED` with its margin, and the sizes are written all the same, so a weakened design (a planted fault, for example) still reaches the netlist, the layout and the benches. The script exits non-zero only when it can't size, for example when a table is missing or a loop does not solve.
+
+`make budgets` is the gate. It runs `python -m moopa.sizing.budget build/sizing/amp_classab.json`, which judges the rows that the sizing wrote without sizing again, prints them and names each missed budget. It exits with 1 when a budget is missed, and with 2 when the file or its rows can't be read. CI and `make signoff` run it after the sizing.
 
 The sizes file lists devices by instance name, in um, with the capacitor arrays and resistors in their own tables:
 
@@ -139,6 +162,8 @@ Every head rises on Metal1 to a Via1 on a Metal2 track. Each resistor has a trac
 
 Every primitive places and labels its units through the same code (`moopa/layout/rows.py`). The pair and the mirror share the drawing of rows, gate bars and straps, and the resistor rows share the placing of a row with its end dummies and the Metal2 straps. Guard rings and the via stacks that tie to them are drawn by `moopa/layout/guard_ring.py`.
 
+Every KLayout run that loads the kit's PCells is started through `python -m moopa.layout.run --folder FOLDER SCRIPT [name=value ...]` or the `run` function of the same module. It sets `KLAYOUT_PATH` to the kit's KLayout folder, puts the bytecode under the run folder and gives the run a new temporary folder inside it, which is removed afterwards. The kit's PCell library writes preprocessed modules under fixed names into the temporary folder and deletes them after loading, so runs that share one temporary folder can lose the library. `make layout` uses `build/layout/` as its run folder. Layouts are written without GDS time stamps, so the same sources give the same bytes.
+
 ## The layout check
 
 `make check` runs `python -m moopa.check` on every GDS in `build/gds/` and judges what DRC and LVS don't: the guard ring, the dummies and the centroids of each matched primitive. It finds a primitive's units from their bodies and from the labels that the generators write on the Exchange0 text layer (the device name, or `dummy`, at the centre of each unit's body). A unit's body is its Activ with gates for MOS devices, the MIM shape of one cmim for capacitors and the PolyRes shape of one rppd for resistors. A cell holds units of one kind. The check prints one line for each cell and check, and exits with 1 when a check fails, or with 2 when a GDS is missing, can't be read or holds no labels. A missing, open or cut guard ring is a failed check.
@@ -199,40 +224,22 @@ The report may be written only to a new file or over an earlier report, whose fi
 make passives PASSIVES_CONFIG=build/proto.toml PASSIVES_CELLS="proto_cap proto_res" PASSIVES_REPORT=build/passives.md
 ```
 
-## Getting started
-
-You need `PDK_ROOT` set to a folder that holds `ihp-sg13g2`, and KLayout, ngspice, xschem 3.4, Magic, Netgen and `signoff` on your PATH. The `signoff` tool is installed on the machine and is not part of this repository. The Python packages are installed into a virtual environment in `.venv`, for which you need Python 3.11 or newer and Debian's `python3-venv`.
-
-Two commands cover normal work:
-
-```sh
-make signoff
-make test
-```
-
-`make signoff` sizes the amplifier, builds every layout and netlist from source and runs sign-off on them. `make test` runs the pytest suite. Both install what they need into the virtual environment first.
-
-## Sign-off
-
-The last line that `signoff` prints decides the result. Only `SIGNOFF PASS` means the block is signed off. `SIGNOFF OPEN` means that every failure found is an item on the pending list in `signoff/pending`, and any other result is a failure.
-
-CI runs `.ci/run`, which takes the same steps, runs `make schematic match check`, prints the figures of `make passives` (writing its report into `build/`), prints the pending list and ends with `signoff`, whose exit code it returns.
-
 ## Make targets
 
 | Target | Action |
 | --- | --- |
 | `setup` | Installs missing Debian packages (as root), creates `.venv` and installs the package into it |
-| `sizing` | Sweeps or reuses the gm/ID tables in `build/gmid/` and writes `build/sizing/amp_classab.json` |
-| `layout` | Runs `sizing`, then draws the test cells into `build/gds/` in KLayout |
+| `sizing` | Sweeps or reuses the gm/ID tables in `build/gmid/`, writes `build/sizing/amp_classab.json` and prints every budget, and fails only when it can't size |
+| `budgets` | Judges the budgets in `build/sizing/amp_classab.json` without sizing again, and fails naming each missed budget |
+| `layout` | Runs `sizing`, then draws the test cells into `build/gds/` in KLayout, with `build/layout/` as its run folder |
 | `netlist` | Runs `sizing`, then writes `build/netlist/amp_classab.spice`, its parameter file for the schematic and the test cells' netlists |
 | `schematic` | Netlists `xschem/amp_classab.sch` and its testbench with the kit's xschemrc |
 | `match` | Runs `netlist` and `schematic`, then compares the two netlists of the amplifier device by device |
 | `check` | Checks the guard rings, dummies and centroids of every GDS in `build/gds/` |
 | `study` | Runs `netlist`, then simulates the amplifier's schematic and writes `doc/sizing.rst` |
 | `passives` | Runs `layout` and `netlist`, extracts `cmim_array`, `rppd_pair` and `rb` with `signoff extract` and writes `doc/passives.md` |
-| `signoff` | Runs `setup`, `layout` and `netlist`, then `signoff run signoff/amp_classab.toml` |
+| `signoff` | Runs `setup`, `layout`, `netlist` and `budgets`, then `signoff run signoff/amp_classab.toml` |
 | `test` | Runs `setup`, then pytest |
 | `clean` | Removes `build/` and `.venv` |
 
-`amp_classab` is listed for sign-off with its netlist and no layout yet, so its specification rows stay open on the pending list until its benches and layout exist. To create the virtual environment from a particular interpreter, set it on the command line (for example `make setup BASE_PYTHON=python3.12`).
+To create the virtual environment from a particular interpreter, set it on the command line (for example `make setup BASE_PYTHON=python3.12`).
