@@ -1,5 +1,6 @@
 # Device sizes
 import json
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,6 +14,21 @@ FIELDS = {"type": str, "w_unit": (int, float), "l": (int, float), "units": int, 
 PASSIVE_FIELDS = {
     "capacitors": {"w": (int, float), "l": (int, float), "units": int},
     "resistors": {"w": (int, float), "l": (int, float), "segments": int},
+}
+
+# Largest sizes
+# Units a device, far above a matched block's, where a pair or a two-device mirror draws and checks in seconds
+MAX_DEVICE_UNITS = 256
+# Units a capacitor, far above a matched pair's, where their array draws and checks in seconds
+MAX_CAPACITOR_UNITS = 256
+# Segments a resistor, far above a matched pair's, where a pair of 1 mm segments draws and checks in seconds
+MAX_SEGMENTS = 256
+# Segment length, the kit's rppd_maxL of 1 mm
+MAX_SEGMENT_LENGTH_UM = 1000
+DEVICE_BOUNDS = {"units": (MAX_DEVICE_UNITS, "units")}
+PASSIVE_BOUNDS = {
+    "capacitors": {"units": (MAX_CAPACITOR_UNITS, "units")},
+    "resistors": {"l": (MAX_SEGMENT_LENGTH_UM, "um"), "segments": (MAX_SEGMENTS, "segments")},
 }
 
 
@@ -48,12 +64,60 @@ def read(path):
     if not path.is_file():
         raise SizeError("sizes file %s is missing" % path)
     try:
-        data = json.loads(path.read_text())
-    except ValueError as error:
+        data = json.loads(path.read_text(), parse_constant=_NotFinite, parse_float=_float, parse_int=_int)
+    except (ValueError, RecursionError) as error:
         raise SizeError("sizes file %s is not valid JSON: %s" % (path, error))
     if not isinstance(data, dict):
         raise SizeError("sizes file %s does not hold a table" % path)
+    _refuse_not_finite(path, data)
     return data
+
+
+class _NotFinite:
+    """A number of a sizes file that is not finite, kept as it is written there."""
+
+    def __init__(self, text):
+        self.text = text
+
+
+def _float(text):
+    # Keep 1e999 as written, because float() turns it into infinity
+    value = float(text)
+    return value if math.isfinite(value) else _NotFinite(text)
+
+
+def _int(text):
+    # Refuse a whole number past the float range too, because every size is worked out in floats
+    value = int(text)
+    try:
+        float(value)
+    except OverflowError:
+        return _NotFinite("a whole number of %d digits" % len(text.lstrip("-")))
+    return value
+
+
+def _refuse_not_finite(path, data):
+    """Stop on the first number anywhere in the parsed file that is not finite."""
+    places = [((), data)]
+    while places:
+        keys, value = places.pop()
+        if isinstance(value, dict):
+            places.extend(((*keys, key), item) for key, item in reversed(value.items()))
+        elif isinstance(value, list):
+            places.extend(((*keys, str(index)), item) for index, item in reversed(list(enumerate(value))))
+        elif isinstance(value, _NotFinite):
+            owner = list(keys[:-1])
+            if len(owner) > 1 and owner[0] in ("devices", *PASSIVE_FIELDS):
+                owner[0] = owner[0][:-1]
+            raise SizeError("%s: the '%s' of %s is %s, which must be a finite number"
+                            % (path, keys[-1], " ".join(owner) or "the sizes file", value.text))
+
+
+def _refuse_oversize(path, noun, name, entry, bounds):
+    for key, (bound, unit) in bounds.items():
+        if entry[key] > bound:
+            raise SizeError("%s: the '%s' of %s %s is %r, over the bound of %g %s"
+                            % (path, key, noun, name, entry[key], bound, unit))
 
 
 def load(path):
@@ -90,6 +154,7 @@ def _device(path, name, entry):
     for key in ("w_unit", "l", "units", "fingers"):
         if entry[key] <= 0:
             raise SizeError("%s: device %s has a '%s' of %r, which must be positive" % (path, name, key, entry[key]))
+    _refuse_oversize(path, "device", name, entry, DEVICE_BOUNDS)
     return Device(name=name, **entry)
 
 
@@ -142,6 +207,7 @@ def load_passives(path, section):
         unknown = sorted(set(entry) - set(fields))
         if unknown:
             raise SizeError("%s: %s %s has unknown keys %s" % (path, section[:-1], name, ", ".join(unknown)))
+        _refuse_oversize(path, section[:-1], name, entry, PASSIVE_BOUNDS[section])
     return entries
 
 

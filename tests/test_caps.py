@@ -4,7 +4,7 @@ from collections import Counter
 import klayout.db as db
 import pytest
 
-from conftest import CASES, SIZED, run_generator, run_netlist
+from conftest import CASES, SIZED, run_check, run_generator, run_netlist
 from gds import kit, layer, read, trace
 from moopa import sizes as sizing
 from moopa.cells import CAPACITOR_ARRAYS, CAPACITOR_PORTS
@@ -156,6 +156,20 @@ def test_garbled_entry_stops_the_generator(tmp_path, case, words):
 def test_odd_count_stops_the_netlist(tmp_path):
     for result in refused(CASES / "cmim_units_3.json", tmp_path, ("netlist",)):
         assert "CM1: 3 units can't share a centroid" in result.stderr
+
+
+def test_units_past_the_bound_stop_the_generator_and_the_netlist(tmp_path):
+    sizes = CASES / "cmim_units_257.json"
+    for result in refused(sizes, tmp_path, ("generator", "netlist")):
+        assert "%s: the 'units' of capacitor CM2 is 257, over the bound of 256 units" % sizes in result.stderr
+
+
+def test_units_at_the_bound_are_drawn_and_pass_the_check(tmp_path):
+    result = run_generator(CASES / "cmim_units_256.json", tmp_path, [CELL])
+    assert result.returncode == 0, result.stdout + result.stderr
+    result = run_check(tmp_path / (CELL + ".gds"))
+    assert result.returncode == 0
+    assert "pass 512 capacitor units of CM1, CM2" in result.stdout
 
 
 @pytest.mark.parametrize("case, words", [

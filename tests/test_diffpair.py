@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from conftest import CASES, FIRST_CUT, run_generator, run_netlist
+from conftest import CASES, FIRST_CUT, run_check, run_generator, run_netlist
 from gds import centroid, gates_by_net, unit_labels
 from moopa.cells import PAIRS
 
@@ -64,6 +64,23 @@ def test_odd_unit_count_is_refused(tmp_path, cell):
     print(result.stderr.strip())
     assert result.returncode != 0
     assert "M1" in result.stderr and "even unit count" in result.stderr
+
+
+def test_units_past_the_bound_are_refused(tmp_path):
+    sizes = CASES / "units_257.json"
+    for result in (run_generator(sizes, tmp_path, ["diffpair_abba"]), run_netlist(sizes, tmp_path, ["diffpair_abba"])):
+        print(result.stderr.strip())
+        assert result.returncode == 1
+        assert "%s: the 'units' of device M2 is 257, over the bound of 256 units" % sizes in result.stderr
+    assert not list(tmp_path.glob("*.gds")) and not list(tmp_path.glob("*.spice"))
+
+
+def test_units_at_the_bound_are_drawn_and_pass_the_check(tmp_path):
+    result = run_generator(CASES / "units_256.json", tmp_path, ["diffpair_cross"])
+    assert result.returncode == 0, result.stdout + result.stderr
+    result = run_check(tmp_path / "diffpair_cross.gds")
+    assert result.returncode == 0
+    assert "pass 512 units of M1, M2 and 4 dummies" in result.stdout
 
 
 def netlist_widths(path):

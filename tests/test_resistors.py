@@ -4,7 +4,7 @@ from collections import namedtuple
 import klayout.db as db
 import pytest
 
-from conftest import CASES, run_generator, run_netlist
+from conftest import CASES, run_check, run_generator, run_netlist
 from gds import layer, read, trace
 from moopa import sizes as sizing
 from moopa.cells import RESISTORS
@@ -110,6 +110,28 @@ def test_netlist_refuses_odd_count(tmp_path):
     print(result.stderr.strip())
     assert result.returncode == 1 and "RIN and RFB: 7 segments a side" in result.stderr
     assert not list(tmp_path.glob("*.spice"))
+
+
+@pytest.mark.parametrize("case, message", [
+    ("resistors_segments_257", "the 'segments' of resistor RB is 257, over the bound of 256 segments"),
+    ("resistors_too_long", "the 'l' of resistor RB is 1000.01, over the bound of 1000 um"),
+])
+def test_resistors_past_the_bounds_are_refused(tmp_path, case, message):
+    sizes = CASES / (case + ".json")
+    for result in (run_generator(sizes, tmp_path, ["rb"]), run_netlist(sizes, tmp_path, ["rb"])):
+        print(result.stderr.strip())
+        assert result.returncode == 1
+        assert result.stderr.startswith("error: ") and "%s: %s" % (sizes, message) in result.stderr
+    assert not list(tmp_path.glob("*.gds")) and not list(tmp_path.glob("*.spice"))
+
+
+def test_resistors_at_the_bounds_are_drawn_and_pass_the_check(tmp_path):
+    result = run_generator(CASES / "resistors_longest.json", tmp_path, list(RESISTORS))
+    assert result.returncode == 0, result.stdout + result.stderr
+    result = run_check(*(tmp_path / (cell + ".gds") for cell in RESISTORS))
+    assert result.returncode == 0
+    assert "pass 512 resistor segments of RFB, RIN" in result.stdout
+    assert "pass 256 resistor segments of RB" in result.stdout
 
 
 def test_least_segments_are_drawn(tmp_path):

@@ -44,6 +44,15 @@ The sizes file lists devices by instance name, in um, with the capacitor arrays 
 
 Here `w_unit` is the width of one unit, drawn as `fingers` gates of `w_unit / fingers` each. The netlist repeats each unit as its own instance (`XM4_1` to `XM4_12`) and places no `m=`.
 
+Every number in the file must be finite. If you write `NaN`, `Infinity` or a number past the float range (such as `1e999`) anywhere in it, even under `estimates`, the generators and the netlist stop with an error that names the entry and the field, and write nothing. A few sizes also have an upper bound, far above what a matched block needs, so that a mistyped size can't draw a cell that no chip would hold:
+
+| Field | Largest value | Reason |
+| --- | --- | --- |
+| device `units` | 256 | a pair or a two-device mirror at this count draws and checks in seconds |
+| capacitor `units` | 256 | the array of two such capacitors draws and checks in seconds |
+| resistor `segments` | 256 | a pair at this count with 1 mm segments draws and checks in seconds |
+| resistor `l` | 1000 um | the kit gives 1 mm as the longest rppd (`rppd_maxL`) |
+
 A resistor is drawn as `segments` equal straight rppd segments joined in series on metal, and its `w` and `l` are those of one segment. Every resistor entry must give `segments` as a positive whole number. The sizing solves the segment length on the 0.01 um grid so that all segments in series, each with its two contact ends, give the wanted resistance at tt and 27 C. The netlist renders RB as `XRB_1` to `XRB_4` in series from `sb` to `vss`, with the nets between them named `rb1` to `rb3`. The resistors table also holds RIN and RFB, the input and feedback resistors of the FFT bench (an inverting gain of -1, 20 kOhm each), which have an even segment count so that their segments can be interleaved. `matching` gives the one-sigma error of their ratio in percent, from the kit's rppd mismatch as R3-CMC scales it with each segment's W and L.
 
 `make study` simulates the rendered netlist as a unity-gain follower at the three corners (operating point with every device's saturation margin, loop gain with the loop broken by a large inductor and capacitor, power-up from 0 V with ramps of 1 us and 100 us, and 200 mismatch samples at tt). It holds the figures to the schematic budgets, compares them with the script's estimates at tt and writes `doc/sizing.rst`, which records the run that made its figures.
