@@ -1,5 +1,6 @@
 # GDS reading for the tests
 import functools
+import re
 from collections import namedtuple
 from pathlib import Path
 
@@ -170,12 +171,49 @@ def move_unit(layout, top, label, dx, dy):
     label.shape.transform(db.Trans(dx, dy))
 
 
+def top_row(layout, top):
+    """Labels of a cell's top row, from left to right."""
+    labels = device_labels(layout, top)
+    height = max(label.point.y for label in labels)
+    return sorted((label for label in labels if label.point.y == height), key=lambda label: label.point.x)
+
+
 def end_dummy(layout, top, end):
     """The label of the dummy at the left or right end of a cell's top row."""
-    dummies = [label for label in device_labels(layout, top) if label.text == "dummy"]
-    row = sorted((label for label in dummies if label.point.y == max(label.point.y for label in dummies)),
-                 key=lambda label: label.point.x)
-    return row[0] if end == "left" else row[-1]
+    row = top_row(layout, top)
+    dummy = row[0] if end == "left" else row[-1]
+    assert dummy.text == "dummy", "the top row ends in %s" % dummy.text
+    return dummy
+
+
+def flatten_unit(layout, top, label):
+    """Flatten the PCell instance under a label into the top cell, so that its own cuts can be edited.
+
+    Returns the box of the unit's body.
+    """
+    instance, box = unit_body(layout, top, label.point)
+    instance.flatten()
+    return box
+
+
+def cuts_beside(layout, top, name, box, side):
+    """The top cell's own shapes on one layer straight above or below a box, the nearest first."""
+    found = []
+    for shape in top.shapes(layer(layout, name)).each():
+        cut = shape.bbox()
+        beside = cut.bottom >= box.top if side == "above" else cut.top <= box.bottom
+        if beside and box.left < cut.center().x < box.right:
+            found.append(shape)
+    return sorted(found, key=lambda shape: abs(shape.bbox().center().y - box.center().y))
+
+
+def add_cut_between(layout, top, name, shapes):
+    """Add a cut on one layer midway between the two nearest of shapes, and return its box."""
+    pairs = [(first.bbox(), second.bbox()) for index, first in enumerate(shapes) for second in shapes[index + 1:]]
+    first, second = min(pairs, key=lambda pair: pair[0].center().sq_distance(pair[1].center()))
+    box = first.moved((second.left - first.left) // 2, (second.bottom - first.bottom) // 2)
+    top.shapes(layer(layout, name)).insert(box)
+    return box
 
 
 def remove_unit(layout, top, label):
@@ -254,6 +292,18 @@ def failed(results):
     return {check for check, result in results.items() if not result.passed}
 
 
+def counted(text, unit, cuts):
+    """The count that a failed cuts check gives for a unit, and the count of its siblings.
+
+    cuts reads as the check words it, for example "Cont on its gate".
+    """
+    layer_name, terminal = cuts.split(" on its ")
+    found = re.search(r"%s has (\d+) %s on its %s, \w+ than the (\d+) on" % (re.escape(unit), layer_name, terminal),
+                      text)
+    assert found, "no count of %s for %s" % (cuts, unit)
+    return int(found.group(1)), int(found.group(2))
+
+
 def garble(case, source, path):
     """Write the bad GDS of a case to path, from a clean source GDS."""
     # Keep the garbage under another extension, because git ignores every GDS
@@ -284,10 +334,17 @@ def tie_plates(layout, top, inner):
 
 
 # Capacitor arrays and resistor rows drawn in the form of the generators
-# A cmim unit is its MIM on a Metal5 bottom plate under a TopMetal1 top plate, and an rppd segment is its
-# PolyRes body between GatPoly heads with contacts and Metal1, under pSD and a SalBlock, as in the kit's PCells.
+# A cmim unit is its MIM on a Metal5 bottom plate under a TopMetal1 top plate joined by Vmim cuts, and an rppd
+# segment is its PolyRes body between GatPoly heads with contacts and Metal1, under pSD and a SalBlock, as in the
+# kit's PCells. Every capacitor unit that is not a dummy takes TopVia2s on its plate, and every such segment
+# a Metal1 riser with a Via1 on each head.
 DUMMY = "dummy"
 CMIM_SIDE_UM = 8.0
+VMIM_UM = 0.42
+VMIM_PITCH_UM = 1.26
+TOPVIA2_UM = 0.9
+VIA1_UM = 0.19
+RISER_UM = 0.29
 RPPD_WIDTH_UM = 0.5
 RPPD_LENGTH_UM = 4.0
 RING_MARGIN_UM = 1.0
@@ -308,7 +365,16 @@ def cmim_unit(drawing):
     side = CMIM_SIDE_UM
     boxes = [("MIM", 0, 0, side, side), ("Metal5", -0.6, -0.6, side + 0.6, side + 0.6),
              ("TopMetal1", 0.22, 0.22, side - 0.22, side - 0.22)]
+    starts = [0.64 + index * VMIM_PITCH_UM for index in range(6)]
+    boxes += [("Vmim", x, y, x + VMIM_UM, y + VMIM_UM) for x in starts for y in starts]
     return unit_cell(drawing, "cmim_unit", boxes)
+
+
+def cmim_wiring(drawing, left, bottom):
+    """Three TopVia2s in a column right of the plate's centre, as a TopMetal2 line takes them."""
+    x = CMIM_SIDE_UM / 2 + 2
+    for y in (CMIM_SIDE_UM / 2 - 2, CMIM_SIDE_UM / 2, CMIM_SIDE_UM / 2 + 2):
+        square(drawing, "TopVia2", left, bottom, x, y, TOPVIA2_UM)
 
 
 def rppd_unit(drawing):
@@ -322,9 +388,26 @@ def rppd_unit(drawing):
     return unit_cell(drawing, "rppd_unit", boxes)
 
 
-# Unit cell, body size and pitch in x and y of each unit kind, in um
-UNITS = {"cmim": (cmim_unit, (CMIM_SIDE_UM, CMIM_SIDE_UM), (10.0, 10.0)),
-         "rppd": (rppd_unit, (RPPD_WIDTH_UM, RPPD_LENGTH_UM), (1.5, 6.0))}
+def rppd_wiring(drawing, left, bottom):
+    """A Metal1 riser from the middle of each head to 0.47 um past it, with a Via1 at its end."""
+    x = RPPD_WIDTH_UM / 2
+    length = RPPD_LENGTH_UM
+    for start, end, via in ((-0.28, -0.9, -0.755), (length + 0.28, length + 0.9, length + 0.755)):
+        drawing.box("Metal1", left + to_dbu(x - RISER_UM / 2), bottom + to_dbu(start), left + to_dbu(x + RISER_UM / 2),
+                    bottom + to_dbu(end))
+        square(drawing, "Via1", left, bottom, x, via, VIA1_UM)
+
+
+def square(drawing, name, left, bottom, x, y, size):
+    """A square cut of size centred at x, y in um from a unit's lower left corner."""
+    half = size / 2
+    drawing.box(name, left + to_dbu(x - half), bottom + to_dbu(y - half), left + to_dbu(x + half),
+                bottom + to_dbu(y + half))
+
+
+# Unit cell, body size, pitch in x and y and the wiring of each unit kind, in um
+UNITS = {"cmim": (cmim_unit, (CMIM_SIDE_UM, CMIM_SIDE_UM), (10.0, 10.0), cmim_wiring),
+         "rppd": (rppd_unit, (RPPD_WIDTH_UM, RPPD_LENGTH_UM), (1.5, 6.0), rppd_wiring)}
 
 
 def unit_cell(drawing, name, boxes):
@@ -336,8 +419,11 @@ def unit_cell(drawing, name, boxes):
 
 
 def place_units(drawing, array, x=0, y=0):
-    """Place a unit at each letter of an array's pattern, labelled at the centre of its body."""
-    make, (width, height), (pitch_x, pitch_y) = UNITS[array["unit"]]
+    """Place a unit at each letter of an array's pattern, labelled at the centre of its body.
+
+    Every unit but the dummies is wired.
+    """
+    make, (width, height), (pitch_x, pitch_y), wiring = UNITS[array["unit"]]
     cell = make(drawing)
     rows = array["pattern"]
     for number, row in enumerate(rows):
@@ -347,6 +433,8 @@ def place_units(drawing, array, x=0, y=0):
             drawing.place(cell, left, bottom)
             label = DUMMY if letter == "d" else array["devices"][letter]
             drawing.text("Exchange0", "text", label, left + to_dbu(width / 2), bottom + to_dbu(height / 2))
+            if letter != "d":
+                wiring(drawing, left, bottom)
 
 
 def ring_around(drawing):

@@ -4,11 +4,13 @@ import os
 import klayout.db as db
 import pytest
 
-from conftest import SIZED, run_check, run_generator
-from gds import (across, add, along, cut, device_labels, end_dummy, failed, garble, judge, kit, layer, move_unit, read,
-                 remove_inside, remove_unit, ring_boxes, ring_sides, shapes_inside, tie_plates, unit_box)
+from conftest import CASES, SIZED, run_check, run_generator
+from gds import (across, add, add_cut_between, along, counted, cut, cuts_beside, device_labels, end_dummy,
+                 failed, flatten_unit, garble, judge, kit, layer, move_unit, read, remove_inside, remove_unit,
+                 ring_boxes, ring_sides, shapes_inside, tie_plates, top_row, unit_box)
 from moopa.cells import MIRRORS, PAIRS
-from moopa.check.layout import CHECKS, DUMMY_REACH, MAX_CONTACT_GAP_UM, CheckError, check_file
+from moopa.check.layout import CHECKS, DUMMY_REACH, MAX_CONTACT_GAP_UM, CheckError, check_file, usual
+from moopa.layout.rows import COLUMN_OVERLAP
 
 DUMMY = "dummy"
 CELLS = [*PAIRS, *MIRRORS]
@@ -17,6 +19,11 @@ DEVICES = {cell: (PAIRS[cell]["side_a"], PAIRS[cell]["side_b"]) for cell in PAIR
 DEVICES.update({cell: MIRRORS[cell]["devices"] for cell in MIRRORS})
 GAP_NM = 5
 FIRST_CUT_PAIRS = [("first_cut", cell) for cell in PAIRS]
+
+# Sizes of the tests whose devices differ in width or in unit count, and the cells drawn from each
+UNEQUAL = {"unequal_a_wide": list(PAIRS), "unequal_b_wide": list(PAIRS), "mirror_m10_wide": ["mirror_nmos"],
+           "mirror_m11_wide": ["mirror_nmos"], "mirror_units_1_2": ["mirror_nmos"]}
+UNEQUAL_CELLS = [(case, cell) for case, cells in UNEQUAL.items() for cell in cells]
 
 
 @pytest.fixture(scope="module")
@@ -27,6 +34,17 @@ def sized_gds(tmp_path_factory):
     result = run_generator(SIZED, out, CELLS)
     assert result.returncode == 0, result.stdout + result.stderr
     return out
+
+
+@pytest.fixture(scope="module")
+def unequal_gds(tmp_path_factory):
+    folders = {}
+    for case, cells in UNEQUAL.items():
+        folders[case] = tmp_path_factory.mktemp(case)
+        print("drawing %s from %s" % (", ".join(cells), case))
+        result = run_generator(CASES / (case + ".json"), folders[case], cells)
+        assert result.returncode == 0, result.stdout + result.stderr
+    return folders
 
 
 @pytest.fixture(scope="module")
@@ -52,6 +70,14 @@ def nm(layout, value):
 @pytest.mark.parametrize("sizing, cell", FIRST_CUT_PAIRS + [("sized", cell) for cell in CELLS])
 def test_clean_cell_passes(drawn, tmp_path, sizing, cell):
     layout, top = edit(drawn, sizing, cell)
+    results = judge(layout, tmp_path / (cell + ".gds"))
+    assert list(results) == list(CHECKS)
+    assert not failed(results)
+
+
+@pytest.mark.parametrize("case, cell", UNEQUAL_CELLS)
+def test_unequal_devices_pass(unequal_gds, tmp_path, case, cell):
+    layout = read(unequal_gds[case] / (cell + ".gds"))
     results = judge(layout, tmp_path / (cell + ".gds"))
     assert list(results) == list(CHECKS)
     assert not failed(results)
@@ -257,8 +283,12 @@ def test_dummy_reach_limit(drawn, tmp_path, end, extra_nm, passes):
           % (end, shift * layout.dbu, (gap + shift) * layout.dbu, spacing * layout.dbu))
     move_unit(layout, top, dummy, -shift if end == "left" else shift, 0)
 
+    # The dummy leaves its place on the row's pitch as well, which the lines check holds to one grid step
     results = judge(layout, tmp_path / "diffpair_abba.gds")
-    assert failed(results) == (set() if passes else {"dummies"})
+    assert failed(results) == ({"lines"} if passes else {"dummies", "lines"})
+    place = 1 if end == "left" else len(labels)
+    assert "dummy in row 1, place %d lies %.1f nm %s of its place on the row's pitch" % (
+        place, shift * layout.dbu * 1000, end) in results["lines"].text
 
 
 # Labels
@@ -334,9 +364,142 @@ def test_centroid_shift(drawn, tmp_path, sizing, cell, moved, axis, shift_nm, pa
     print("moving one of the %d units of %s by %.3f um in %s" % (len(units), device, distance * layout.dbu, axis))
     move_unit(layout, top, units[0], *((distance, 0) if axis == "x" else (0, distance)))
 
+    # Each unit is moved by two or more grid steps, so it leaves its line too. A unit moved up by more than its
+    # risers reach into its Activ parts from them, and the cuts check finds its source and drain Via1s gone.
     results = judge(layout, tmp_path / (cell + ".gds"))
-    assert failed(results) == (set() if passes else {"centroids"})
+    parted = axis == "y" and distance > COLUMN_OVERLAP
+    assert failed(results) == {"lines"} | (set() if passes else {"centroids"}) | ({"cuts"} if parted else set())
     assert "%s and %s %.1f nm apart in %s" % (other, device, shift_nm, axis) in results["centroids"].text
+
+
+# Lines
+# One unit is moved 5 nm (one grid step, passes) or 10 nm off its line, near either end of the top row
+SIDES_OF = {("x", 1): "right of", ("x", -1): "left of", ("y", 1): "above", ("y", -1): "below"}
+LINES_OF = {"x": "its place on the row's pitch", "y": "the row's centre line"}
+ROW_UNITS = {"first unit": (1, 1), "last unit": (-2, -1), "left dummy": (0, -1), "right dummy": (-1, 1)}
+
+
+def move_off_line(layout, top, index, axis, distance):
+    """Move the unit at an index of the top row by distance in axis, and return its label and place."""
+    row = top_row(layout, top)
+    label = row[index]
+    print("moving %s, place %d of the top row, by %.3f um in %s"
+          % (label.text, row.index(label) + 1, distance * layout.dbu, axis))
+    move_unit(layout, top, label, *((distance, 0) if axis == "x" else (0, distance)))
+    return label, row.index(label) + 1
+
+
+def assert_off_line(results, label, place, axis, sense, shift_nm, passes):
+    if passes:
+        assert "the farthest %.1f nm off" % shift_nm in results["lines"].text
+    else:
+        assert "%s in row 1, place %d lies %.1f nm %s %s" % (label.text, place, shift_nm, SIDES_OF[axis, sense],
+                                                             LINES_OF[axis]) in results["lines"].text
+
+
+@pytest.mark.parametrize("shift_nm, passes", [(5, True), (10, False)])
+@pytest.mark.parametrize("axis", ["x", "y"])
+@pytest.mark.parametrize("which", ROW_UNITS)
+@pytest.mark.parametrize("cell", CELLS)
+def test_unit_off_its_line(drawn, tmp_path, cell, which, axis, shift_nm, passes):
+    layout, top = edit(drawn, "sized", cell)
+    index, sense = ROW_UNITS[which]
+    label, place = move_off_line(layout, top, index, axis, sense * nm(layout, shift_nm))
+
+    results = judge(layout, tmp_path / (cell + ".gds"))
+    assert failed(results) == (set() if passes else {"lines"})
+    assert_off_line(results, label, place, axis, sense, shift_nm, passes)
+
+
+# Units of unequal width keep their centre line across the row, and the row's one gap between neighbours
+@pytest.mark.parametrize("shift_nm, passes", [(5, True), (10, False)])
+@pytest.mark.parametrize("axis", ["x", "y"])
+@pytest.mark.parametrize("case, cell", [("unequal_a_wide", "diffpair_abba"), ("unequal_b_wide", "diffpair_cross"),
+                                        ("mirror_m10_wide", "mirror_nmos")])
+def test_unequal_unit_off_its_line(unequal_gds, tmp_path, case, cell, axis, shift_nm, passes):
+    layout = read(unequal_gds[case] / (cell + ".gds"))
+    top = layout.cell(cell)
+    label, place = move_off_line(layout, top, 2, axis, nm(layout, shift_nm))
+
+    results = judge(layout, tmp_path / (cell + ".gds"))
+    assert failed(results) == (set() if passes else {"lines"})
+    assert_off_line(results, label, place, axis, 1, shift_nm, passes)
+
+
+# Cuts
+# Source and drain contacts lie in the unit's own PCell, so the unit is flattened into the top cell first. The
+# gate bar lies above the Activ of the top row, with its riser, and the source and drain risers below it.
+TRANSISTOR_CUTS = {"Cont on its source and drain": ("Cont", None), "Cont on its gate": ("Cont", "above"),
+                   "Via1 on its source and drain risers": ("Via1", "below"),
+                   "Via1 on its gate riser": ("Via1", "above")}
+
+
+def transistor_cuts(layout, top, box, cuts):
+    name, side = TRANSISTOR_CUTS[cuts]
+    if side is None:
+        return shapes_inside(layout, top, name, box)
+    return cuts_beside(layout, top, name, box, side)[:1]
+
+
+@pytest.mark.parametrize("cuts", TRANSISTOR_CUTS)
+@pytest.mark.parametrize("which", ["first unit", "last unit"])
+@pytest.mark.parametrize("cell", ["diffpair_abba", "mirror_nmos"])
+def test_transistor_unit_missing_a_cut_fails(drawn, tmp_path, cell, which, cuts):
+    layout, top = edit(drawn, "sized", cell)
+    row = top_row(layout, top)
+    label = row[1] if which == "first unit" else row[-2]
+    box = flatten_unit(layout, top, label)
+    doomed = transistor_cuts(layout, top, box, cuts)
+    assert doomed, "no %s found" % cuts
+    print("removing one %s of %s, place %d, at %s" % (cuts, label.text, row.index(label) + 1, doomed[0].bbox()))
+    doomed[0].delete()
+
+    results = judge(layout, tmp_path / (cell + ".gds"))
+    assert failed(results) == {"cuts"}
+    unit = "%s in row 1, place %d" % (label.text, row.index(label) + 1)
+    fewer, usual_count = counted(results["cuts"].text, unit, cuts)
+    assert fewer == usual_count - 1
+    assert "fewer than the %d" % usual_count in results["cuts"].text
+
+
+@pytest.mark.parametrize("cuts", ["Cont on its source and drain", "Cont on its gate"])
+def test_transistor_unit_with_an_extra_cut_fails(drawn, tmp_path, cuts):
+    layout, top = edit(drawn, "sized", "mirror_nmos")
+    row = top_row(layout, top)
+    label = row[2]
+    box = flatten_unit(layout, top, label)
+    name, side = TRANSISTOR_CUTS[cuts]
+    if side is None:
+        present = shapes_inside(layout, top, name, box)
+    else:
+        # Keep to the gate bar, the row of contacts nearest the Activ
+        beside = cuts_beside(layout, top, name, box, side)
+        present = [shape for shape in beside if shape.bbox().center().y == beside[0].bbox().center().y]
+    added = add_cut_between(layout, top, name, present)
+    print("adding one %s to %s, place 3, at %s" % (cuts, label.text, added))
+
+    # The unit with the extra cut is named, because its siblings agree on one count
+    results = judge(layout, tmp_path / "mirror_nmos.gds")
+    assert failed(results) == {"cuts"}
+    more, usual_count = counted(results["cuts"].text, "%s in row 1, place 3" % label.text, cuts)
+    assert more == usual_count + 1
+    assert "more than the %d on 3 of its 3 siblings" % usual_count in results["cuts"].text
+
+
+def test_flattened_unit_passes(drawn, tmp_path):
+    layout, top = edit(drawn, "sized", "diffpair_abba")
+    label = top_row(layout, top)[1]
+    print("flattening %s, place 2, into the top cell" % label.text)
+    flatten_unit(layout, top, label)
+
+    results = judge(layout, tmp_path / "diffpair_abba.gds")
+    assert not failed(results)
+
+
+@pytest.mark.parametrize("counts, expected", [([3, 4], 4), ([4, 3], 4), ([2, 3, 3], 3), ([3, 3, 2], 3),
+                                              ([4, 3, 3], 3), ([3, 4, 3], 3), ([0, 0, 1], 0), ([1, 0, 0], 0)])
+def test_usual_count(counts, expected):
+    assert usual(counts) == expected
 
 
 # Unreadable files

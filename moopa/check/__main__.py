@@ -7,7 +7,8 @@ from moopa.pdk import KitError
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Check the guard rings, dummies and centroids of laid-out primitives.")
+    parser = argparse.ArgumentParser(
+        description="Check the guard rings, dummies, lines, cuts and centroids of laid-out primitives.")
     parser.add_argument("gds", nargs="+", help="GDS files to check")
     options = parser.parse_args(argv)
     failed = 0

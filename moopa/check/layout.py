@@ -1,5 +1,6 @@
 # Own layout check of the matched primitives
 import re
+from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -9,7 +10,7 @@ from moopa.pdk import GRID_UM, Kit
 
 DUMMY = "dummy"
 LABEL = ("Exchange0", "text")
-CHECKS = ("labels", "ring", "dummies", "centroids")
+CHECKS = ("labels", "ring", "dummies", "lines", "cuts", "centroids")
 MAX_CONTACT_GAP_UM = 1.0
 DUMMY_REACH = 2
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
@@ -21,6 +22,8 @@ RESISTOR = "resistor"
 BODY_LAYERS = {CAPACITOR: "MIM", RESISTOR: "PolyRes"}
 UNIT_NAMES = {MOS: "units", CAPACITOR: "capacitor units", RESISTOR: "resistor segments"}
 KIND_NAMES = {MOS: "MOS units", CAPACITOR: "capacitors", RESISTOR: "resistors"}
+
+CUT_LAYERS = ("Cont", "Via1", "TopVia2", "Vmim")
 
 
 class CheckError(RuntimeError):
@@ -46,6 +49,7 @@ class Unit:
     body: db.Polygon
     weights: list = field(default_factory=list)
     label: str = ""
+    place: str = ""
 
     @property
     def box(self):
@@ -61,7 +65,7 @@ class Primitive:
         self.name = cell.name
         self.dbu = layout.dbu
         self.regions = {}
-        for name in ("Activ", "GatPoly", "Cont", "Metal1", "pSD", "NWell", *BODY_LAYERS.values()):
+        for name in ("Activ", "GatPoly", "Metal1", "pSD", "NWell", *CUT_LAYERS, *BODY_LAYERS.values()):
             index = layout.find_layer(*kit.layer(name))
             region = db.Region(cell.begin_shapes_rec(index)) if index is not None else db.Region()
             self.regions[name] = region.merged()
@@ -216,6 +220,24 @@ def median(values):
     return ordered[middle] if len(ordered) % 2 else (ordered[middle - 1] + ordered[middle]) / 2
 
 
+def centre(box):
+    """Centre of a box in database units, unrounded."""
+    return (box.left + box.right) / 2, (box.bottom + box.top) / 2
+
+
+def grid_axes(units):
+    """Columns and rows of an array, each placed at the median centre of its units."""
+    width = min(unit.box.width() for unit in units)
+    height = min(unit.box.height() for unit in units)
+    columns = [median(line) for line in lines_of([centre(unit.box)[0] for unit in units], width // 2)]
+    rows = [median(line) for line in lines_of([centre(unit.box)[1] for unit in units], height // 2)]
+    return columns, rows
+
+
+def nearest(value, lines):
+    return min(range(len(lines)), key=lambda index: abs(value - lines[index]))
+
+
 def off_pitch(positions, tolerance):
     """The pitch of evenly meant positions, and (index, offset) of each position off it by over tolerance."""
     pitch = (positions[-1] - positions[0]) / (len(positions) - 1)
@@ -238,8 +260,7 @@ def check_grid(primitive):
     # Group the unit centres into columns and rows, each placed at the median of its units
     width = min(size[0] for size in sizes)
     height = min(size[1] for size in sizes)
-    columns = [median(line) for line in lines_of([unit.box.center().x for unit in units], width // 2)]
-    rows = [median(line) for line in lines_of([unit.box.center().y for unit in units], height // 2)]
+    columns, rows = grid_axes(units)
     if len(columns) < 3 or len(rows) < 3:
         problems.append("the units stand in %d columns and %d rows, and an array with dummies all round needs "
                         "3 or more of each" % (len(columns), len(rows)))
@@ -259,14 +280,13 @@ def check_grid(primitive):
     reach_y = (pitch_y - height) / 2
     places = {}
     for unit in units:
-        centre = unit.box.center()
-        column = min(range(len(columns)), key=lambda index: abs(centre.x - columns[index]))
-        row = min(range(len(rows)), key=lambda index: abs(centre.y - rows[index]))
-        dx, dy = centre.x - columns[column], centre.y - rows[row]
+        x, y = centre(unit.box)
+        column, row = nearest(x, columns), nearest(y, rows)
+        dx, dy = x - columns[column], y - rows[row]
         if abs(dx) > reach_x + 1e-9 or abs(dy) > reach_y + 1e-9:
             problems.append("%s at %s lies (%.3f, %.3f) um off its place (column %d, row %d), over half the "
-                            "space between units" % (unit.label, primitive.place(centre), primitive.um(dx),
-                                                     primitive.um(dy), column + 1, row + 1))
+                            "space between units" % (unit.label, primitive.place(unit.box.center()),
+                                                     primitive.um(dx), primitive.um(dy), column + 1, row + 1))
         places.setdefault((column, row), []).append(unit)
 
     # Fill every place, with only dummies on the outermost ones
@@ -296,6 +316,197 @@ def check_grid(primitive):
     return Result(primitive.name, "dummies", True, "%d x %d places at a pitch of %.3f x %.3f um, with only dummies "
                   "on the %d outer places" % (len(columns), len(rows), primitive.um(pitch_x), primitive.um(pitch_y),
                                               2 * (len(columns) + len(rows)) - 4))
+
+
+# Places
+def locate(primitive):
+    """Name the place of every unit.
+
+    A capacitor's place is its column and row, counted from 1 at the lower left, and a place in a row of
+    MOS units or resistor segments is its row, counted from the top, and its place from the left.
+    """
+    if not primitive.units:
+        return
+    if primitive.kind == CAPACITOR:
+        columns, rows = grid_axes(primitive.units)
+        for unit in primitive.units:
+            x, y = centre(unit.box)
+            unit.place = "column %d, row %d" % (nearest(x, columns) + 1, nearest(y, rows) + 1)
+        return
+    for number, row in enumerate(rows_of(primitive.units), 1):
+        for index, unit in enumerate(row, 1):
+            unit.place = "row %d, place %d" % (number, index)
+
+
+def named(unit):
+    return "%s in %s" % (unit.label, unit.place)
+
+
+# Lines
+# The generators centre MOS units on their row and stand resistor segments on its lower edge
+LEAST_UNITS_ON_A_LINE = 3
+ROW_LINES = {MOS: "centre line", RESISTOR: "lower edge"}
+ROW_LEVELS = {MOS: lambda box: (box.bottom + box.top) / 2, RESISTOR: lambda box: box.bottom}
+
+
+def row_offsets(primitive):
+    """Offsets of every unit from its place on its row's pitch and from the line across the row.
+
+    Returns (unit, axis, offset, line) for each unit and axis, and the rows too short to judge.
+    """
+    offsets, problems = [], []
+    for number, row in enumerate(rows_of(primitive.units), 1):
+        if len(row) < LEAST_UNITS_ON_A_LINE:
+            problems.append("row %d holds %d units, too few to set its lines" % (number, len(row)))
+            continue
+
+        # Take away the widths of the units to the left, so that units placed one gap apart fall on one pitch
+        starts, passed = [], 0
+        for unit in row:
+            starts.append(unit.box.left - passed)
+            passed += unit.box.width()
+        pitch = median([second - first for first, second in zip(starts, starts[1:])])
+        origin = median([start - index * pitch for index, start in enumerate(starts)])
+        levels = [ROW_LEVELS[primitive.kind](unit.box) for unit in row]
+        level = median(levels)
+        for index, unit in enumerate(row):
+            offsets.append((unit, "x", starts[index] - origin - index * pitch, "its place on the row's pitch"))
+            offsets.append((unit, "y", levels[index] - level, "the row's %s" % ROW_LINES[primitive.kind]))
+    return offsets, problems
+
+
+def grid_offsets(primitive):
+    """Offsets of every unit of an array from the line of its column and of its row, each their median.
+
+    Returns (unit, axis, offset, line) for each unit and axis, and the lines too short to judge.
+    """
+    offsets, problems = [], []
+    for axis, lines, name in zip("xy", grid_axes(primitive.units), ("column", "row")):
+        members = {}
+        for unit in primitive.units:
+            value = centre(unit.box)["xy".index(axis)]
+            members.setdefault(nearest(value, lines), []).append((unit, value))
+        for index in sorted(members):
+            if len(members[index]) < LEAST_UNITS_ON_A_LINE:
+                problems.append("%s %d holds %d units, too few to set its line" % (name, index + 1,
+                                                                                   len(members[index])))
+                continue
+            line = median([value for unit, value in members[index]])
+            offsets += [(unit, axis, value - line, "its %s's line" % name) for unit, value in members[index]]
+    return offsets, problems
+
+
+def check_lines(primitive):
+    """Every unit, dummies included, within one grid step of its lines."""
+    locate(primitive)
+    if primitive.kind == CAPACITOR:
+        offsets, problems = grid_offsets(primitive)
+    else:
+        offsets, problems = row_offsets(primitive)
+    tolerance = GRID_UM / primitive.dbu + 1e-9
+    for unit, axis, offset, line in offsets:
+        if abs(offset) > tolerance:
+            side = ("right of" if offset > 0 else "left of") if axis == "x" else ("above" if offset > 0 else "below")
+            problems.append("%s lies %.1f nm %s %s" % (named(unit), abs(primitive.um(offset)) * 1000, side, line))
+    if not offsets and not problems:
+        problems.append("no units")
+    if problems:
+        return Result(primitive.name, "lines", False, "; ".join(problems))
+    farthest = max(abs(offset) for unit, axis, offset, line in offsets)
+    lines = "their columns and rows" if primitive.kind == CAPACITOR else \
+        "their places on the pitch and the row's %s" % ROW_LINES[primitive.kind]
+    return Result(primitive.name, "lines", True, "%d units within %g nm of %s, the farthest %.1f nm off"
+                  % (len(primitive.units), GRID_UM * 1000, lines, primitive.um(farthest) * 1000))
+
+
+# Cuts
+def usual(values):
+    """The value that most entries share, the greater one where two are shared equally often."""
+    tally = Counter(values)
+    return max(tally, key=lambda value: (tally[value], value))
+
+
+def head_name(body, head):
+    """Where a resistor head lies on its body: lower, upper, left or right."""
+    x, y = centre(head.bbox())
+    middle_x, middle_y = centre(body)
+    if body.height() >= body.width():
+        return "upper head" if y > middle_y else "lower head"
+    return "right head" if x > middle_x else "left head"
+
+
+def terminal_cuts(primitive, unit):
+    """Cut counts of one unit by (layer, terminal).
+
+    A capacitor counts the TopVia2 and Vmim over its MIM. A MOS unit counts the Cont in its Activ and on its
+    gate poly, and a resistor segment those on each GatPoly head. Both count the Via1 on the Metal1 that
+    holds those contacts, which is their risers.
+    """
+    regions = primitive.regions
+    body = db.Region(unit.body)
+    if unit.kind == CAPACITOR:
+        return {(name, "top plate"): regions[name].inside(body).count() for name in ("TopVia2", "Vmim")}
+    if unit.kind == MOS:
+        gate = regions["GatPoly"].interacting(body)
+        terminals = [("source and drain", "source and drain risers", regions["Cont"].inside(body)),
+                     ("gate", "gate riser", regions["Cont"].inside(gate))]
+    else:
+        terminals = []
+        for head in regions["GatPoly"].interacting(body).each():
+            name = head_name(unit.box, head)
+            terminals.append((name, name + "'s riser", regions["Cont"].inside(db.Region(head))))
+    counts = Counter()
+    for terminal, riser, contacts in terminals:
+        counts[("Cont", terminal)] += contacts.count()
+    for terminal, riser, contacts in terminals:
+        counts[("Via1", riser)] += regions["Via1"].inside(regions["Metal1"].interacting(contacts)).count()
+    return dict(counts)
+
+
+def sibling_groups(units):
+    """Units grouped with those of their own device and of every device drawn at the same unit size.
+
+    A device's size is the body size that most of its units have.
+    """
+    sizes = {}
+    for unit in units:
+        sizes.setdefault(unit.label, []).append((unit.box.width(), unit.box.height()))
+    groups = {}
+    for unit in units:
+        groups.setdefault(usual(sizes[unit.label]), []).append(unit)
+    return sorted(groups.values(), key=lambda group: min(unit.label for unit in group))
+
+
+def check_cuts(primitive):
+    """Equal cut counts on each terminal of matched units, and at least one cut on every terminal."""
+    locate(primitive)
+    units = [unit for unit in primitive.units if unit.label != DUMMY]
+    if not units:
+        return Result(primitive.name, "cuts", False, "no units besides dummies to compare")
+    problems, summaries = [], []
+    for group in sibling_groups(units):
+        devices = " and ".join(sorted({unit.label for unit in group}))
+        counts = [terminal_cuts(primitive, unit) for unit in group]
+        keys = list(dict.fromkeys(key for count in counts for key in count))
+        summary = []
+        for layer, terminal in keys:
+            values = [count.get((layer, terminal), 0) for count in counts]
+            reference = usual(values)
+            if not any(values):
+                problems.append("no unit of %s has a %s on its %s" % (devices, layer, terminal))
+                continue
+            for unit, value in zip(group, values):
+                if value != reference:
+                    problems.append("%s has %d %s on its %s, %s than the %d on %d of its %d siblings"
+                                    % (named(unit), value, layer, terminal, "fewer" if value < reference else "more",
+                                       reference, values.count(reference), len(group) - 1))
+                elif not value:
+                    problems.append("%s has no %s on its %s" % (named(unit), layer, terminal))
+            summary.append("%d %s on the %s" % (reference, layer, terminal))
+        summaries.append("%s, %d units, each with %s" % (devices, len(group), ", ".join(summary)))
+    if problems:
+        return Result(primitive.name, "cuts", False, "; ".join(problems))
+    return Result(primitive.name, "cuts", True, "; ".join(summaries))
 
 
 # Centroids
@@ -506,8 +717,10 @@ def check_file(path, kit=None):
         results.append(check_ring(primitive))
         if labels.passed:
             results.append(check_dummies(primitive))
+            results.append(check_lines(primitive))
+            results.append(check_cuts(primitive))
             results.append(check_centroids(primitive))
         else:
-            for name in ("dummies", "centroids"):
+            for name in ("dummies", "lines", "cuts", "centroids"):
                 results.append(Result(primitive.name, name, False, "not judged, because the labels did not match"))
     return results

@@ -141,18 +141,26 @@ Every primitive places and labels its units through the same code (`moopa/layout
 
 ## The layout check
 
-`make check` runs `python -m moopa.check` on every GDS in `build/gds/` and judges what DRC and LVS don't: the guard ring, the dummies and the centroids of each matched primitive. It finds a primitive's units from their bodies and from the labels that the generators write on the Exchange0 text layer (the device name, or `dummy`, at the centre of each unit's body). A unit's body is its Activ with gates for MOS devices, the MIM shape of one cmim for capacitors and the PolyRes shape of one rppd for resistors. A cell holds units of one kind. The check prints one line for each cell and check, and exits with 1 when a check fails, or with 2 when a GDS is missing, can't be read or holds no labels. A missing, open or cut guard ring is a failed check.
+`make check` runs `python -m moopa.check` on every GDS in `build/gds/` and judges what DRC and LVS don't: the guard ring, the dummies, the placing of the units, the cuts on their terminals and the centroids of each matched primitive. It finds a primitive's units from their bodies and from the labels that the generators write on the Exchange0 text layer (the device name, or `dummy`, at the centre of each unit's body). A unit's body is its Activ with gates for MOS devices, the MIM shape of one cmim for capacitors and the PolyRes shape of one rppd for resistors. A cell holds units of one kind. The check prints one line for each cell and check, and exits with 1 when a check fails, or with 2 when a GDS is missing, can't be read or holds no labels. A missing, open or cut guard ring is a failed check.
 
 | Check | Fails when |
 | --- | --- |
 | `labels` | A label is not a device name or lies on no unit, a unit has no label, or the cell holds units of more than one kind |
 | `ring` | No single closed diffusion loop holds every unit, the implant or well does not suit the devices, Metal1 leaves part of the ring's diffusion bare, or contacts along the ring are more than 1 um apart |
 | `dummies` | A row of MOS units or resistor segments does not end in a dummy at both sides, a resistor primitive is more than one row, or a capacitor array is not a full grid with dummies on all its outer places |
+| `lines` | A unit, dummies included, lies more than 5 nm off one of its lines, or a line holds fewer than 3 units |
+| `cuts` | A unit that is not a dummy has fewer or more cuts on one of its terminals than the units it must match, or none |
 | `centroids` | The area-weighted centroids of the devices differ by more than 5 nm in x or in y |
 
 NMOS units and every capacitor array and resistor row need a substrate ring, with pSD over the ring and no NWell on it. PMOS units need an NWell ring, with NWell over the ring and everything inside it and no pSD on the ring. MOS units are told apart by the pSD over them. Capacitors and resistors always take the substrate ring, because rppd bodies lie under pSD themselves.
 
 A capacitor array must be a rectangular grid of equal units, at one pitch in x and one in y within 5 nm, and every unit must lie within half the space between units of its place. Each place holds one unit, and the outer places hold only dummies, so every active unit has all eight neighbours. A failure names each place that is empty, doubly filled or holds an active unit, counted from column 1 and row 1 at the lower left.
+
+Every unit must lie within one grid step (5 nm) of its lines. In a capacitor array these are the lines of its column and of its row, each at the median centre of their units. In a row of MOS units or resistor segments the units stand one gap apart, so the place of each follows from the row's median gap and the widths of the units to its left, and across the row MOS units share their centre line and resistor segments their lower edge, again at the median. A failure names the unit by device and place and says in which direction it lies off. Columns and rows of an array are counted from 1 at the lower left, and in a row of MOS units or resistor segments the rows are counted from the top and the places from the left, dummies included. Note that a row of three units has only two gaps, so an end unit that moves shifts the place of the middle unit by half as much, and such a row is held only from just over 10 nm.
+
+The cuts check counts the cuts on each terminal of every unit that is not a dummy. A capacitor unit's top plate holds the TopVia2s and the Vmims over its MIM. Its bottom plate is part of the one Metal5 sheet of the array, whose Via4s lie between the middle rows and belong to no unit, so they are not counted. A MOS unit counts the Cont in its Activ (source and drain) and on its gate poly, and a resistor segment the Cont on each of its GatPoly heads. Both count the Via1s on the Metal1 that holds those contacts, which are the Via1s of their risers. Dummies are left out, because they are tied to the ring and carry no signal.
+
+A unit is compared with every unit of its own device and of each device whose units have the same body size. The two sides of a pair and the devices of a mirror may be drawn at different widths, and then hold different numbers of contacts, so they are compared each on its own. For each terminal the count that most units of a group share is the reference (the greater one on a tie). Every unit off it fails, and the message gives its place, the layer, the terminal and whether it holds fewer or more. A unit with an extra cut is therefore named itself, except in a group of two, where the other unit is named as the one with fewer. A terminal without a cut on any unit of its group fails as well.
 
 Centroids are weighted by gate area for MOS devices, MIM area for capacitors and PolyRes area for resistors. A resistor primitive may hold a single resistor of segments (RB, for example), whose centroid is then held to that of its dummies.
 
