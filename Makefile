@@ -81,7 +81,7 @@ layout: sizing
 	mkdir -p build/gds
 	$(VENV)/bin/python -m moopa.layout.run --folder build/layout moopa/layout/build.py sizes=$(SIZES) out=build/gds
 
-# Check the guard rings, dummies and centroids of every built layout
+# Check the guard rings, dummies, unit lines, cuts and centroids of every built layout
 check: setup
 	$(VENV)/bin/python -m moopa.check build/gds/*.gds
 

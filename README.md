@@ -252,7 +252,7 @@ make passives PASSIVES_CONFIG=build/proto.toml PASSIVES_CELLS="proto_cap proto_r
 | `netlist` | Runs `sizing`, then writes `build/netlist/amp_classab.spice`, its parameter file for the schematic and the test cells' netlists |
 | `schematic` | Netlists `xschem/amp_classab.sch` and its testbench with the kit's xschemrc |
 | `match` | Runs `netlist` and `schematic`, then compares the two netlists of the amplifier device by device |
-| `check` | Checks the guard rings, dummies and centroids of every GDS in `build/gds/` |
+| `check` | Checks the guard rings, dummies, unit lines, cuts and centroids of every GDS in `build/gds/` |
 | `study` | Runs `netlist`, then simulates the amplifier's schematic and writes `doc/sizing.rst` |
 | `passives` | Runs `layout` and `netlist`, extracts `cmim_array`, `rppd_pair` and `rb` with `signoff extract` and writes `doc/passives.md` |
 | `signoff` | Runs `setup`, `layout`, `netlist` and `budgets`, then `signoff run signoff/amp_classab.toml` |
