@@ -112,11 +112,11 @@ def test_value_that_is_not_finite_fails(tmp_path, capsys, text):
     path.write_text(MET.read_text().replace('"value": 61.9', '"value": ' + text))
     status, out, err = gate(path, capsys)
     assert status == 2
-    assert "budget row 2 (phase margin at ff_cold) has a value" in err
+    assert "the 'value' of budgets 1 is %s, which must be a finite number" % text in err
 
 
 def test_missing_and_garbled_files_fail(tmp_path, capsys):
-    for path, says in ((tmp_path / "absent.json", "can't be read"),
+    for path, says in ((tmp_path / "absent.json", "is missing"),
                        (CASES / "budgets_garbled.json", "is not valid JSON")):
         status, out, err = gate(path, capsys)
         assert status == 2

@@ -1,10 +1,11 @@
 # Budget rows of the sizing report
 import argparse
-import json
 import math
 import sys
 from dataclasses import asdict, dataclass
 from pathlib import Path
+
+from moopa import sizes
 
 SENSES = ("min", "max")
 
@@ -130,16 +131,9 @@ def main(argv=None):
     path = Path(options.sizes)
     print("judging the budgets in %s" % path, flush=True)
     try:
-        try:
-            data = json.loads(path.read_text())
-        except OSError as error:
-            raise BudgetError("sizes file %s can't be read: %s" % (path, error.strerror or error))
-        except ValueError as error:
-            raise BudgetError("sizes file %s is not valid JSON: %s" % (path, error))
-        if not isinstance(data, dict):
-            raise BudgetError("sizes file %s does not hold a table" % path)
+        data = sizes.read(path)
         rows = Budgets.from_records(data.get("budgets"), path)
-    except BudgetError as error:
+    except (BudgetError, sizes.SizeError) as error:
         print("error: %s" % error, file=sys.stderr)
         return 2
 
