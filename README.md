@@ -173,6 +173,14 @@ Every primitive places and labels its units through the same code (`moopa/layout
 
 Every KLayout run that loads the kit's PCells is started through `python -m moopa.layout.run --folder FOLDER SCRIPT [name=value ...]` or the `run` function of the same module. It sets `KLAYOUT_PATH` to the kit's KLayout folder, puts the bytecode under the run folder and gives the run a new temporary folder inside it, which is removed afterwards. The kit's PCell library writes preprocessed modules under fixed names into the temporary folder and deletes them after loading, so runs that share one temporary folder can lose the library. `make layout` uses `build/layout/` as its run folder. Layouts are written without GDS time stamps, so the same sources give the same bytes.
 
+## Wire R and C
+
+`python -m moopa.wire_rc LAYER LENGTH_UM WIDTH_UM` prints the resistance (`r_ohm`) and the capacitance to the substrate (`c_ff`) of a lone straight wire on one conductor of the kit's typical layer table, followed by the plate and fringe parts of that capacitance (`plate_ff`, `fringe_ff`). Give `--itf PATH` to read another table in the same form. Code that needs the figures imports `moopa.wire_rc`, which uses only the Python standard library, so it also loads inside KLayout.
+
+The resistance is the sheet resistance times the squares of the wire. The capacitance is the parallel plate of the wire's width over its height above the substrate plus the fringe of Sakurai and Tamaru for both edges, in the series permittivity of the dielectrics below the wire. A conductor's height is the sum of the dielectrics listed below it in the table, so Metal2 lies at 2.40 um. The figures leave out coupling to neighbouring wires and to the layers between the wire and the substrate, the ends of the wire, bends and the temperature coefficient of the resistance. For 100 um by 0.2 um of Metal2 the model gives 44 ohm and 8.18 fF, about 11 % above the 7.34 fF of the kit's Magic extraction coefficients for Metal2 over the substrate.
+
+The command exits with 1 and prints `error:` for an unknown layer, a diffusion (Activ), a length or width under the layer's minimum width and a table that can't be read, such as a missing file, an unknown line or field, a missing or non-positive number, or a via to a conductor that the table does not hold.
+
 ## The layout check
 
 `make check` runs `python -m moopa.check` on every GDS in `build/gds/` and judges what DRC and LVS don't: the guard ring, the dummies, the placing of the units, the cuts on their terminals and the centroids of each matched primitive. It finds a primitive's units from their bodies and from the labels that the generators write on the Exchange0 text layer (the device name, or `dummy`, at the centre of each unit's body). A unit's body is its Activ with gates for MOS devices, the MIM shape of one cmim for capacitors and the PolyRes shape of one rppd for resistors. A cell holds units of one kind. The check prints one line for each cell and check, and exits with 1 when a check fails, or with 2 when a GDS is missing, can't be read or holds no labels. A missing, open or cut guard ring is a failed check.
