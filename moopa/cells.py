@@ -45,3 +45,8 @@ RESISTORS = {
 def resistor_ports(count):
     """Port names of a resistor cell: both ends of each resistor, lettered in order, and the substrate."""
     return [letter + end for letter in LETTERS[:count] for end in "12"] + ["vss"]
+
+
+# Routed cells: rows of primitives with a channel between them
+ROUTED = {"input_fold": {"pair": ("M1", "M2"), "sources": ("M4", "M5")}}
+INPUT_FOLD_PORTS = ("inp", "inn", "tail", "vbp", "f1", "f2", "vdd", "vss")

@@ -6,8 +6,8 @@ from pathlib import Path
 import jinja2
 
 from moopa import sizes as sizing
-from moopa.cells import (AMPLIFIER, BODY, CAPACITOR_ARRAYS, CAPACITOR_PORTS, LETTERS, MIRRORS, PAIRS, RESISTORS,
-                         mirror_ports, resistor_ports)
+from moopa.cells import (AMPLIFIER, BODY, CAPACITOR_ARRAYS, CAPACITOR_PORTS, INPUT_FOLD_PORTS, LETTERS, MIRRORS,
+                         PAIRS, RESISTORS, ROUTED, mirror_ports, resistor_ports)
 
 TEMPLATES = Path(__file__).parent / "templates"
 AMPLIFIER_DEVICES = ("MB1", "MB2", "MB3", "MB4", "MS1", "MS2", "MS3", "MS4", "MCPB", "MCPA", "MCPS", "MCNS",
@@ -37,6 +37,17 @@ def render_mirror(name, devices, sizes_path):
     return template.render(name=name, type=members[0].type, devices=list(zip(LETTERS, members)),
                            pattern=" ".join(pattern).upper(), diode=cell["diode"], body=BODY[members[0].type],
                            ports=mirror_ports(members, cell["diode"]), sizes=Path(sizes_path).name)
+
+
+def render_input_fold(name, devices, sizes_path):
+    cell = ROUTED[name]
+    pair = sizing.select(devices, cell["pair"], sizes_path)
+    sources = sizing.select(devices, cell["sources"], sizes_path)
+    rows = [(pair[0], "f1", "inn", "tail", "vss"), (pair[1], "f2", "inp", "tail", "vss"),
+            (sources[0], "f1", "vbp", "vdd", "vdd"), (sources[1], "f2", "vbp", "vdd", "vdd")]
+    template = _environment().get_template("input_fold.spice.j2")
+    return template.render(name=name, pair=pair, sources=sources, rows=rows, ports=INPUT_FOLD_PORTS,
+                           sizes=Path(sizes_path).name)
 
 
 def render_capacitor_array(name, sizes_path):
@@ -94,15 +105,18 @@ def render(name, sizes_path, templates=TEMPLATES):
         return render_pair(name, devices, sizes_path)
     if name in MIRRORS:
         return render_mirror(name, devices, sizes_path)
+    if name in ROUTED:
+        return render_input_fold(name, devices, sizes_path)
     raise sizing.SizeError("cell %s is not a known cell (%s)"
-                           % (name, ", ".join([AMPLIFIER, *PAIRS, *MIRRORS, *CAPACITOR_ARRAYS, *RESISTORS])))
+                           % (name, ", ".join([AMPLIFIER, *PAIRS, *MIRRORS, *CAPACITOR_ARRAYS, *RESISTORS, *ROUTED])))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Render the schematics from a sizes file.")
     parser.add_argument("--sizes", default="build/sizing/amp_classab.json")
     parser.add_argument("--out", default="build/netlist")
-    parser.add_argument("--cells", default=",".join([AMPLIFIER, *PAIRS, *MIRRORS, *CAPACITOR_ARRAYS, *RESISTORS]))
+    parser.add_argument("--cells", default=",".join([AMPLIFIER, *PAIRS, *MIRRORS, *CAPACITOR_ARRAYS, *RESISTORS,
+                                                     *ROUTED]))
     options = parser.parse_args(argv)
     try:
         out = Path(options.out)

@@ -35,6 +35,7 @@ RULES = (
     "Mn.f_w",  # width from which Mn.f applies
     "Vn.a",    # Via2 to Via4 size
     "Vn.b",    # Via2 to Via4 space
+    "Vn.c",    # metal enclosure of Via2 to Via4
     "Vn.c1",   # metal endcap enclosure of Via2 to Via4
     "TV1.a",   # TopVia1 size
     "TV1.b",   # TopVia1 space
@@ -51,6 +52,7 @@ RULES = (
     "MIM.a",   # MIM width
     "MIM.b",   # MIM space
     "NW.e",    # NWell enclosure of an NWell tie
+    "NW.f",    # NWell space to a substrate tie
     "pSD.c1",  # pSD enclosure of p+ Activ in PWell
     "pSD.d",   # pSD space to n+ Activ
     "Rppd.a",  # rppd width

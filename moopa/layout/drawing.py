@@ -26,13 +26,25 @@ def snap(value):
 class Drawing:
     """A top cell and the kit layers that the generators draw on."""
 
-    def __init__(self, kit, name):
+    def __init__(self, kit, name, parent=None):
         self.kit = kit
-        self.layout = pya.Layout()
-        self.layout.dbu = DBU
-        self.layout.technology_name = "sg13g2"
+        if parent is None:
+            self.layout = pya.Layout()
+            self.layout.dbu = DBU
+            self.layout.technology_name = "sg13g2"
+            self._layers = {}
+        else:
+            self.layout = parent.layout
+            self._layers = parent._layers
         self.top = self.layout.create_cell(name)
-        self._layers = {}
+        self.ports = parent is None
+
+    def child(self, name):
+        """A drawing of a cell of its own in the same layout, for a primitive that a larger cell places.
+
+        Its ports are left out, because the cell that places it labels its own.
+        """
+        return Drawing(self.kit, name, parent=self)
 
     def layer(self, name, purpose="drawing"):
         key = (name, purpose)
@@ -54,6 +66,8 @@ class Drawing:
 
     def port(self, metal, label, box):
         """Label a port on a metal, as a pin shape and a text in the top cell."""
+        if not self.ports:
+            return
         self.box(metal, box.left, box.bottom, box.right, box.top, "pin")
         self.text(metal, "text", label, box.center().x, box.center().y)
 
@@ -66,6 +80,10 @@ class Drawing:
 
     def place(self, cell, x, y):
         self.top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(x, y)))
+
+    def region(self, name, purpose="drawing"):
+        """Every shape on a layer in the top cell and the cells it places, in the top cell's coordinates."""
+        return pya.Region(self.top.begin_shapes_rec(self.layer(name, purpose)))
 
     def shapes_of(self, cell, name, purpose="drawing"):
         boxes = [shape.box for shape in cell.each_shape(self.layer(name, purpose)) if shape.is_box()]

@@ -154,7 +154,8 @@ class UnitLayout:
         for unit in self.units:
             if unit.side == DUMMY:
                 self.tie_dummy(unit, inner)
-        return ring(self.d, inner, net=net)
+        self.ring = ring(self.d, inner, net=net)
+        return self.ring
 
     def tie_dummy(self, unit, inner):
         raise NotImplementedError
