@@ -19,7 +19,7 @@ BASE_PYTHON ?=
 
 DEBIAN_PACKAGES := python3-venv
 
-.PHONY: setup sizing budgets layout netlist schematic match check study passives signoff test clean debian-packages
+.PHONY: setup sizing budgets layout netlist schematic match check study passives bench-router signoff test clean debian-packages
 
 setup: $(VENV_STAMP)
 
@@ -110,6 +110,10 @@ passives: setup layout netlist
 	@command -v signoff >/dev/null || { echo "error: signoff not found on PATH; it is installed on the machine, not in this repository" >&2; exit 1; }
 	signoff extract $(PASSIVES_CONFIG) $(PASSIVES_CELLS)
 	$(VENV)/bin/python -m moopa.extracted --report $(PASSIVES_REPORT) $(PASSIVES_CELLS:%=build/extracted/%.spice)
+
+# Route synthetic channels of 10, 100 and 1,000 nets and print their tracks and time per net
+bench-router: setup
+	$(VENV)/bin/python -m moopa.layout.router_bench
 
 # Run sign-off on the fresh views, once the sizing meets its budgets
 signoff: setup layout netlist
