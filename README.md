@@ -2,7 +2,7 @@
 
 MOOPA (Matched Offset-Optimised Primitives for Amplifiers) draws matched layout primitives on the IHP SG13G2 process and proves them on one block, amp_classab. The block is a two-stage class-AB amplifier with a rail-to-rail output for a 1.2 V supply, built only from sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd devices.
 
-The amplifier is sized by a script from gm/ID tables of the kit's own models, and its netlist is rendered from that sizing. Its layout cells so far are the input pair in two arrangements, two of its current mirrors, the Miller capacitor array and two rows of rppd resistors. Each NMOS, capacitor and resistor cell is enclosed in a closed substrate guard ring tied to vss, and each PMOS cell in a closed NWell guard ring tied to vdd.
+The amplifier is sized by a script from gm/ID tables of the kit's own models, and its netlist is rendered from that sizing. Its layout cells so far are the input pair in two arrangements, two of its current mirrors, the Miller capacitor array, two rows of rppd resistors and the first routed cell, which joins the input pair to its folded sources. Each NMOS, capacitor and resistor cell is enclosed in a closed substrate guard ring tied to vss, and each PMOS cell in a closed NWell guard ring tied to vdd.
 
 ## Getting started
 
@@ -35,6 +35,7 @@ The sections after this table describe each cell and the tools around it, and se
 | `cmim_array` | layout and netlist | The Miller capacitors CM1 and CM2 in one common-centroid array of cap_cmim units, in a ring of dummy units and a substrate ring |
 | `rppd_pair` | layout and netlist | The FFT bench's resistors RIN and RFB, interleaved in one row of rppd segments, in a substrate ring |
 | `rb` | layout and netlist | The bias resistor RB as one row of rppd segments, in a substrate ring |
+| `input_fold` | layout and netlist | The pair of `diffpair_cross` under the folded sources of `mirror_pmos`, with f1 and f2 routed through the channel between them |
 
 ## The amplifier
 
@@ -173,6 +174,24 @@ Every primitive places and labels its units through the same code (`moopa/layout
 
 Every KLayout run that loads the kit's PCells is started through `python -m moopa.layout.run --folder FOLDER SCRIPT [name=value ...]` or the `run` function of the same module. It sets `KLAYOUT_PATH` to the kit's KLayout folder, puts the bytecode under the run folder and gives the run a new temporary folder inside it, which is removed afterwards. The kit's PCell library writes preprocessed modules under fixed names into the temporary folder and deletes them after loading, so runs that share one temporary folder can lose the library. `make layout` uses `build/layout/` as its run folder. Layouts are written without GDS time stamps, so the same sources give the same bytes.
 
+## The channel router
+
+Primitives placed in rows are joined through the channels between the rows by `moopa/layout/router.py`. Trunks run on Metal2 tracks along the channel and branches on Metal3 columns across it, both on one fixed grid. The plan's pitch is 0.48 um, but two Via2 pads that meet end to end need the via (0.19 um), two endcaps (0.05 um each) and the Metal2 space (0.21 um) between their centres, so the pitch is taken from these rules by name and comes to 0.50 um. Wires are 0.20 um wide.
+
+Trunks are assigned to tracks by the left-edge method with vertical constraints: where a column holds a pin on the top edge and one on the bottom edge, the top pin's trunk must lie above the other. Where the constraints form a cycle, one net of the cycle is split into the part with its top pins and the part with its bottom pins, joined by a dogleg in the free column that adds the least trunk. The used tracks are centred in the channel, so that trunks keep away from the rows' straps where there is room. A net whose two pins face each other in one column is drawn as a straight branch and takes no track.
+
+Matched nets are given as pairs with an axis of mirror symmetry. Their pins must be mirror images about that axis, and each pair is placed on one track as mirror images, doglegs included. After routing, the Metal2 and Metal3 lengths and the via counts of the two nets must agree within 1 nm, or the router stops and names the longer net. A channel whose density is larger than its track count, or whose constraints need more tracks than it holds, stops with a message that names the channel, its density and its track count.
+
+The router prints every net's Metal2 and Metal3 length, via count, resistance and capacitance, and for each matched pair their difference in percent. The figures come from the wire model of the next section, every trunk and branch taken as a lone wire over the substrate with 9 ohm for each Via2. `make bench-router` routes synthetic channels of 10, 100 and 1,000 nets (seed 1, two or three pins a net within 12 columns of a random centre). A run at commit 91356bb gave:
+
+| Nets | Columns | Density | Tracks used | Doglegs | Time per net (us) |
+| ---: | ---: | ---: | ---: | ---: | ---: |
+| 10 | 44 | 4 | 4 | 0 | 57 |
+| 100 | 224 | 10 | 13 | 1 | 52 |
+| 1000 | 2024 | 12 | 16 | 8 | 101 |
+
+The time per net grows slowly with the channel's size. The tracks used exceed the density where chains of vertical constraints are longer than the density.
+
 ## Wire R and C
 
 `python -m moopa.wire_rc LAYER LENGTH_UM WIDTH_UM` prints the resistance (`r_ohm`) and the capacitance to the substrate (`c_ff`) of a lone straight wire on one conductor of the kit's typical layer table, followed by the plate and fringe parts of that capacitance (`plate_ff`, `fringe_ff`). Give `--itf PATH` to read another table in the same form. Code that needs the figures imports `moopa.wire_rc`, which uses only the Python standard library, so it also loads inside KLayout.
@@ -260,6 +279,7 @@ make passives PASSIVES_CONFIG=build/proto.toml PASSIVES_CELLS="proto_cap proto_r
 | `netlist` | Runs `sizing`, then writes `build/netlist/amp_classab.spice`, its parameter file for the schematic and the test cells' netlists |
 | `schematic` | Netlists `xschem/amp_classab.sch` and its testbench with the kit's xschemrc |
 | `match` | Runs `netlist` and `schematic`, then compares the two netlists of the amplifier device by device |
+| `bench-router` | Routes synthetic channels of 10, 100 and 1,000 nets and prints their tracks against their density and the time per net |
 | `check` | Checks the guard rings, dummies, unit lines, cuts and centroids of every GDS in `build/gds/` |
 | `study` | Runs `netlist`, then simulates the amplifier's schematic and writes `doc/sizing.rst` |
 | `passives` | Runs `layout` and `netlist`, extracts `cmim_array`, `rppd_pair` and `rb` with `signoff extract` and writes `doc/passives.md` |
