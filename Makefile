@@ -13,13 +13,18 @@ PASSIVES_CONFIG ?= $(SPEC)
 PASSIVES_CELLS ?= cmim_array rppd_pair rb
 PASSIVES_REPORT ?= doc/passives.md
 
+# Routed cell whose route make routed compares with its extraction, and the test cells of its primitives
+ROUTED_CELL := input_fold
+ROUTED_PARTS := diffpair_cross mirror_pmos
+ROUTED_REPORT ?= doc/input_fold.md
+
 # Newest first. Set BASE_PYTHON to use one interpreter instead.
 PYTHON_CANDIDATES := python3.13 python3.12 python3.11 python3
 BASE_PYTHON ?=
 
 DEBIAN_PACKAGES := python3-venv
 
-.PHONY: setup sizing budgets layout netlist schematic match check study passives signoff test clean debian-packages
+.PHONY: setup sizing budgets layout netlist schematic match check study passives routed signoff test clean debian-packages
 
 setup: $(VENV_STAMP)
 
@@ -110,6 +115,14 @@ passives: setup layout netlist
 	@command -v signoff >/dev/null || { echo "error: signoff not found on PATH; it is installed on the machine, not in this repository" >&2; exit 1; }
 	signoff extract $(PASSIVES_CONFIG) $(PASSIVES_CELLS)
 	$(VENV)/bin/python -m moopa.extracted --report $(PASSIVES_REPORT) $(PASSIVES_CELLS:%=build/extracted/%.spice)
+
+# Extract the routed cell and its primitives' test cells and compare the router's C with extraction
+routed: setup layout netlist
+	@command -v signoff >/dev/null || { echo "error: signoff not found on PATH; it is installed on the machine, not in this repository" >&2; exit 1; }
+	signoff extract $(SPEC) $(ROUTED_CELL) $(ROUTED_PARTS)
+	$(VENV)/bin/python -m moopa.routed --route build/gds/$(ROUTED_CELL).route.json \
+	  --extracted build/extracted/$(ROUTED_CELL).spice $(ROUTED_PARTS:%=--part build/extracted/%.spice) \
+	  --report $(ROUTED_REPORT)
 
 # Run sign-off on the fresh views, once the sizing meets its budgets
 signoff: setup layout netlist

@@ -47,6 +47,9 @@ def resistor_ports(count):
     return [letter + end for letter in LETTERS[:count] for end in "12"] + ["vss"]
 
 
-# Routed cells: rows of primitives with a channel between them
-ROUTED = {"input_fold": {"pair": ("M1", "M2"), "sources": ("M4", "M5")}}
+# Routed cells: rows of primitives with a channel between them, and the test cell of each row with the
+# routed net of each of its straps
+ROUTED = {"input_fold": {"pair": ("M1", "M2"), "sources": ("M4", "M5"),
+                         "parts": {"diffpair_cross": {"da": "f1", "db": "f2"},
+                                   "mirror_pmos": {"da": "f1", "db": "f2"}}}}
 INPUT_FOLD_PORTS = ("inp", "inn", "tail", "vbp", "f1", "f2", "vdd", "vss")

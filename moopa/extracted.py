@@ -5,7 +5,7 @@ import math
 import os
 import shlex
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import jinja2
@@ -36,6 +36,11 @@ DEVICES = {
 }
 TIES = ("rfloat", "rsubstrate")
 
+# Parameters that must be whole, that must be 0 or 1, and that can't be 0, on whichever device sets them
+WHOLE = ("b", "ng", "m")
+FLAGS = ("postsim", "pre_layout")
+NONZERO = ("ng", "m")
+
 
 class ExtractedError(ValueError):
     """An extracted netlist that the report can't read or use."""
@@ -51,6 +56,7 @@ class Device:
     bends: int
     postsim: bool
     where: str
+    parameters: dict = field(default_factory=dict)  # every parameter, the defaults included, as read
 
 
 @dataclass(frozen=True)
@@ -179,8 +185,8 @@ def net(node):
 
 
 # Reading
-def read(path):
-    """The one subcircuit of a netlist that signoff extracted."""
+def read(path, devices=DEVICES):
+    """The one subcircuit of a netlist that signoff extracted, with instances of the models in devices."""
     path = Path(path)
     try:
         lines = logical_lines(path, "extracted netlist")
@@ -189,7 +195,7 @@ def read(path):
     header = None
     header_where = None
     state = "before"
-    devices, capacitances, wires, ties = [], [], [], []
+    instances, capacitances, wires, ties = [], [], [], []
     for line_number, text in lines:
         where = "%s line %d" % (path, line_number)
         tokens = TOKEN.findall(text)
@@ -218,7 +224,7 @@ def read(path):
         elif state != "inside":
             raise ExtractedError("%s: %s is outside the subcircuit" % (where, text))
         elif keyword.startswith("x"):
-            devices.append(device(tokens, where))
+            instances.append(device(tokens, where, devices))
         elif keyword.startswith("cw"):
             capacitances.append(element(tokens, where, allow_zero=True))
         elif keyword.startswith("rw"):
@@ -234,8 +240,8 @@ def read(path):
                 raise ExtractedError("%s: %s ties %s to %s, not to 0" % (where, tie.name, tie.nodes[0], tie.nodes[1]))
             ties.append(tie)
         else:
-            raise ExtractedError("%s: can't read %s (the report reads cap_cmim and rppd instances, Cw and Rw "
-                                 "wiring, Rfloat and Rsubstrate)" % (where, text))
+            raise ExtractedError("%s: can't read %s (the report reads %s instances, Cw and Rw wiring, Rfloat and "
+                                 "Rsubstrate)" % (where, text, " and ".join(devices)))
     if header is None:
         raise ExtractedError("%s has no .subckt" % path)
     if state == "inside":
@@ -245,7 +251,7 @@ def read(path):
     if not capacitances and not wires:
         raise ExtractedError("%s: subcircuit %s has no wiring capacitance (Cw) or wire (Rw), so it is not an "
                              "extracted netlist" % (path, header[0]))
-    return Cell(path, header[0], header[1], devices, capacitances, wires, ties,
+    return Cell(path, header[0], header[1], instances, capacitances, wires, ties,
                 checked_ports(header[0], header[1], header_where))
 
 
@@ -280,18 +286,18 @@ def element(tokens, where, allow_zero=False):
     return Element(tokens[0], (tokens[1].lower(), tokens[2].lower()), value, where)
 
 
-def device(tokens, where):
-    """A cap_cmim or rppd instance."""
+def device(tokens, where, devices=DEVICES):
+    """An instance of one of the models in devices."""
     instance = tokens[0]
     split = tokens.index("=") - 1 if "=" in tokens else len(tokens)
     positional = tokens[:split]
     if len(positional) < 3:
         raise ExtractedError("%s: instance %s has no nets and model" % (where, instance))
     model = positional[-1].lower()
-    if model not in DEVICES:
+    if model not in devices:
         raise ExtractedError("%s: %s is a %s, and the report reads only %s"
-                             % (where, instance, positional[-1], " and ".join(DEVICES)))
-    count, defaults = DEVICES[model]
+                             % (where, instance, positional[-1], " and ".join(devices)))
+    count, defaults = devices[model]
     nodes = tuple(node.lower() for node in positional[1:-1])
     if len(nodes) != count:
         raise ExtractedError("%s: %s has %d nodes, but %s has %d" % (where, instance, len(nodes), model, count))
@@ -317,13 +323,17 @@ def device(tokens, where):
     if missing:
         raise ExtractedError("%s: %s has no %s" % (where, instance, " or ".join(missing)))
     values = dict(defaults, **values)
-    bends, postsim = values.get("b", 0), values.get("postsim", 0)
     if values["w"] == 0 or values["l"] == 0:
         raise ExtractedError("%s: %s has a width or length of 0" % (where, instance))
-    if bends != round(bends) or postsim not in (0, 1):
-        raise ExtractedError("%s: %s has b=%g and postsim=%g, where b must be whole and postsim 0 or 1"
-                             % (where, instance, bends, postsim))
-    return Device(instance, model, nodes, values["w"] * 1e6, values["l"] * 1e6, round(bends), bool(postsim), where)
+    faults = ["%s=%g, which must be %s" % (key, values[key], rule)
+              for keys, rule, fits in ((WHOLE, "whole", lambda value: value == round(value)),
+                                       (FLAGS, "0 or 1", lambda value: value in (0, 1)),
+                                       (NONZERO, "more than 0", lambda value: value > 0))
+              for key in keys if key in values and not fits(values[key])]
+    if faults:
+        raise ExtractedError("%s: %s has %s" % (where, instance, " and ".join(faults)))
+    return Device(instance, model, nodes, values["w"] * 1e6, values["l"] * 1e6, round(values.get("b", 0)),
+                  bool(values.get("postsim", 0)), where, values)
 
 
 # Capacitance
@@ -534,13 +544,13 @@ def difference_lines(differences, kind):
 
 
 # Report
-def provenance(argv):
+def provenance(argv, program=PROGRAM):
     """Command, commit, working-tree state and date of this run."""
     try:
         run = revision.source()
     except revision.RevisionError as error:
         raise ExtractedError(str(error))
-    return dict(run, command=" ".join([PROGRAM] + [shlex.quote(arg) for arg in argv]))
+    return dict(run, command=" ".join([program] + [shlex.quote(arg) for arg in argv]))
 
 
 def same_file(first, second):
@@ -550,8 +560,8 @@ def same_file(first, second):
     return first.exists() and second.exists() and os.path.samefile(first, second)
 
 
-def check_report(path, inputs):
-    """Refuse a report path that is one of the inputs, or an existing file that this tool did not write."""
+def check_report(path, inputs, header=HEADER):
+    """Refuse a report path that is one of the inputs, or an existing file that does not begin with header."""
     for source in inputs:
         if same_file(path, source):
             raise ExtractedError("the report %s is the input %s, so nothing is written" % (path, source))
@@ -561,20 +571,24 @@ def check_report(path, inputs):
     if not report.is_file():
         raise ExtractedError("the report %s is not a file, so nothing is written" % path)
     with report.open("rb") as stream:
-        start = stream.read(len(HEADER.encode()))
-    if start != HEADER.encode():
+        start = stream.read(len(header.encode()))
+    if start != header.encode():
         raise ExtractedError("the report %s exists and does not begin with \"%s\", so it was not written by this "
-                             "tool and is left as it is" % (path, HEADER))
+                             "tool and is left as it is" % (path, header))
 
 
-def write_report(path, cells, run):
+def render(path, template, **values):
+    """Write a report from one of the package's templates."""
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
-    text = environment.get_template(TEMPLATE).render(run=run, cells=cells, corner=CORNER, temperature=TEMPERATURE,
-                                                     sizes=sizes)
+    text = environment.get_template(template).render(**values)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
+
+
+def write_report(path, cells, run):
+    render(path, TEMPLATE, run=run, cells=cells, corner=CORNER, temperature=TEMPERATURE, sizes=sizes)
 
 
 def main(argv=None):

@@ -58,18 +58,21 @@ class Capacitor:
     units: int
 
 
-def read(path):
-    """The whole sizes file as parsed JSON."""
+def read(path, kind="sizes file", tables=("devices", *PASSIVE_FIELDS)):
+    """The whole sizes file, or another JSON file of the project's figures, as parsed JSON.
+
+    An entry of one of tables is named in the singular, as in "device M1".
+    """
     path = Path(path)
     if not path.is_file():
-        raise SizeError("sizes file %s is missing" % path)
+        raise SizeError("%s %s is missing" % (kind, path))
     try:
         data = json.loads(path.read_text(), parse_constant=_NotFinite, parse_float=_float, parse_int=_int)
     except (ValueError, RecursionError) as error:
-        raise SizeError("sizes file %s is not valid JSON: %s" % (path, error))
+        raise SizeError("%s %s is not valid JSON: %s" % (kind, path, error))
     if not isinstance(data, dict):
-        raise SizeError("sizes file %s does not hold a table" % path)
-    _refuse_not_finite(path, data)
+        raise SizeError("%s %s does not hold a table" % (kind, path))
+    _refuse_not_finite(path, data, kind, tables)
     return data
 
 
@@ -96,7 +99,7 @@ def _int(text):
     return value
 
 
-def _refuse_not_finite(path, data):
+def _refuse_not_finite(path, data, kind, tables):
     """Stop on the first number anywhere in the parsed file that is not finite."""
     places = [((), data)]
     while places:
@@ -107,10 +110,10 @@ def _refuse_not_finite(path, data):
             places.extend(((*keys, str(index)), item) for index, item in reversed(list(enumerate(value))))
         elif isinstance(value, _NotFinite):
             owner = list(keys[:-1])
-            if len(owner) > 1 and owner[0] in ("devices", *PASSIVE_FIELDS):
+            if len(owner) > 1 and owner[0] in tables:
                 owner[0] = owner[0][:-1]
             raise SizeError("%s: the '%s' of %s is %s, which must be a finite number"
-                            % (path, keys[-1], " ".join(owner) or "the sizes file", value.text))
+                            % (path, keys[-1], " ".join(owner) or "the " + kind, value.text))
 
 
 def _refuse_oversize(path, noun, name, entry, bounds):

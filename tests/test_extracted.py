@@ -60,6 +60,7 @@ def test_missing_netlist_fails(tmp_path, capsys):
                                   "capacitor array of CM1 and CM2 has top_a top_b bottom vss (missing vss, extra ring)"),
     ("extracted_cmim_swapped.spice", " line 2: subcircuit cmim_array has the ports top_b top_a bottom vss, but a "
                                      "capacitor array of CM1 and CM2 has top_a top_b bottom vss (in another order)"),
+    ("extracted_mos.spice", " line 4: X1 is a sg13_lv_nmos, and the report reads only cap_cmim and rppd"),
     ("extracted_subnormal_wire.spice", ": resistor R(a1, a2) of pair has a total of nan ohm and an rppd share of "
                                        "15600.37 ohm, which are not both finite"),
 ])

@@ -1,0 +1,5 @@
+* input_fold, hand-written with half a gate finger
+.subckt input_fold inp inn tail vbp f1 f2 vdd vss
+X0 f1 inn tail vss sg13_lv_nmos w=4.58u l=2u ng=1.5
+Cw0 f1 f2 3e-15
+.ends input_fold

@@ -1,0 +1,252 @@
+# Routed cell report checks
+import copy
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from conftest import CASES, ROOT
+from moopa import extracted, routed
+from moopa.cells import ROUTED
+
+CELLS = CASES / "routed"
+PARTS = ("diffpair_cross.spice", "mirror_pmos.spice")
+FEMTO = 1e-15
+
+
+def arguments(netlist="input_fold.spice", route="route.json", parts=PARTS, report=None):
+    listed = ["--route", str(CELLS / route), "--extracted", str(CELLS / netlist)]
+    for part in parts:
+        listed += ["--part", str(CELLS / part)]
+    return listed + (["--report", str(report)] if report else [])
+
+
+def figures_of(netlist="input_fold.spice", route="route.json"):
+    print("figures of %s with %s" % (netlist, route))
+    found = routed.figures(routed.read_route(CELLS / route), routed.read_cell(CELLS / netlist),
+                           [routed.read_cell(CELLS / part) for part in PARTS])
+    print("\n".join(routed.lines(found)))
+    return found
+
+
+def refused(listed, capsys):
+    """Run the tool, which must exit with 1 and write nothing, and return its error."""
+    status = routed.main([str(argument) for argument in listed])
+    output = capsys.readouterr()
+    print(output.out + output.err)
+    assert status == 1
+    assert "wrote" not in output.out
+    return output.err
+
+
+# Figures of hand-written cells
+def test_figures_match_the_hand_sums():
+    found = figures_of()
+    f1, f2 = found.nets
+    pair, = found.pairs
+
+    # Sum by hand: f1 3 + 0.5 + 10 + 4 fF and f2 3 + 0.5 + 9 + 1 + 2 fF, less the straps da and db
+    print("hand: f1 17.5 fF less 3.25 and 6 fF, f2 15.5 fF less 2.5 and 7.5 fF")
+    assert (f1.net, f2.net) == ("f1", "f2")
+    assert f1.total == pytest.approx(17.5 * FEMTO, rel=1e-9)
+    assert f2.total == pytest.approx(15.5 * FEMTO, rel=1e-9)
+    assert f1.shares == {"diffpair_cross": ("da", pytest.approx(3.25 * FEMTO, rel=1e-9)),
+                         "mirror_pmos": ("da", pytest.approx(6 * FEMTO, rel=1e-9))}
+    assert f2.shares == {"diffpair_cross": ("db", pytest.approx(2.5 * FEMTO, rel=1e-9)),
+                         "mirror_pmos": ("db", pytest.approx(7.5 * FEMTO, rel=1e-9))}
+    assert f1.route == pytest.approx(8.25 * FEMTO, rel=1e-9)
+    assert f2.route == pytest.approx(5.5 * FEMTO, rel=1e-9)
+    assert f1.router == pytest.approx(6.6 * FEMTO, rel=1e-9)
+    assert f2.router == pytest.approx(6.5 * FEMTO, rel=1e-9)
+    assert f1.ratio == pytest.approx(6.6 / 8.25, rel=1e-9)
+    assert f2.ratio == pytest.approx(6.5 / 5.5, rel=1e-9)
+
+    # Check the pair: the coupling of 3 + 0.5 fF, of which the straps hold 1 and 2 fF
+    assert pair.coupling == pytest.approx(3.5 * FEMTO, rel=1e-9)
+    assert pair.shares == {"diffpair_cross": pytest.approx(1 * FEMTO, rel=1e-9),
+                           "mirror_pmos": pytest.approx(2 * FEMTO, rel=1e-9)}
+    assert pair.route_coupling == pytest.approx(0.5 * FEMTO, rel=1e-9)
+    for difference, first, second in ((pair.extracted, 17.5, 15.5), (pair.route, 8.25, 5.5),
+                                      (pair.router, 6.6, 6.5)):
+        assert difference.value == pytest.approx((first - second) * FEMTO, rel=1e-9)
+        assert difference.percent == pytest.approx(100 * (first - second) / ((first + second) / 2), rel=1e-9)
+        assert difference.larger == "f1"
+
+
+@pytest.mark.parametrize("netlist, larger, first", [("input_fold.spice", "f1", 17.5),
+                                                    ("input_fold_f2_larger.spice", "f2", 14.5),
+                                                    ("input_fold_equal.spice", "neither", 15.5)])
+def test_imbalance_names_the_larger(netlist, larger, first):
+    pair, = figures_of(netlist).pairs
+    difference = pair.extracted
+    print("f1 %.3f fF, f2 15.5 fF: %s, larger %s" % (first, difference.shown, difference.larger))
+    assert difference.value == pytest.approx((first - 15.5) * FEMTO, rel=1e-9, abs=1e-30)
+    assert difference.larger == larger
+    assert difference.shown == {"f1": "+2.000 fF", "f2": "-1.000 fF", "neither": "0.000 fF"}[larger]
+
+
+@pytest.mark.parametrize("first, second, larger", [
+    (10e-15, 10e-15, "neither"),
+    (10e-15, 10e-15 + 4e-21, "neither"),
+    (10e-15 + 4e-21, 10e-15, "neither"),
+    (10e-15, 10e-15 + 6e-21, "f2"),
+    (10e-15 + 6e-21, 10e-15, "f1"),
+    (12e-15, 10e-15, "f1"),
+    (10e-15, 12e-15, "f2"),
+])
+def test_every_difference_names_the_larger_in_both_orders(first, second, larger):
+    one = routed.Net("f1", first + 30e-15, {"mirror_pmos": ("da", 30e-15)}, first)
+    other = routed.Net("f2", second + 30e-15, {"mirror_pmos": ("db", 30e-15)}, second)
+    pair = routed.Pair(one, other, 1e-15, {"mirror_pmos": 0.5e-15})
+    for label, difference in (("route", pair.route), ("router", pair.router)):
+        print("%s: %r - %r F is %s (%s), larger %s"
+              % (label, first, second, difference.shown, difference.shown_percent, difference.larger))
+        assert difference.larger == larger
+
+
+# Route file
+@pytest.mark.parametrize("case, message", [
+    ("route_nan.json", "%s: the 'c_ff' of net f1 is NaN, which must be a finite number"),
+    ("route_infinite.json", "%s: the 'c_ff' of net f2 is 1e999, which must be a finite number"),
+    ("route_negative.json", "route file %s: the 'r_ohm' of net f2 is -42.5, not a number of zero or more"),
+    ("route_text.json", "route file %s: the 'c_ff' of net f2 is '6.5', not a number of zero or more"),
+    ("route_no_c_ff.json", "route file %s: net f2 has no c_ff"),
+    ("route_no_tracks_used.json", "route file %s has no tracks_used"),
+    ("route_zero_c_ff.json", "route file %s: net f2 has a c_ff of 0, so the router drew no wire for it"),
+    ("route_matched_unknown.json", "route file %s: matched net f3 has no figures under 'nets'"),
+    ("route_other_cell.json", "route file %s: the project routes no cell nofold (input_fold)"),
+    ("route_missing.json", "route file %s is missing"),
+])
+def test_unreadable_route_fails(case, message, capsys):
+    path = CELLS / case
+    print("%s must fail" % case)
+    error = refused(arguments(route=case), capsys)
+    assert error == "error: %s\n" % (message % path)
+
+
+def test_garbled_route_fails(capsys):
+    path = CELLS / "route_garbled.json"
+    print("a route file cut off halfway must fail")
+    error = refused(arguments(route="route_garbled.json"), capsys)
+    assert error.startswith("error: route file %s is not valid JSON: " % path)
+
+
+# Netlists
+@pytest.mark.parametrize("netlist, parts, message", [
+    ("diffpair_cross.spice", PARTS,
+     "%(cells)s/diffpair_cross.spice holds subcircuit diffpair_cross, but the route file %(cells)s/route.json is of "
+     "input_fold"),
+    ("input_fold_no_f2.spice", PARTS,
+     "%(cells)s/input_fold_no_f2.spice: subcircuit input_fold has no port f2 (ports inp inn tail vbp f1 vdd vss)"),
+    ("input_fold_bare_f2.spice", PARTS,
+     "%(cells)s/input_fold_bare_f2.spice: net f2 of input_fold has no wiring capacitance to another net"),
+    ("input_fold_under_parts.spice", PARTS,
+     "the route's share of f2 is -2.500 fF, so the test cells hold more of it than input_fold does and the ratio "
+     "can't be taken"),
+    ("input_fold_cmim.spice", PARTS,
+     "%(cells)s/input_fold_cmim.spice line 3: X0 is a cap_cmim, and the report reads only sg13_lv_nmos and "
+     "sg13_lv_pmos"),
+    ("input_fold_ng_fraction.spice", PARTS, "%(cells)s/input_fold_ng_fraction.spice line 3: X0 has ng=1.5, which must "
+                                            "be whole"),
+    ("input_fold_mult.spice", PARTS, "%(cells)s/input_fold_mult.spice line 3: X0 sets mult, which the report does not "
+                                     "read on sg13_lv_nmos"),
+    ("input_fold_no_l.spice", PARTS, "%(cells)s/input_fold_no_l.spice line 3: X0 has no l"),
+    ("input_fold.spice", (*PARTS, "mirror_nmos.spice"),
+     "%(cells)s/mirror_nmos.spice holds subcircuit mirror_nmos, which is not a test cell of input_fold "
+     "(diffpair_cross, mirror_pmos)"),
+    ("input_fold.spice", ("diffpair_cross.spice", "mirror_pmos_no_db.spice"),
+     "%(cells)s/mirror_pmos_no_db.spice: subcircuit mirror_pmos has no port db (ports g s da vdd)"),
+    ("input_fold.spice", (*PARTS, "mirror_pmos.spice"),
+     "the test cell mirror_pmos is given twice (%(cells)s/mirror_pmos.spice and %(cells)s/mirror_pmos.spice)"),
+    ("input_fold.spice", ("mirror_pmos.spice",), "no --part gives the test cell diffpair_cross of input_fold"),
+])
+def test_unusable_netlist_fails(netlist, parts, message, capsys):
+    print("%s with %s must fail" % (netlist, ", ".join(parts)))
+    error = refused(arguments(netlist, parts=parts), capsys)
+    assert error == "error: %s\n" % (message % {"cells": CELLS})
+
+
+@pytest.mark.parametrize("straps, message", [
+    ({"da": "f1", "db": "f1"}, "the test cell mirror_pmos of input_fold maps two straps to one net (da to f1, db to f1)"),
+    ({"da": "f1", "db": "f3"}, "the test cell mirror_pmos of input_fold maps its straps to f1, f3, but the route file "
+                               "%s routes f1, f2"),
+    ({"da": "f1"}, "the test cell mirror_pmos of input_fold maps its straps to f1, but the route file %s routes f1, f2"),
+])
+def test_mapping_that_misses_a_routed_net_fails(straps, message, monkeypatch, capsys):
+    cells = copy.deepcopy(ROUTED)
+    cells["input_fold"]["parts"]["mirror_pmos"] = straps
+    monkeypatch.setattr(routed, "ROUTED", cells)
+    print("the mapping %r of mirror_pmos must fail" % straps)
+    error = refused(arguments(), capsys)
+    assert error == "error: %s\n" % (message.replace("%s", str(CELLS / "route.json")))
+
+
+def test_mapping_follows_the_drawing():
+    from moopa.layout import input_fold
+    parts = ROUTED["input_fold"]["parts"]
+    print("mapping %r" % parts)
+    for part, nets in (("diffpair_cross", input_fold.PAIR_NETS), ("mirror_pmos", input_fold.SOURCE_NETS)):
+        assert parts[part] == {strap: net for strap, net in nets.items() if net in input_fold.MATCHED}, part
+
+
+# Report
+def test_report_on_an_input_is_refused(tmp_path, capsys):
+    route = tmp_path / "route.json"
+    shutil.copyfile(CELLS / "route.json", route)
+    text = route.read_text()
+    print("--report on the route file must be refused")
+    listed = arguments(report=route)
+    listed[1] = str(route)
+    error = refused(listed, capsys)
+    assert error == "error: the report %s is the input %s, so nothing is written\n" % (route, route)
+    assert route.read_text() == text
+
+
+def test_report_on_a_file_of_another_tool_is_refused(tmp_path, capsys):
+    report = tmp_path / "input_fold.md"
+    report.write_text(extracted.HEADER + "\n")
+    print("--report on a report of the passives must be refused")
+    error = refused(arguments(report=report), capsys)
+    assert error == ('error: the report %s exists and does not begin with "%s", so it was not written by this tool '
+                     'and is left as it is\n' % (report, routed.HEADER))
+    assert report.read_text() == extracted.HEADER + "\n"
+
+
+def test_report_records_its_run_and_is_written_again(tmp_path, capsys):
+    report = tmp_path / "input_fold.md"
+    listed = arguments(report=report)
+    for attempt in ("first", "second"):
+        print("%s run" % attempt)
+        status = routed.main(listed)
+        output = capsys.readouterr()
+        print(output.out + output.err)
+        assert status == 0
+    commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    text = report.read_text()
+    first, _, second = text.splitlines()[:3]
+    assert first.startswith("Generated by `python -m moopa.routed %s`" % " ".join(listed))
+    assert second.startswith("Commit `%s`, " % commit)
+    assert "| `f1` | 17.500 | 3.250 (`da`) | 6.000 (`da`) | 8.250 | 6.600 | 0.800 |" in text
+    assert "| Extracted total | 17.500 | 15.500 | +2.000 fF (+12.1212 %) | f1 |" in text
+    assert "so the route's share is 0.500 fF" in text
+
+
+def test_command_prints_every_figure(tmp_path):
+    command = [sys.executable, "-m", "moopa.routed", *arguments(report=tmp_path / "input_fold.md")]
+    print(" ".join(command))
+    result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0
+    printed = result.stdout.splitlines()
+    for line in ["f1 extracted_ff = 17.500", "f1 diffpair_cross.da_ff = 3.250", "f1 mirror_pmos.da_ff = 6.000",
+                 "f1 route_ff = 8.250", "f1 router_ff = 6.600", "f1 router_over_route = 0.800",
+                 "f2 extracted_ff = 15.500", "f2 diffpair_cross.db_ff = 2.500", "f2 mirror_pmos.db_ff = 7.500",
+                 "f2 route_ff = 5.500", "f2 router_ff = 6.500", "f2 router_over_route = 1.182",
+                 "f1-f2 extracted_difference = +2.000 fF (+12.1212 % of their mean), larger: f1",
+                 "f1-f2 route_difference = +2.750 fF (+40.0000 % of their mean), larger: f1",
+                 "f1-f2 router_difference = +0.100 fF (+1.5267 % of their mean), larger: f1",
+                 "f1-f2 coupling_ff = 3.500", "f1-f2 route_coupling_ff = 0.500",
+                 "wrote %s" % (tmp_path / "input_fold.md")]:
+        assert line in printed, line
+    assert result.stderr == ""

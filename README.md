@@ -181,6 +181,46 @@ The resistance is the sheet resistance times the squares of the wire. The capaci
 
 The command exits with 1 and prints `error:` for an unknown layer, a diffusion (Activ), a length or width under the layer's minimum width and a table that can't be read, such as a missing file, an unknown line or field, a missing or non-positive number, or a via to a conductor that the table does not hold.
 
+## The routed cell
+
+`input_fold` joins the input pair to the folded sources through one routed channel. The cross-coupled pair M1, M2 is placed in the bottom row with the drawing of `diffpair_cross`, and the folded sources M4, M5 in the top row with the drawing of `mirror_pmos`. Each primitive is a child cell without port labels, and the top cell labels the ports. The router (`moopa/layout/router.py`) takes f1 and f2 from the drain straps of the pair through the channel between the rows to the drain straps of the sources, and on Metal2 out to the cell's edges. The two nets are drawn as mirror images about the axis of the rows, with the same Metal2 and Metal3 lengths and via counts.
+
+| Port | Metal | Net | Strap |
+| --- | --- | --- | --- |
+| `inp` | Metal3 | gate of M2 | `gb` of the pair |
+| `inn` | Metal3 | gate of M1 | `ga` of the pair |
+| `tail` | Metal3 | sources of M1 and M2 | `s` of the pair |
+| `vbp` | Metal3 | gates of M4 and M5 | `g` of the sources |
+| `f1` | Metal2, left edge | drains of M1 and M4 | `da` of the pair and `da` of the sources |
+| `f2` | Metal2, right edge | drains of M2 and M5 | `db` of the pair and `db` of the sources |
+| `vdd` | Metal1 | NWell ring of the sources and the sources of M4 and M5 | `s` of the sources, tied to the ring |
+| `vss` | Metal1 | substrate ring of the pair | none |
+
+`make layout` writes `build/gds/input_fold.route.json` beside the GDS. It holds the channel's density, its tracks and doglegs and, for each routed net, the Metal2 and Metal3 length, the via count, R and C. The router's C is the lone-wire model of the section Wire R and C, summed over the route's own wires (the Metal3 branches from the strap vias through the channel and the Metal2 trunks out to the edges).
+
+`make routed` extracts `input_fold`, `diffpair_cross` and `mirror_pmos` with `signoff extract` and compares the router's C with the extraction through `python -m moopa.routed`. The tool prints every figure as a `name = value` line and writes `doc/input_fold.md`, whose first lines give the command, the commit and whether the working tree was clean. Every piece of a net that Magic writes as `NET__...` counts as `NET`. The strap of each routed net in each test cell is listed under `parts` in `ROUTED` of `moopa/cells.py`.
+
+| Figure | Calculation |
+| --- | --- |
+| Extracted total | Every Cw between the net and any other net of `input_fold`, ground included |
+| Test cell share | The same sum for the net's strap in the test cell, extracted on its own |
+| Route by extraction | The extracted total less the shares of both test cells |
+| Router | `c_ff` of the net in the route file |
+| Router / route | The router's C over the route's share by extraction |
+| Difference | f1 - f2 of the extracted totals, of the route's shares and of the router's C, in fF and in percent of their mean, with the larger named |
+| Coupling | The Cw between f1 and f2 in `input_fold`, and the route's share of it after the test cells' coupling between `da` and `db` |
+
+The router's figure covers a lone wire over the substrate, so it leaves out the coupling to neighbouring wires, which extraction includes. The extracted total also holds the straps and devices inside the primitives, and these are taken out by the test cells' shares. That step assumes that every strap keeps the capacitance it has in its own test cell, which holds only as far as its neighbours are the same in both cells. A difference is printed to 0.001 fF and to 0.0001 %, and one that rounds to zero in both names neither side.
+
+The tool exits with 1 and prints the reason in each of these cases:
+
+- The route file is missing or is not JSON, lacks a field, holds a number that is not finite, negative or not a number, gives a net a C of 0, names a matched net that has no figures, or is of a cell that the project does not route.
+- A netlist is missing or holds a line that the tool can't read, such as an instance other than sg13_lv_nmos and sg13_lv_pmos, a parameter that it does not read, or a transistor without w or l.
+- The routed netlist's subcircuit is not the route file's cell, or a routed net or the strap of a test cell is not a port of its netlist or has no wiring capacitance.
+- A `--part` is not a test cell of the routed cell or is given twice, a test cell of the mapping has no `--part`, or the mapping of a test cell does not give exactly one strap for each routed net.
+- The test cells' shares of a net add up to its extracted total or more, so the route's share is not positive.
+- The report path names an input or the template, or an existing file that does not begin with ``Generated by `python -m moopa.routed``. Nothing is written.
+
 ## The layout check
 
 `make check` runs `python -m moopa.check` on every GDS in `build/gds/` and judges what DRC and LVS don't: the guard ring, the dummies, the placing of the units, the cuts on their terminals and the centroids of each matched primitive. It finds a primitive's units from their bodies and from the labels that the generators write on the Exchange0 text layer (the device name, or `dummy`, at the centre of each unit's body). A unit's body is its Activ with gates for MOS devices, the MIM shape of one cmim for capacitors and the PolyRes shape of one rppd for resistors. A cell holds units of one kind. The check prints one line for each cell and check, and exits with 1 when a check fails, or with 2 when a GDS is missing, can't be read or holds no labels. A missing, open or cut guard ring is a failed check.
@@ -263,6 +303,7 @@ make passives PASSIVES_CONFIG=build/proto.toml PASSIVES_CELLS="proto_cap proto_r
 | `check` | Checks the guard rings, dummies, unit lines, cuts and centroids of every GDS in `build/gds/` |
 | `study` | Runs `netlist`, then simulates the amplifier's schematic and writes `doc/sizing.rst` |
 | `passives` | Runs `layout` and `netlist`, extracts `cmim_array`, `rppd_pair` and `rb` with `signoff extract` and writes `doc/passives.md` |
+| `routed` | Runs `layout` and `netlist`, extracts `input_fold`, `diffpair_cross` and `mirror_pmos` with `signoff extract` and writes `doc/input_fold.md` |
 | `signoff` | Runs `setup`, `layout`, `netlist` and `budgets`, then `signoff run signoff/amp_classab.toml` |
 | `test` | Runs `setup`, then pytest |
 | `clean` | Removes `build/` and `.venv` |
