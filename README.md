@@ -212,6 +212,16 @@ The command exits with 1 and prints `error:` for an unknown layer, a diffusion (
 
 The router's figure covers a lone wire over the substrate, so it leaves out the coupling to neighbouring wires, which extraction includes. The extracted total also holds the straps and devices inside the primitives, and these are taken out by the test cells' shares. That step assumes that every strap keeps the capacitance it has in its own test cell, which holds only as far as its neighbours are the same in both cells. A difference is printed to 0.001 fF and to 0.0001 %, and one that rounds to zero in both names neither side.
 
+In the run of `make routed` at 7c5de1b, which `doc/input_fold.md` records, the router gives f1 and f2 10.716 fF each, and extraction gives the route 15.095 fF of f1 and 15.202 fF of f2, so the router's figure is 0.710 and 0.705 of the route's share. The route's shares differ by 0.107 fF (0.71 %). The extracted totals are 82.308 fF for f1 and 104.530 fF for f2, so f2 is larger by 22.223 fF (23.79 % of their mean). Nearly all of that comes from `mirror_pmos`, where `db` holds 75.161 fF against 53.045 fF on `da`, because `db` couples 32.0 fF to the source strap `s` and `da` only 3.7 fF. The pair's straps hold 14.168 fF and 14.167 fF. f1 and f2 couple 36.826 fF to each other, of which the route holds 1.553 fF and the test cells the rest.
+
+| Figure | f1 (fF) | f2 (fF) |
+| --- | ---: | ---: |
+| Extracted total | 82.308 | 104.530 |
+| `diffpair_cross` share | 14.168 | 14.167 |
+| `mirror_pmos` share | 53.045 | 75.161 |
+| Route by extraction | 15.095 | 15.202 |
+| Router | 10.716 | 10.716 |
+
 The tool exits with 1 and prints the reason in each of these cases:
 
 - The route file is missing or is not JSON, lacks a field, holds a number that is not finite, negative or not a number, gives a net a C of 0, names a matched net that has no figures, or is of a cell that the project does not route.
