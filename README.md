@@ -19,7 +19,7 @@ make test
 
 The last line that `signoff` prints decides the result. Only `SIGNOFF PASS` means the block is signed off. `SIGNOFF OPEN` means that every failure found is an item on the pending list in `signoff/pending`, and any other result is a failure. `amp_classab` is listed for sign-off with its netlist and no layout yet, so its specification rows stay open on the pending list until its benches and layout exist.
 
-CI runs `.ci/run`, which takes the same steps, runs `make budgets`, `make schematic match check`, prints the figures of `make passives` (writing its report into `build/`), runs `make test`, prints the pending list and ends with `signoff`, whose exit code it returns.
+CI runs `.ci/run`, which takes the same steps, runs `make budgets`, `make schematic match check`, prints the figures of `make passives` and `make routed` (writing their reports into `build/`), runs `make test`, prints the pending list and ends with `signoff`, whose exit code it returns.
 
 ## Cells
 
