@@ -195,3 +195,17 @@ def test_synthetic_channels_route_legally_and_repeat():
 def test_bench_command_refuses_a_garbled_size():
     from moopa.layout.router_bench import main
     assert main(["--sizes", "ten"]) == 1
+
+
+def test_matched_nets_that_overlap_fail():
+    # p spans columns 2 to 6 and its mirror image q columns 3 to 7, so the two can't share a track
+    pins = [Pin("p", BOTTOM, 2), Pin("p", TOP, 6), Pin("q", BOTTOM, 7), Pin("q", TOP, 3)]
+    with pytest.raises(RouteError, match="matched nets p/q overlap"):
+        route(Channel("overlap", 10, 4, pins, matched=[("p", "q")]), GRID)
+
+
+def test_matched_nets_that_face_each_other_in_a_column_fail():
+    pins = [Pin("p", TOP, 4), Pin("q", BOTTOM, 4), Pin("q", TOP, 5), Pin("p", BOTTOM, 5), Pin("p", LEFT),
+            Pin("q", RIGHT)]
+    with pytest.raises(RouteError, match="matched nets p/q cross in column 4"):
+        route(Channel("facing", 10, 4, pins, matched=[("p", "q")]), GRID)

@@ -420,8 +420,7 @@ def _break_cycle(channel, groups, members):
     by_name = {group.name: group for group in groups}
     candidates = sorted((len(by_name[name].parts), name) for name in members)
     group = by_name[candidates[0][1]]
-    splittable = [part for part in group.parts if {TOP, BOTTOM} <= {pin.side for pin in part.pins}]
-    if not splittable:
+    if not any({TOP, BOTTOM} <= {pin.side for pin in part.pins} for part in group.parts):
         raise RouteError("channel %s: group %s is in a cycle of vertical constraints but has no pins on both edges"
                          % (channel.name, group.name))
     free = _free_columns(channel, [part for other in groups for part in other.parts])
@@ -489,28 +488,25 @@ def route(channel, grid):
         for other in lower:
             above[other].add(name)
     by_name = {group.name: group for group in groups}
-    placed = {}
+    placed = {group.name: None for group in groups if not _needs_trunk(group)}
+    for group in groups:
+        if _overlaps([part.span(channel.columns) for part in group.parts]):
+            raise RouteError("channel %s: matched nets %s overlap, so they can't be mirror images on one track"
+                             % (channel.name, group.name))
     track = 0
     while len(placed) < len(groups):
         if track >= channel.tracks:
             raise ChannelFull("channel %s has density %d and holds %d tracks, but its vertical constraints need "
                               "more" % (channel.name, least, channel.tracks))
-        ready = [group for group in groups if group.name not in placed and not _needs_trunk(group)]
-        for group in ready:
-            placed[group.name] = None
         ready = [group for group in groups if group.name not in placed
                  and all(placed.get(name) is not None and placed[name] < track for name in above[group.name])]
         ready.sort(key=lambda group: (min(part.span(channel.columns)[0] for part in group.parts), group.name))
         taken = []
         for group in ready:
             spans = [part.span(channel.columns) for part in group.parts]
-            if _overlaps(spans, spans) or any(_overlaps([span], taken) for span in spans):
-                if _overlaps(spans, spans):
-                    raise RouteError("channel %s: matched nets %s overlap, so they can't be mirror images on one "
-                                     "track" % (channel.name, group.name))
-                continue
-            taken += spans
-            placed[group.name] = track
+            if not _overlaps(spans, taken):
+                taken += spans
+                placed[group.name] = track
         track += 1
     used = max([value for value in placed.values() if value is not None], default=-1) + 1
 
@@ -528,12 +524,10 @@ def _needs_trunk(group):
     return not all(part.straight for part in group.parts)
 
 
-def _overlaps(spans, others):
-    """True where a span shares a column with another, or with itself for a pair of spans."""
+def _overlaps(spans, others=None):
+    """True where a span shares a column with one of others, or with another of spans where others is None."""
     for index, (left, right) in enumerate(spans):
-        for other_index, (other_left, other_right) in enumerate(others):
-            if others is spans and other_index <= index:
-                continue
+        for other_left, other_right in (spans[index + 1:] if others is None else others):
             if left <= other_right and other_left <= right:
                 return True
     return False
