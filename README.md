@@ -182,13 +182,13 @@ Trunks are assigned to tracks by the left-edge method with vertical constraints:
 
 Matched nets are given as pairs with an axis of mirror symmetry. Their pins must be mirror images about that axis, and each pair is placed on one track as mirror images, doglegs included. After routing, the Metal2 and Metal3 lengths and the via counts of the two nets must agree within 1 nm, or the router stops and names the longer net. A channel whose density is larger than its track count, or whose constraints need more tracks than it holds, stops with a message that names the channel, its density and its track count.
 
-The router prints every net's Metal2 and Metal3 length, via count, resistance and capacitance, and for each matched pair their difference in percent. The figures come from the wire model of the next section, every trunk and branch taken as a lone wire over the substrate with 9 ohm for each Via2. `make bench-router` routes synthetic channels of 10, 100 and 1,000 nets (seed 1, two or three pins a net within 12 columns of a random centre). A run at commit 91356bb gave:
+The router prints every net's Metal2 and Metal3 length, via count, resistance and capacitance, and for each matched pair their difference in percent. The figures come from the wire model of the next section, every trunk and branch taken as a lone wire over the substrate with 9 ohm for each Via2. `make bench-router` routes synthetic channels of 10, 100 and 1,000 nets (seed 1, two or three pins a net within 12 columns of a random centre). A run at commit 0a3f63c gave:
 
 | Nets | Columns | Density | Tracks used | Doglegs | Time per net (us) |
 | ---: | ---: | ---: | ---: | ---: | ---: |
-| 10 | 44 | 4 | 4 | 0 | 57 |
-| 100 | 224 | 10 | 13 | 1 | 52 |
-| 1000 | 2024 | 12 | 16 | 8 | 101 |
+| 10 | 44 | 4 | 4 | 0 | 51 |
+| 100 | 224 | 10 | 13 | 1 | 42 |
+| 1000 | 2024 | 12 | 16 | 8 | 90 |
 
 The time per net grows slowly with the channel's size. The tracks used exceed the density where chains of vertical constraints are longer than the density.
 
