@@ -47,9 +47,12 @@ def resistor_ports(count):
     return [letter + end for letter in LETTERS[:count] for end in "12"] + ["vss"]
 
 
-# Routed cells: rows of primitives with a channel between them, and the test cell of each row with the
-# routed net of each of its straps
-ROUTED = {"input_fold": {"pair": ("M1", "M2"), "sources": ("M4", "M5"),
-                         "parts": {"diffpair_cross": {"da": "f1", "db": "f2"},
-                                   "mirror_pmos": {"da": "f1", "db": "f2"}}}}
+# Routed cells: rows of primitives with a channel between them, the test cell of each row with the net of
+# each of its straps, and under parts the straps of the routed nets alone
+ROUTED = {"input_fold": {"pair": ("M1", "M2"), "sources": ("M4", "M5"), "matched": ("f1", "f2"),
+                         "straps": {"diffpair_cross": {"ga": "inn", "gb": "inp", "da": "f1", "db": "f2", "s": "tail"},
+                                    "mirror_pmos": {"g": "vbp", "da": "f1", "db": "f2", "s": "vdd"}}}}
+for _cell in ROUTED.values():
+    _cell["parts"] = {part: {strap: net for strap, net in straps.items() if net in _cell["matched"]}
+                      for part, straps in _cell["straps"].items()}
 INPUT_FOLD_PORTS = ("inp", "inn", "tail", "vbp", "f1", "f2", "vdd", "vss")

@@ -4,6 +4,7 @@ import math
 import pya
 
 from moopa import wire_rc
+from moopa.cells import ROUTED
 from moopa.layout import router
 from moopa.layout.channel import check_clear, draw_routing
 from moopa.layout.diffpair import PairLayout, pair_pattern
@@ -14,9 +15,9 @@ from moopa.layout.rows import PIN_LENGTH, STRAP_WIDTH
 from moopa.sizes import SizeError, check_mirror, check_pair
 
 # Nets of the primitives' straps in the cell
-PAIR_NETS = {"ga": "inn", "gb": "inp", "da": "f1", "db": "f2", "s": "tail"}
-SOURCE_NETS = {"g": "vbp", "da": "f1", "db": "f2", "s": "vdd"}
-MATCHED = ("f1", "f2")
+PAIR_NETS = ROUTED["input_fold"]["straps"]["diffpair_cross"]
+SOURCE_NETS = ROUTED["input_fold"]["straps"]["mirror_pmos"]
+MATCHED = ROUTED["input_fold"]["matched"]
 
 # Columns of the input ports either side of the axis, counted from the drain columns
 INPUT_OFFSET = 2
@@ -139,10 +140,11 @@ class FoldLayout:
         drain = self.column - first_column
         pins = []
         for offset, (net, side) in enumerate(((MATCHED[0], router.LEFT), (MATCHED[1], router.RIGHT))):
-            strap = "d" + "ab"[offset]
-            pins += [router.Pin(net, router.BOTTOM, drain + offset, self.um(self.lower.strap_y(0, strap))),
+            lower_strap, = (strap for strap, found in PAIR_NETS.items() if found == net)
+            upper_strap, = (strap for strap, found in SOURCE_NETS.items() if found == net)
+            pins += [router.Pin(net, router.BOTTOM, drain + offset, self.um(self.lower.strap_y(0, lower_strap))),
                      router.Pin(net, router.TOP, drain + offset,
-                                self.um(self.upper.strap_y(0, strap) + self.upper_y)),
+                                self.um(self.upper.strap_y(0, upper_strap) + self.upper_y)),
                      router.Pin(net, side)]
         channel = router.Channel(self.d.top.name, columns, capacity, pins, [MATCHED], axis=drain + 0.5,
                                  x=self.um(first_column * pitch), top=self.um(highest), left=self.um(left),
