@@ -5,8 +5,21 @@ SHELL := /bin/bash
 
 VENV := .venv
 VENV_STAMP := $(VENV)/.installed
-SIZES := build/sizing/amp_classab.json
 SPEC := signoff/amp_classab.toml
+
+# The sizing's own output, and the sizes that layout and netlist draw from
+# A sizes file given as SIZES=FILE is only read, so those targets then skip the sizing.
+SIZING := build/sizing/amp_classab.json
+SIZES ?= $(SIZING)
+SIZED := $(if $(filter $(abspath $(SIZING)),$(abspath $(SIZES))),sizing,setup)
+LAYOUT_OUT ?= build/gds
+LAYOUT_CELLS ?=
+
+# Primitives at sizes unlike the amplifier's, drawn by the generator command and signed off beside the test cells
+GENERATED_SIZES := tests/cases/generated.json
+GENERATED_OUT := build/generated
+GENERATE := $(VENV)/bin/python -m moopa.generate --sizes $(GENERATED_SIZES) --out $(GENERATED_OUT) \
+	--folder build/generate
 
 # Cells whose matched passives make passives reports, and the configuration that lists them
 PASSIVES_CONFIG ?= $(SPEC)
@@ -24,7 +37,8 @@ BASE_PYTHON ?=
 
 DEBIAN_PACKAGES := python3-venv
 
-.PHONY: setup sizing budgets layout netlist schematic match check study passives routed bench-router signoff test clean \
+.PHONY: setup sizing budgets layout netlist generated schematic match check study passives routed bench-router signoff \
+	test clean \
 	debian-packages
 
 setup: $(VENV_STAMP)
@@ -75,24 +89,33 @@ $(VENV_STAMP): pyproject.toml | debian-packages
 # The tables are reused while their sweep deck is unchanged.
 sizing: setup
 	$(VENV)/bin/python -m moopa.sizing.gmid --out build/gmid
-	$(VENV)/bin/python -m moopa.sizing.amp_classab --tables build/gmid --out $(SIZES)
+	$(VENV)/bin/python -m moopa.sizing.amp_classab --tables build/gmid --out $(SIZING)
 
 # Judge the budgets that make sizing wrote, without sizing again
 budgets: setup
-	$(VENV)/bin/python -m moopa.sizing.budget $(SIZES)
+	$(VENV)/bin/python -m moopa.sizing.budget $(SIZING)
 
 # Draw the test cells with the kit's PCells
 # The run folder takes the bytecode and a temporary folder of this run's own.
-layout: sizing
-	mkdir -p build/gds
-	$(VENV)/bin/python -m moopa.layout.run --folder build/layout moopa/layout/build.py sizes=$(SIZES) out=build/gds
+layout: $(SIZED)
+	mkdir -p $(LAYOUT_OUT)
+	$(VENV)/bin/python -m moopa.layout.run --folder build/layout moopa/layout/build.py sizes=$(SIZES) \
+	  out=$(LAYOUT_OUT) $(if $(LAYOUT_CELLS),cells=$(LAYOUT_CELLS))
+
+# Draw the primitives of the generated set, one cell a command
+generated: setup
+	$(GENERATE) pair pair_pmos_short --names MPA,MPB --style cross
+	$(GENERATE) pair pair_pmos_abba --names MPC,MPD --style abba --ring-width 1
+	$(GENERATE) mirror mirror_nmos_1to4 --names MNR,MNO
+	$(GENERATE) caps cmim_6u5 --names CA,CB
+	$(GENERATE) resistors rppd_1to2 --names RIN2,RFB2
 
 # Check the guard rings, dummies, unit lines, cuts and centroids of every built layout
 check: setup
-	$(VENV)/bin/python -m moopa.check build/gds/*.gds
+	$(VENV)/bin/python -m moopa.check build/gds/*.gds $(GENERATED_OUT)/*.gds
 
 # Write the matching SPICE netlists
-netlist: sizing
+netlist: $(SIZED)
 	mkdir -p build/netlist
 	$(VENV)/bin/python -m moopa.netlist --sizes $(SIZES) --out build/netlist
 
@@ -130,7 +153,7 @@ bench-router: setup
 	$(VENV)/bin/python -m moopa.layout.router_bench
 
 # Run sign-off on the fresh views, once the sizing meets its budgets
-signoff: setup layout netlist
+signoff: setup layout netlist generated
 	@command -v signoff >/dev/null || { echo "error: signoff not found on PATH; it is installed on the machine, not in this repository" >&2; exit 1; }
 	$(MAKE) --no-print-directory budgets
 	signoff run $(SPEC)

@@ -7,12 +7,15 @@ PAIRS = {
     "diffpair_cross": {"side_a": "M1", "side_b": "M2", "style": "cross"},
 }
 
-PAIR_PORTS = ("ga", "gb", "da", "db", "s", "vss")
-
 # Mirror nets: one gate, a drain per device lettered from the reference on, and the body of the ring
 GATE = "g"
 LETTERS = "abcdefgh"
 BODY = {"nmos": "vss", "pmos": "vdd"}
+
+
+def pair_ports(device_type):
+    """Port names of a pair cell, in the order of its subcircuit, the body of its ring last."""
+    return ["ga", "gb", "da", "db", "s", BODY[device_type]]
 
 
 def mirror_ports(devices, diode=False):

@@ -7,9 +7,10 @@ import jinja2
 
 from moopa import sizes as sizing
 from moopa.cells import (AMPLIFIER, BODY, CAPACITOR_ARRAYS, CAPACITOR_PORTS, INPUT_FOLD_PORTS, LETTERS, MIRRORS,
-                         PAIRS, RESISTORS, ROUTED, mirror_ports, resistor_ports)
+                         PAIRS, RESISTORS, ROUTED, mirror_ports, pair_ports, resistor_ports)
 
 TEMPLATES = Path(__file__).parent / "templates"
+GENERATOR = "moopa.netlist"
 AMPLIFIER_DEVICES = ("MB1", "MB2", "MB3", "MB4", "MS1", "MS2", "MS3", "MS4", "MCPB", "MCPA", "MCPS", "MCNS",
                      "MCNA", "MCNB", "M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10", "M11",
                      "MDP1", "MDP2", "MSNK", "MDN1", "MDN2", "MSRC", "MAP", "MAN", "MOP", "MON")
@@ -22,21 +23,49 @@ def _environment(templates=TEMPLATES):
                               undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 
 
+def pair_netlist(name, side_a, side_b, style, sizes, generator=GENERATOR):
+    """Netlist of a pair cell of side_a and side_b, drawn from the sizes named by sizes."""
+    template = _environment().get_template("diffpair.spice.j2")
+    return template.render(name=name, style=style, sizes=sizes, side_a=side_a, side_b=side_b,
+                           ports=pair_ports(side_a.type), body=BODY[side_a.type], generator=generator)
+
+
+def mirror_netlist(name, members, diode, sizes, generator=GENERATOR):
+    """Netlist of a mirror cell of members, the reference first."""
+    pattern = sizing.check_mirror(members)
+    template = _environment().get_template("mirror.spice.j2")
+    return template.render(name=name, type=members[0].type, devices=list(zip(LETTERS, members)),
+                           pattern=" ".join(pattern).upper(), diode=diode, body=BODY[members[0].type],
+                           ports=mirror_ports(members, diode), sizes=sizes, generator=generator)
+
+
+def capacitor_netlist(name, capacitors, sizes, generator=GENERATOR):
+    """Netlist of a common-centroid array of two capacitors."""
+    pattern = sizing.check_capacitors(capacitors)
+    template = _environment().get_template("cmim_array.spice.j2")
+    return template.render(name=name, ports=CAPACITOR_PORTS, plates=list(zip(capacitors, CAPACITOR_PORTS)),
+                           bottom=CAPACITOR_PORTS[2], sizes=sizes, generator=generator,
+                           pattern=" / ".join(" ".join(row).upper() for row in pattern))
+
+
+def resistor_netlist(name, resistors, sizes, generator=GENERATOR):
+    """Netlist of one resistor or a matched pair in one row of segments."""
+    pattern = sizing.check_resistors(resistors)
+    template = _environment().get_template("resistors.spice.j2")
+    return template.render(name=name, resistors=list(zip(LETTERS, resistors)), pattern=" ".join(pattern).upper(),
+                           ports=resistor_ports(len(resistors)), sizes=sizes, generator=generator)
+
+
 def render_pair(name, devices, sizes_path):
     cell = PAIRS[name]
     side_a, side_b = sizing.select(devices, (cell["side_a"], cell["side_b"]), sizes_path)
-    template = _environment().get_template("diffpair.spice.j2")
-    return template.render(name=name, style=cell["style"], sizes=Path(sizes_path).name, side_a=side_a, side_b=side_b)
+    return pair_netlist(name, side_a, side_b, cell["style"], Path(sizes_path).name)
 
 
 def render_mirror(name, devices, sizes_path):
     cell = MIRRORS[name]
     members = sizing.select(devices, cell["devices"], sizes_path)
-    pattern = sizing.check_mirror(members)
-    template = _environment().get_template("mirror.spice.j2")
-    return template.render(name=name, type=members[0].type, devices=list(zip(LETTERS, members)),
-                           pattern=" ".join(pattern).upper(), diode=cell["diode"], body=BODY[members[0].type],
-                           ports=mirror_ports(members, cell["diode"]), sizes=Path(sizes_path).name)
+    return mirror_netlist(name, members, cell["diode"], Path(sizes_path).name)
 
 
 def render_input_fold(name, devices, sizes_path):
@@ -52,19 +81,11 @@ def render_input_fold(name, devices, sizes_path):
 
 def render_capacitor_array(name, sizes_path):
     capacitors = sizing.load_capacitors(sizes_path, CAPACITOR_ARRAYS[name]["capacitors"])
-    pattern = sizing.check_capacitors(capacitors)
-    template = _environment().get_template("cmim_array.spice.j2")
-    return template.render(name=name, ports=CAPACITOR_PORTS, plates=list(zip(capacitors, CAPACITOR_PORTS)),
-                           bottom=CAPACITOR_PORTS[2], sizes=Path(sizes_path).name,
-                           pattern=" / ".join(" ".join(row).upper() for row in pattern))
+    return capacitor_netlist(name, capacitors, Path(sizes_path).name)
 
 
 def render_resistors(name, sizes_path):
-    resistors = sizing.load_resistors(sizes_path, RESISTORS[name])
-    pattern = sizing.check_resistors(resistors)
-    template = _environment().get_template("resistors.spice.j2")
-    return template.render(name=name, resistors=list(zip(LETTERS, resistors)), pattern=" ".join(pattern).upper(),
-                           ports=resistor_ports(len(resistors)), sizes=Path(sizes_path).name)
+    return resistor_netlist(name, sizing.load_resistors(sizes_path, RESISTORS[name]), Path(sizes_path).name)
 
 
 def _amplifier_parts(devices, capacitors, resistors, sizes_name):

@@ -129,7 +129,7 @@ def load(path):
     devices = data.get("devices")
     if not isinstance(devices, dict) or not devices:
         raise SizeError("sizes file %s has no 'devices' table" % path)
-    return {name: _device(path, name, entry) for name, entry in devices.items()}
+    return {name: device(path, name, entry) for name, entry in devices.items()}
 
 
 def select(devices, names, path):
@@ -140,7 +140,8 @@ def select(devices, names, path):
     return [devices[name] for name in names]
 
 
-def _device(path, name, entry):
+def device(path, name, entry):
+    """The device of one entry of a devices table, failing on a field that the generators can't use."""
     if not isinstance(entry, dict):
         raise SizeError("%s: device %s is not a table" % (path, name))
     unknown = sorted(set(entry) - set(FIELDS))
@@ -196,22 +197,27 @@ def check_pair(side_a, side_b, least_length):
 
 def load_passives(path, section):
     """Capacitor arrays or resistors of a sizes file, by instance name, as plain tables."""
-    fields = PASSIVE_FIELDS[section]
     entries = read(path).get(section)
     if not isinstance(entries, dict):
         raise SizeError("sizes file %s has no '%s' table" % (path, section))
     for name, entry in entries.items():
-        if not isinstance(entry, dict):
-            raise SizeError("%s: %s %s is not a table" % (path, section[:-1], name))
-        for key, kind in fields.items():
-            value = entry.get(key)
-            if isinstance(value, bool) or not isinstance(value, kind) or not value > 0:
-                raise SizeError("%s: %s %s needs a positive '%s', not %r" % (path, section[:-1], name, key, value))
-        unknown = sorted(set(entry) - set(fields))
-        if unknown:
-            raise SizeError("%s: %s %s has unknown keys %s" % (path, section[:-1], name, ", ".join(unknown)))
-        _refuse_oversize(path, section[:-1], name, entry, PASSIVE_BOUNDS[section])
+        passive(path, section, name, entry)
     return entries
+
+
+def passive(path, section, name, entry):
+    """Stop on an entry of a capacitors or resistors table that the generators can't use."""
+    fields = PASSIVE_FIELDS[section]
+    if not isinstance(entry, dict):
+        raise SizeError("%s: %s %s is not a table" % (path, section[:-1], name))
+    for key, kind in fields.items():
+        value = entry.get(key)
+        if isinstance(value, bool) or not isinstance(value, kind) or not value > 0:
+            raise SizeError("%s: %s %s needs a positive '%s', not %r" % (path, section[:-1], name, key, value))
+    unknown = sorted(set(entry) - set(fields))
+    if unknown:
+        raise SizeError("%s: %s %s has unknown keys %s" % (path, section[:-1], name, ", ".join(unknown)))
+    _refuse_oversize(path, section[:-1], name, entry, PASSIVE_BOUNDS[section])
 
 
 def mirror_pattern(counts):

@@ -20,10 +20,13 @@ TOP_A, TOP_B, BOTTOM, RING = CAPACITOR_PORTS
 TOPS = dict(zip(CAPACITOR_LETTERS, (TOP_A, TOP_B)))
 
 
-def draw_capacitor_array(kit, name, capacitors):
-    """Draw two capacitors of equal units as one common-centroid array, the top cell name."""
+def draw_capacitor_array(kit, name, capacitors, ring_width=None):
+    """Draw two capacitors of equal units as one common-centroid array, the top cell name.
+
+    The ring is ring_width um wide, or as narrow as the rules allow where that is None.
+    """
     pattern = check_capacitors(capacitors, kit.rule("MIM.a"))
-    drawing = Drawing(kit, name)
+    drawing = Drawing(kit, name, ring_width=ring_width)
     ArrayLayout(drawing, dict(zip(CAPACITOR_LETTERS, capacitors)), pattern).draw()
     return drawing
 

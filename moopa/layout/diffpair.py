@@ -1,6 +1,7 @@
 # Common-centroid differential pair
+from moopa.cells import BODY
 from moopa.layout.drawing import Drawing
-from moopa.layout.guard_ring import substrate_ring
+from moopa.layout.guard_ring import ring_of
 from moopa.layout.rows import CLEARANCE, STRAP_PITCH, STRAP_WIDTH, RowLayout
 from moopa.sizes import SizeError, check_pair
 
@@ -16,14 +17,12 @@ def pair_pattern(style, units):
     raise SizeError("pair style '%s' is not one of %s" % (style, ", ".join(STYLES)))
 
 
-def draw_pair(kit, name, side_a, side_b, style):
-    """Draw a differential pair of side_a and side_b as the top cell name."""
+def draw_pair(kit, name, side_a, side_b, style, ring_width=None):
+    """Draw a differential pair of side_a and side_b as the top cell name, in a ring ring_width um wide."""
     if style not in STYLES:
         raise SizeError("pair style '%s' is not one of %s" % (style, ", ".join(STYLES)))
     check_pair(side_a, side_b, kit.rule("Gat.a1"))
-    if side_a.type != "nmos":
-        raise SizeError("%s: the pair is drawn from sg13_lv_nmos only" % side_a.name)
-    drawing = Drawing(kit, name)
+    drawing = Drawing(kit, name, ring_width=ring_width)
     PairLayout(drawing, {"a": side_a, "b": side_b}, pair_pattern(style, side_a.units)).draw()
     return drawing
 
@@ -56,7 +55,7 @@ class PairLayout(RowLayout):
             self._join_rows()
 
         self.draw_straps()
-        self.enclose(substrate_ring, "vss")
+        self.enclose(ring_of(self.type), BODY[self.type])
 
     def _join_rows(self):
         """Join the drain and gate straps of both rows on Metal3 at gaps on either side of the middle."""

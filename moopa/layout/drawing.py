@@ -26,8 +26,11 @@ def snap(value):
 class Drawing:
     """A top cell and the kit layers that the generators draw on."""
 
-    def __init__(self, kit, name, parent=None):
+    def __init__(self, kit, name, parent=None, ring_width=None):
+        """A top cell name, whose guard ring is ring_width um wide, or the least width where that is None."""
         self.kit = kit
+        self.ring_width = None if ring_width is None else dbu(ring_width)
+        self.pins = []
         if parent is None:
             self.layout = pya.Layout()
             self.layout.dbu = DBU
@@ -70,6 +73,7 @@ class Drawing:
             return
         self.box(metal, box.left, box.bottom, box.right, box.top, "pin")
         self.text(metal, "text", label, box.center().x, box.center().y)
+        self.pins.append((label, metal, box))
 
     def pcell(self, device, params):
         cell = self.layout.create_cell(device, LIBRARY, params)

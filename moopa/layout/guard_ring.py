@@ -3,7 +3,8 @@ import math
 
 import pya
 
-from moopa.layout.drawing import contact_row, dbu, up
+from moopa.layout.drawing import GRID, contact_row, dbu, up
+from moopa.sizes import SizeError
 
 STACK = (("Via1", "Metal2"), ("Via2", "Metal3"), ("Via3", "Metal4"), ("Via4", "Metal5"))
 
@@ -15,9 +16,23 @@ def ring_width(drawing):
     return up(cut + 2 * enclosure + 2 * drawing.rule("pSD.c1"))
 
 
+def checked_width(drawing, width):
+    """The ring width in database units, the least one where width is None, failing on one too narrow or off grid."""
+    least = ring_width(drawing)
+    if width is None:
+        return least
+    if width < least:
+        raise SizeError("ring width %g um is under %g um, the least that holds a Cont (Cnt.a) with Cnt.c, M1.c1 and "
+                        "pSD.c1 on both sides" % (width * drawing.layout.dbu, least * drawing.layout.dbu))
+    if width % (2 * GRID):
+        raise SizeError("ring width %g um is off the %g um grid, which keeps the ring's contacts on the drawing grid"
+                        % (width * drawing.layout.dbu, 2 * GRID * drawing.layout.dbu))
+    return width
+
+
 def substrate_ring(drawing, inner, width=None, net="vss"):
     """Draw a closed p+ ring with contacts and Metal1 around the box inner, and label it as net."""
-    width = width or ring_width(drawing)
+    width = checked_width(drawing, width)
     outer = _ring(drawing, inner, width, net)
 
     # Cover with pSD
@@ -32,11 +47,17 @@ def nwell_ring(drawing, inner, width=None, net="vdd"):
 
     The NWell covers the ring and everything inside it, so it is the body of every PMOS there.
     """
-    width = width or ring_width(drawing)
+    width = checked_width(drawing, width)
     outer = _ring(drawing, inner, width, net)
     grow = drawing.rule("NW.e")
     drawing.box("NWell", outer.left - grow, outer.bottom - grow, outer.right + grow, outer.top + grow)
     return outer
+
+
+# Ring of each device type, which ties its body
+def ring_of(device_type):
+    """The ring drawing function that suits MOS units of device_type."""
+    return {"nmos": substrate_ring, "pmos": nwell_ring}[device_type]
 
 
 def stack_pad(drawing):

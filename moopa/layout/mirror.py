@@ -1,17 +1,15 @@
 # Interdigitated current mirror
 from moopa.cells import BODY, GATE, LETTERS
 from moopa.layout.drawing import Drawing
-from moopa.layout.guard_ring import nwell_ring, substrate_ring
+from moopa.layout.guard_ring import ring_of
 from moopa.layout.rows import STRAP_PITCH, RowLayout
 from moopa.sizes import check_mirror
 
-RINGS = {"nmos": substrate_ring, "pmos": nwell_ring}
 
-
-def draw_mirror(kit, name, devices, diode=False):
-    """Draw a mirror of devices, the reference first, as the top cell name."""
+def draw_mirror(kit, name, devices, diode=False, ring_width=None):
+    """Draw a mirror of devices, the reference first, as the top cell name, in a ring ring_width um wide."""
     pattern = check_mirror(devices, kit.rule("Gat.a1"))
-    drawing = Drawing(kit, name)
+    drawing = Drawing(kit, name, ring_width=ring_width)
     MirrorLayout(drawing, dict(zip(LETTERS, devices)), [pattern], diode).draw()
     return drawing
 
@@ -43,4 +41,4 @@ class MirrorLayout(RowLayout):
 
         hidden = [self.drain_net(letters[0])] if self.diode else []
         self.draw_straps(hidden=hidden)
-        self.enclose(RINGS[self.type], BODY[self.type])
+        self.enclose(ring_of(self.type), BODY[self.type])

@@ -25,10 +25,10 @@ def least_length():
     return float(value[:-1])
 
 
-def draw_resistors(kit, name, resistors):
-    """Draw one resistor, or a matched pair interleaved, as the top cell name."""
+def draw_resistors(kit, name, resistors, ring_width=None):
+    """Draw one resistor, or a matched pair interleaved, as the top cell name, in a ring ring_width um wide."""
     pattern = check_resistors(resistors, kit.rule("Rppd.a"), least_length())
-    drawing = Drawing(kit, name)
+    drawing = Drawing(kit, name, ring_width=ring_width)
     ResistorLayout(drawing, dict(zip(LETTERS, resistors)), [pattern]).draw()
     return drawing
 

@@ -154,7 +154,7 @@ class UnitLayout:
         for unit in self.units:
             if unit.side == DUMMY:
                 self.tie_dummy(unit, inner)
-        self.ring = ring(self.d, inner, net=net)
+        self.ring = ring(self.d, inner, width=self.d.ring_width, net=net)
         return self.ring
 
     def tie_dummy(self, unit, inner):

@@ -7,7 +7,10 @@ import sys
 import tempfile
 from pathlib import Path
 
+from moopa.layout.drawing import LIBRARY
 from moopa.pdk import KIT, Kit, KitError
+
+PSUTIL_WARNING = "Warning: Python package 'psutil' not found!"
 
 
 def environment(folder, kit_name=KIT, base=None):
@@ -47,6 +50,51 @@ def run(script, folder, variables=(), kit_name=KIT, **options):
     finally:
         shutil.rmtree(env["TMPDIR"], ignore_errors=True)
 
+
+def load_library(folder, kit_name=KIT):
+    """Load the kit's PCell library into this process, as klayout -zz does, with a temporary folder in folder.
+
+    The library warns once for every module when psutil is missing, though it only uses psutil to look for
+    KLAYOUT in the names of the running processes, which no device that the generators draw depends on. Those
+    warnings are dropped and anything else it prints is passed on to stderr.
+    """
+    import pya
+
+    if pya.Library.library_by_name(LIBRARY):
+        return
+    kit = Kit(kit_name)
+    for path in (kit.klayout / "python", kit.klayout / "python" / "pycell4klayout-api" / "source" / "python"):
+        if not path.is_dir():
+            raise KitError("the kit's KLayout Python folder %s is missing" % path)
+        if str(path) not in sys.path:
+            sys.path.append(str(path))
+
+    # Point the library's preprocessed modules at a folder of this run, and catch what it prints
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    temporary = tempfile.mkdtemp(prefix="tmp-", dir=folder)
+    saved = tempfile.tempdir
+    tempfile.tempdir = temporary
+    sys.stdout.flush()
+    sys.stderr.flush()
+    streams = {stream: os.dup(stream) for stream in (1, 2)}
+    with tempfile.TemporaryFile(mode="w+", dir=temporary) as log:
+        for stream in streams:
+            os.dup2(log.fileno(), stream)
+        try:
+            import sg13g2_pycell_lib  # noqa: F401
+        finally:
+            for stream, copy in streams.items():
+                os.dup2(copy, stream)
+                os.close(copy)
+            tempfile.tempdir = saved
+            log.seek(0)
+            for line in log:
+                if line.strip() != PSUTIL_WARNING:
+                    sys.stderr.write(line)
+    shutil.rmtree(temporary, ignore_errors=True)
+    if not pya.Library.library_by_name(LIBRARY):
+        raise KitError("the kit's %s PCell library did not load from %s" % (LIBRARY, kit.klayout / "python"))
 
 
 def main(argv=None):

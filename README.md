@@ -19,7 +19,62 @@ make test
 
 The last line that `signoff` prints decides the result. Only `SIGNOFF PASS` means the block is signed off. `SIGNOFF OPEN` means that every failure found is an item on the pending list in `signoff/pending`, and any other result is a failure. `amp_classab` is listed for sign-off with its netlist and no layout yet, so its specification rows stay open on the pending list until its benches and layout exist.
 
-CI runs `.ci/run`, which takes the same steps, runs `make budgets`, `make schematic match check`, prints the figures of `make passives` and `make routed` (writing their reports into `build/`), runs `make test`, prints the pending list and ends with `signoff`, whose exit code it returns.
+CI runs `.ci/run`, which takes the same steps, runs `make budgets`, `make generated schematic match check`, prints the figures of `make passives` and `make routed` (writing their reports into `build/`), runs `make test`, prints the pending list and ends with `signoff`, whose exit code it returns.
+
+## Drawing your own cells
+
+`python -m moopa.generate KIND NAME` draws one primitive at the sizes you give, where KIND is `pair`, `mirror`, `caps` or `resistors`. It draws the cell with the same code as the test cells, renders its netlist from the same template, runs the layout check of `moopa.check` on it, and then writes `NAME.gds` and `NAME.spice` into the folder given with `--out` (the current folder by default). It prints the check's lines, the ports with their metal and pin box, and the cell's size and area in um. For example:
+
+```sh
+python -m moopa.generate pair pair_p --type pmos --w 2 --l 0.5 --fingers 2 --units 4 --style cross --out my_cells
+```
+
+The same is available from Python, one function a primitive (`pair`, `mirror`, `caps` and `resistors`, and `from_sizes` for a sizes file). Each returns the drawn cell, which holds the layout (`drawing.layout`), the netlist text (`netlist`), the ports, the size and the area, and which writes itself with `write(folder)` and checks itself with `check()`:
+
+```python
+from moopa import generate
+
+cell = generate.mirror("mirror_n4", type="nmos", w=2, l=1, units=(1, 4), fingers=2)
+assert all(result.passed for result in cell.check())
+print(cell.summary)
+print("ports", " ".join(port[0] for port in cell.ports))
+print("area %.1f um2" % cell.area)
+cell.write("my_cells")
+```
+
+| Option | Kind | Meaning |
+| --- | --- | --- |
+| `--type nmos` or `pmos` | pair, mirror | device type, `sg13_lv_nmos` or `sg13_lv_pmos` |
+| `--w`, `--l` | every kind | width of a unit (drawn as `--fingers` gates of w / fingers each) and its length, the width and length of a capacitor unit, or of one resistor segment, in um |
+| `--fingers` | pair, mirror | gates of a unit (1 unless given) |
+| `--units` | pair, mirror, caps | units of each side of a pair, of each capacitor, or of each device of a mirror, the reference first (for example `1,4`) |
+| `--segments` | resistors | segments of one resistor, or of each resistor of a pair (for example `2,4`) |
+| `--style abba` or `cross` | pair | one row A B B A, or two rows A B over B A (cross unless given) |
+| `--diode` | mirror | joins the reference's drain to the gate |
+| `--ring-width` | every kind | width of the guard ring in um, on the 0.01 um grid (0.36 um, the least, unless given) |
+| `--names` | every kind | device, capacitor or resistor names for the labels and the netlist, separated by commas |
+| `--sizes FILE` | every kind | takes the sizes from a file of the same form as the sizing's, with `--names` picking its entries |
+| `--folder` | every kind | run folder for the check's files, which is kept (a temporary folder unless given) |
+
+NMOS devices, capacitors and resistors are enclosed in the substrate ring (`vss`), and PMOS devices in the NWell ring (`vdd`). A pair takes two devices of one type, length, finger count and even unit count. A mirror takes devices of one type and length, at most one of them with an odd unit count. An array takes two capacitors of one unit size and an even unit count each, and a resistor row takes one resistor or a pair of one segment size. The rules and limits of each primitive are those of its section below.
+
+Sizes that the kit or the pattern can't take stop the command with a message that names the device and the rule (a length under Gat.a1, for example), and nothing is written. An unknown kind, a missing option, a sizes file that is not valid JSON or that has an entry with a missing field, a size that is not positive or of the wrong type, and a cell that fails the layout check stop it the same way. The command never writes over a file that it did not write itself, or over the sizes file that it reads.
+
+A command draws its cell in about a second, most of it spent loading the kit's PCell library into Python. The library runs in the command's own process (the `klayout` package of `.venv`), with the preprocessed modules that it writes kept in a temporary folder of the run's own.
+
+`make layout SIZES=FILE` draws the test cells from your own sizes file, which must hold every device of the test cells. The file is only read, and the sizing is not run then. Set `LAYOUT_OUT` for another output folder and `LAYOUT_CELLS` to draw some cells only (for example `LAYOUT_CELLS=mirror_nmos,rb`).
+
+### The generated set
+
+`make generated` draws five cells at sizes unlike the amplifier's from `tests/cases/generated.json` into `build/generated/`, with one command each. They are signed off beside the test cells, and `make check` checks them too.
+
+| Cell | Contents |
+| --- | --- |
+| `pair_pmos_short` | PMOS pair MPA, MPB in two rows A B over B A, 4 units of 2 um by 0.5 um a side, 2 fingers a unit, in an NWell ring |
+| `pair_pmos_abba` | PMOS pair MPC, MPD in one row A B B A, 4 units of 1.5 um by 0.35 um a side, in an NWell ring 1 um wide |
+| `mirror_nmos_1to4` | NMOS mirror MNR, MNO of ratio 1 to 4 (B B A B B), units of 2 um by 1 um with 2 fingers, in a substrate ring |
+| `cmim_6u5` | cap_cmim array of CA and CB, 4 units of 6.5 um by 6.5 um each, in a ring of dummy units and a substrate ring |
+| `rppd_1to2` | rppd pair RIN2, RFB2 of 2 and 4 segments of 1 um by 10 um, in one row, in a substrate ring |
 
 ## Cells
 
@@ -100,7 +155,7 @@ PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$PWD xschem --rcfile $PDK_ROOT/ihp-sg13g
 
 ## The differential pair
 
-`moopa/layout/diffpair.py` draws M1 and M2 with the sizes of the sizing file, and places the kit's `nmos` PCells (SG13_dev) as units, each with its own gate bar and contacts on the poly outside Activ. The gates of both sides are strapped on Metal2 on one side of a row, and the sources and drains on Metal2 on the other. In `diffpair_cross` the lower row is drawn mirrored, so that the source strap is shared in the channel between the rows, and the gate and drain straps of the two rows are joined on Metal3. Every dummy has its gate, source and drain tied to the ring on Metal1, so LVS drops it as a shorted device.
+`moopa/layout/diffpair.py` draws M1 and M2 with the sizes of the sizing file, and places the kit's `nmos` PCells (SG13_dev) as units, or its `pmos` PCells for a PMOS pair, each with its own gate bar and contacts on the poly outside Activ. The gates of both sides are strapped on Metal2 on one side of a row, and the sources and drains on Metal2 on the other. In `diffpair_cross` the lower row is drawn mirrored, so that the source strap is shared in the channel between the rows, and the gate and drain straps of the two rows are joined on Metal3. Every dummy has its gate, source and drain tied to the ring on Metal1, so LVS drops it as a shorted device. An NMOS pair is enclosed in the substrate ring tied to `vss`, and a PMOS pair in an NWell ring tied to `vdd`, which is the body of its devices.
 
 | Port | Metal | Net |
 | --- | --- | --- |
@@ -109,7 +164,7 @@ PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$PWD xschem --rcfile $PDK_ROOT/ihp-sg13g
 | `da` | Metal2 | drain of side A |
 | `db` | Metal2 | drain of side B |
 | `s` | Metal2 | common source |
-| `vss` | Metal1 | substrate ring and dummies |
+| `vss` or `vdd` | Metal1 | guard ring and dummies, the body of the devices |
 
 Each side takes its own unit width from the sizes file, so a changed W reaches the GDS and the rendered netlist together. Both sides must share L, the finger count and the unit count. The unit count must be even in both styles, because an odd count leaves the two centroids apart. A size that the kit's PCell can't draw stops the generator with the device's name and the rule, for example a finger under 0.3 um or off the 10 nm grid, or a length under Gat.a1.
 
@@ -325,16 +380,17 @@ make passives PASSIVES_CONFIG=build/proto.toml PASSIVES_CELLS="proto_cap proto_r
 | `setup` | Installs missing Debian packages (as root), creates `.venv` and installs the package into it |
 | `sizing` | Sweeps or reuses the gm/ID tables in `build/gmid/`, writes `build/sizing/amp_classab.json` and prints every budget, and fails only when it can't size |
 | `budgets` | Judges the budgets in `build/sizing/amp_classab.json` without sizing again, and fails naming each missed budget |
-| `layout` | Runs `sizing`, then draws the test cells into `build/gds/` in KLayout, with `build/layout/` as its run folder |
-| `netlist` | Runs `sizing`, then writes `build/netlist/amp_classab.spice`, its parameter file for the schematic and the test cells' netlists |
+| `layout` | Runs `sizing`, then draws the test cells into `build/gds/` in KLayout, with `build/layout/` as its run folder; with `SIZES=FILE` it draws from that file and skips the sizing |
+| `generated` | Draws the generated set from `tests/cases/generated.json` into `build/generated/` with `python -m moopa.generate` |
+| `netlist` | Runs `sizing` (or reads `SIZES=FILE`), then writes `build/netlist/amp_classab.spice`, its parameter file for the schematic and the test cells' netlists |
 | `schematic` | Netlists `xschem/amp_classab.sch` and its testbench with the kit's xschemrc |
 | `match` | Runs `netlist` and `schematic`, then compares the two netlists of the amplifier device by device |
 | `bench-router` | Routes synthetic channels of 10, 100 and 1,000 nets and prints their tracks against their density and the time per net |
-| `check` | Checks the guard rings, dummies, unit lines, cuts and centroids of every GDS in `build/gds/` |
+| `check` | Checks the guard rings, dummies, unit lines, cuts and centroids of every GDS in `build/gds/` and `build/generated/` |
 | `study` | Runs `netlist`, then simulates the amplifier's schematic and writes `doc/sizing.rst` |
 | `passives` | Runs `layout` and `netlist`, extracts `cmim_array`, `rppd_pair` and `rb` with `signoff extract` and writes `doc/passives.md` |
 | `routed` | Runs `layout` and `netlist`, extracts `input_fold`, `diffpair_cross` and `mirror_pmos` with `signoff extract` and writes `doc/input_fold.md` |
-| `signoff` | Runs `setup`, `layout`, `netlist` and `budgets`, then `signoff run signoff/amp_classab.toml` |
+| `signoff` | Runs `setup`, `layout`, `netlist`, `generated` and `budgets`, then `signoff run signoff/amp_classab.toml` |
 | `test` | Runs `setup`, then pytest |
 | `clean` | Removes `build/` and `.venv` |
 
