@@ -366,8 +366,9 @@ def check_segment(resistor, least_width, least_length):
 def check_resistors(resistors, least_width=None, least_length=None):
     """Stop on resistors that can't be drawn as one row of equal segments, and return the row's letters.
 
-    One resistor takes consecutive segments, and a pair is interleaved A B B A. Without the least sizes the
-    segments themselves are not checked, as for the netlist, which draws nothing.
+    One resistor takes consecutive segments, and a pair of equal counts is interleaved A B B A. A pair of
+    unequal counts (a ratio) takes a palindrome row, so that both centroids lie at its middle. Without the least
+    sizes the segments themselves are not checked, as for the netlist, which draws nothing.
     """
     if len(resistors) not in (1, 2):
         raise SizeError("a resistor row holds one resistor or a pair, not %d" % len(resistors))
@@ -381,10 +382,13 @@ def check_resistors(resistors, least_width=None, least_length=None):
     if abs(first.w - second.w) > 1e-9 or abs(first.l - second.l) > 1e-9:
         raise SizeError("%s: a matched pair needs one segment size, not %g x %g and %g x %g um"
                         % (names, first.w, first.l, second.w, second.l))
-    if first.segments != second.segments:
-        raise SizeError("%s: a matched pair needs the same segment count on both sides, not %d and %d"
+    if first.segments == second.segments:
+        if first.segments % 2:
+            raise SizeError("%s: %d segments a side can't share a centroid; the pattern A B B A needs an even "
+                            "count a side" % (names, first.segments))
+        return [LETTERS[0], LETTERS[1], LETTERS[1], LETTERS[0]] * (first.segments // 2)
+    if first.segments % 2 and second.segments % 2:
+        raise SizeError("%s: %d and %d segments can't share a centroid; a palindrome row centres an odd count "
+                        "only on its middle segment, which one side alone can take"
                         % (names, first.segments, second.segments))
-    if first.segments % 2:
-        raise SizeError("%s: %d segments a side can't share a centroid; the pattern A B B A needs an even "
-                        "count a side" % (names, first.segments))
-    return [LETTERS[0], LETTERS[1], LETTERS[1], LETTERS[0]] * (first.segments // 2)
+    return mirror_pattern({LETTERS[0]: first.segments, LETTERS[1]: second.segments})

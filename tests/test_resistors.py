@@ -11,6 +11,7 @@ from moopa.cells import RESISTORS
 from moopa.sizes import Resistor, SizeError, check_resistors
 
 SIZES = CASES / "resistors.json"
+RATIOS = ("resistors_ratio_1_2", "resistors_ratio_2_4", "resistors_ratio_4_8")
 DUMMY = "dummy"
 RING = "vss"
 
@@ -34,10 +35,25 @@ def test_unequal_segment_sizes_are_refused_in_both_orders(first, second):
         check_resistors([resistor(**first), resistor("RFB", **second)], LEAST_WIDTH, LEAST_LENGTH)
 
 
-@pytest.mark.parametrize("first, second", [(8, 6), (6, 8)])
-def test_unequal_segment_counts_are_refused_in_both_orders(first, second):
-    message = "RIN and RFB: a matched pair needs the same segment count on both sides, not %d and %d"
-    with pytest.raises(SizeError, match=message % (first, second)):
+def centre_places(pattern, letter):
+    places = [place for place, other in enumerate(pattern) if other == letter]
+    return sum(places) / len(places)
+
+
+@pytest.mark.parametrize("first, second", [(8, 4), (4, 8)])
+def test_unequal_segment_counts_are_drawn_as_a_palindrome_in_both_orders(first, second):
+    pattern = check_resistors([resistor(segments=first), resistor("RFB", segments=second)], LEAST_WIDTH, LEAST_LENGTH)
+    print("%d against %d: %s" % (first, second, " ".join(pattern)))
+    assert pattern == pattern[::-1]
+    assert (pattern.count("a"), pattern.count("b")) == (first, second)
+    assert centre_places(pattern, "a") == centre_places(pattern, "b") == (first + second - 1) / 2
+
+
+@pytest.mark.parametrize("first, second", [(3, 5), (5, 3), (1, 3), (3, 1)])
+def test_odd_counts_on_both_sides_are_refused_in_both_orders(first, second):
+    message = "RIN and RFB: %d and %d segments can't share a centroid; a palindrome row centres an odd count" \
+        % (first, second)
+    with pytest.raises(SizeError, match=message):
         check_resistors([resistor(segments=first), resistor("RFB", segments=second)], LEAST_WIDTH, LEAST_LENGTH)
 
 
@@ -76,6 +92,13 @@ def test_patterns():
     assert alone == list("aaa")
 
 
+@pytest.mark.parametrize("first, second, row", [(2, 4, "babbab"), (4, 2, "abaaba"), (1, 2, "bab"), (2, 1, "aba")])
+def test_ratio_patterns(first, second, row):
+    pattern = check_resistors([resistor(segments=first), resistor("RFB", segments=second)], LEAST_WIDTH, LEAST_LENGTH)
+    print("%d against %d: %s" % (first, second, " ".join(pattern)))
+    assert pattern == list(row)
+
+
 # Sizes files that the generators refuse
 
 @pytest.mark.parametrize("case, cell", [("resistors_garbled", "rppd_pair"), ("resistors_no_segments", "rb")])
@@ -96,6 +119,7 @@ def test_garbled_resistor_entry_fails(tmp_path, case, cell):
     ("resistors_least", "rb", "RB: segment length 0.49 um is under the rppd PCell's Lmin (0.5 um)"),
     ("resistors_narrow", "rb", "RB: segment width 0.49 um is under Rppd.a (0.5 um)"),
     ("resistors_odd", "rppd_pair", "RIN and RFB: 7 segments a side can't share a centroid"),
+    ("resistors_ratio_3_5", "rppd_pair", "RIN and RFB: 3 and 5 segments can't share a centroid"),
 ])
 def test_generator_refuses_segments(tmp_path, case, cell, message):
     result = run_generator(CASES / (case + ".json"), tmp_path, [cell])
@@ -105,10 +129,12 @@ def test_generator_refuses_segments(tmp_path, case, cell, message):
     assert not list(tmp_path.glob("*.gds"))
 
 
-def test_netlist_refuses_odd_count(tmp_path):
-    result = run_netlist(CASES / "resistors_odd.json", tmp_path, ["rppd_pair"])
+@pytest.mark.parametrize("case, message", [("resistors_odd", "RIN and RFB: 7 segments a side"),
+                                           ("resistors_ratio_3_5", "RIN and RFB: 3 and 5 segments")])
+def test_netlist_refuses_odd_count(tmp_path, case, message):
+    result = run_netlist(CASES / (case + ".json"), tmp_path, ["rppd_pair"])
     print(result.stderr.strip())
-    assert result.returncode == 1 and "RIN and RFB: 7 segments a side" in result.stderr
+    assert result.returncode == 1 and message in result.stderr
     assert not list(tmp_path.glob("*.spice"))
 
 
@@ -143,15 +169,27 @@ def test_least_segments_are_drawn(tmp_path):
 
 # Drawn cells
 
+# The cells of resistors.json and the ratio pairs, each sizes file drawn in its own folder
+DRAWN = [("resistors", cell) for cell in sorted(RESISTORS)] + [(case, "rppd_pair") for case in RATIOS]
+
+
 @pytest.fixture(scope="session")
-def drawn(tmp_path_factory):
-    out = tmp_path_factory.mktemp("resistors")
-    print("drawing %s from %s" % (", ".join(RESISTORS), SIZES.name))
-    result = run_generator(SIZES, out, list(RESISTORS))
-    assert result.returncode == 0, result.stdout + result.stderr
-    result = run_netlist(SIZES, out, list(RESISTORS))
-    assert result.returncode == 0, result.stdout + result.stderr
-    return out
+def drawn_cases(tmp_path_factory):
+    folders = {}
+    for case in ("resistors", *RATIOS):
+        cells = sorted({cell for other, cell in DRAWN if other == case})
+        sizes = CASES / (case + ".json")
+        out = tmp_path_factory.mktemp(case)
+        print("drawing %s from %s" % (", ".join(cells), sizes.name))
+        for result in (run_generator(sizes, out, cells), run_netlist(sizes, out, cells)):
+            assert result.returncode == 0, result.stdout + result.stderr
+        folders[case] = out
+    return folders
+
+
+@pytest.fixture(scope="session")
+def drawn(drawn_cases):
+    return drawn_cases["resistors"]
 
 
 Segment = namedtuple("Segment", "labels body heads")
@@ -179,8 +217,8 @@ def segments(layout, top):
     return sorted(found, key=lambda segment: segment.body.left)
 
 
-def expected_row(cell):
-    resistors = sizing.load_resistors(SIZES, RESISTORS[cell])
+def expected_row(cell, case="resistors"):
+    resistors = sizing.load_resistors(CASES / (case + ".json"), RESISTORS[cell])
     names = dict(zip("ab", (resistor.name for resistor in resistors)))
     pattern = [names[letter] for letter in check_resistors(resistors)]
     return resistors, [DUMMY] + pattern + [DUMMY]
@@ -191,11 +229,11 @@ def open_cell(drawn, cell):
     return layout, layout.cell(cell)
 
 
-@pytest.mark.parametrize("cell", sorted(RESISTORS))
-def test_row_of_labelled_segments(drawn, cell):
-    layout, top = open_cell(drawn, cell)
+@pytest.mark.parametrize("case, cell", DRAWN)
+def test_row_of_labelled_segments(drawn_cases, case, cell):
+    layout, top = open_cell(drawn_cases[case], cell)
     found = segments(layout, top)
-    resistors, row = expected_row(cell)
+    resistors, row = expected_row(cell, case)
     print("%s: %s" % (cell, " ".join("/".join(segment.labels) for segment in found)))
 
     # Check one label per unit, the pattern in order and a dummy at each end
@@ -233,7 +271,10 @@ def name(net):
 
 
 def series_path(found, resistor, first, last):
-    """Follow the segments of one resistor head to head from the net first, and return the nets passed."""
+    """Follow the segments of one resistor head to head from the net first, and return the nets passed.
+
+    The segments must be passed in the order of the row, from the left.
+    """
     remaining = [nets for label, nets in found if label == resistor.name]
     assert len(remaining) == resistor.segments
     passed = []
@@ -243,6 +284,7 @@ def series_path(found, resistor, first, last):
         assert len(touching) == 1, "%s: %d segments of %s meet at %s" % (resistor.name, len(touching),
                                                                        resistor.name, net)
         nets = touching[0]
+        assert nets is remaining[0], "%s: %s leads to a segment out of the row's order" % (resistor.name, net)
         remaining.remove(nets)
         entry, leaving = nets if name(nets[0]) == net else nets[::-1]
         passed += [entry, leaving]
@@ -251,11 +293,11 @@ def series_path(found, resistor, first, last):
     return passed
 
 
-@pytest.mark.parametrize("cell", sorted(RESISTORS))
-def test_segments_are_joined_in_series(drawn, cell):
-    layout, top = open_cell(drawn, cell)
+@pytest.mark.parametrize("case, cell", DRAWN)
+def test_segments_are_joined_in_series(drawn_cases, case, cell):
+    layout, top = open_cell(drawn_cases[case], cell)
     l2n, layers, found = head_nets(layout, top)
-    resistors, row = expected_row(cell)
+    resistors, row = expected_row(cell, case)
     print("%s: heads %s" % (cell, " ".join("%s:%s" % (name(bottom), name(top)) for label, (bottom, top) in found)))
 
     # Check that both heads of every dummy are on the ring
@@ -298,14 +340,65 @@ def test_pair_wiring_is_alike(drawn):
     assert wiring["RIN"][2] == 2 * resistors[0].segments
 
 
-@pytest.mark.parametrize("cell", sorted(RESISTORS))
-def test_netlist_joins_segments_in_series(drawn, cell):
-    lines = [line.split() for line in (drawn / (cell + ".spice")).read_text().splitlines() if line.startswith("X")]
-    resistors, row = expected_row(cell)
+@pytest.mark.parametrize("case, cell", DRAWN)
+def test_netlist_joins_segments_in_series(drawn_cases, case, cell):
+    lines = [line.split() for line in (drawn_cases[case] / (cell + ".spice")).read_text().splitlines()
+             if line.startswith("X")]
+    resistors, row = expected_row(cell, case)
     for letter, resistor in zip("ab", resistors):
         own = [words for words in lines if words[0].startswith("X%s_" % resistor.name)]
-        print("%s: %s" % (cell, " ".join("%s-%s" % (words[1], words[2]) for words in own)))
+        print("%s %s: %s" % (case, cell, " ".join("%s-%s" % (words[1], words[2]) for words in own)))
         assert len(own) == resistor.segments
         assert all(words[3:5] == [RING, "rppd"] for words in own)
         assert [words[1] for words in own[1:]] == [words[2] for words in own[:-1]]
         assert own[0][1] == letter + "1" and own[-1][2] == letter + "2"
+
+
+# Ratio pairs
+
+@pytest.mark.parametrize("case", RATIOS)
+def test_netlist_of_a_ratio_pair_follows_the_drawn_row(drawn_cases, case):
+    text = (drawn_cases[case] / "rppd_pair.spice").read_text()
+    layout, top = open_cell(drawn_cases[case], "rppd_pair")
+    l2n, layers, found = head_nets(layout, top)
+    resistors, row = expected_row("rppd_pair", case)
+    names = {resistor.name: letter for letter, resistor in zip("ab", resistors)}
+
+    # Check that the netlist names the row that is drawn
+    drawn_row = " ".join(names[label].upper() for label, nets in found if label != DUMMY)
+    print("%s: drawn %s" % (case, drawn_row))
+    assert "in one row (%s)" % drawn_row in text.splitlines()[0]
+
+    # Check that both number each resistor's segments from its first port along the row
+    lines = [line.split() for line in text.splitlines() if line.startswith("X")]
+    for letter, resistor in zip("ab", resistors):
+        passed = series_path(found, resistor, letter + "1", letter + "2")
+        chain = [letter + "1"] + ["%s_%d" % (letter, index) for index in range(1, resistor.segments)] + [letter + "2"]
+        own = [words for words in lines if words[0].startswith("X%s_" % resistor.name)]
+        assert [words[0] for words in own] == ["X%s_%d" % (resistor.name, index + 1) for index in range(len(own))]
+        assert [words[1:3] for words in own] == [chain[index:index + 2] for index in range(resistor.segments)]
+        print("%s: %s over %d segments from %s to %s in the row's order" % (case, resistor.name, len(passed) // 2,
+                                                                          chain[0], chain[-1]))
+
+
+@pytest.mark.parametrize("case", RATIOS)
+def test_ratio_pair_centroids_coincide(drawn_cases, case):
+    layout, top = open_cell(drawn_cases[case], "rppd_pair")
+    resistors, row = expected_row("rppd_pair", case)
+
+    # Weigh each segment's body by its area, as the own check does
+    centroids = {}
+    for resistor in resistors:
+        bodies = [segment.body for segment in segments(layout, top) if segment.labels == [resistor.name]]
+        area = sum(body.area() for body in bodies)
+        centroids[resistor.name] = tuple(sum(getattr(body.center(), axis) * body.area() for body in bodies)
+                                         * layout.dbu / area for axis in ("x", "y"))
+        print("%s: %s centroid (%.4f, %.4f) um over %d segments" % (case, resistor.name, *centroids[resistor.name],
+                                                                    len(bodies)))
+    first, second = (centroids[resistor.name] for resistor in resistors)
+    assert first == pytest.approx(second, abs=1e-6)
+
+    result = run_check(drawn_cases[case] / "rppd_pair.gds")
+    assert result.returncode == 0
+    lines = [line for line in result.stdout.splitlines() if line.split()[1:2] == ["centroids"]]
+    assert len(lines) == 1 and lines[0].split()[2] == "pass" and "0.0 nm apart" in lines[0]

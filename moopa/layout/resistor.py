@@ -38,7 +38,7 @@ class ResistorLayout(UnitLayout):
 
     Each resistor's segments are joined in the order of the row, alternately over the top and the bottom
     heads, from its port letter + "1" to its port letter + "2". Both ports run out to the same place past
-    the end of the row, so that every resistor's path holds the same length of Metal2.
+    the end of the row, so that the paths of a pair of equal counts hold the same length of Metal2.
     """
 
     def __init__(self, drawing, devices, pattern):

@@ -156,11 +156,11 @@ The generator stops with the capacitors' names and the rule when the two capacit
 
 ## The resistors
 
-`moopa/layout/resistor.py` draws a resistor as equal straight segments of the kit's `rppd` PCell, side by side in one row and joined in series on metal. In the sizes file each resistor gives the width `w` and length `l` of one segment and the count of segments (`segments`). A matched pair is interleaved as A B B A A B B A and so on, so that both centroids lie at the middle of the row, and a resistor drawn alone takes consecutive segments. Both resistors of a pair must share the segment size and the count, and the count a side must be even. A width under Rppd.a, a length under the PCell's Lmin (0.5 um each) or a size off the 10 nm grid stops the generator with the resistor's name and the rule.
+`moopa/layout/resistor.py` draws a resistor as equal straight segments of the kit's `rppd` PCell, side by side in one row and joined in series on metal. In the sizes file each resistor gives the width `w` and length `l` of one segment and the count of segments (`segments`). A matched pair of equal counts is interleaved as A B B A A B B A and so on, so that both centroids lie at the middle of the row, and a resistor drawn alone takes consecutive segments. A pair may also have a ratio, such as 2 against 4 segments for a gain of 2, and is then drawn as a palindrome row (B A B B A B), so both centroids again lie at the middle. In such a row at most one of the two counts may be odd, and that resistor takes the middle segment. Both resistors of a pair must share the segment size, and equal counts must be even. A width under Rppd.a, a length under the PCell's Lmin (0.5 um each) or a size off the 10 nm grid stops the generator with the resistor's name and the rule.
 
 The segments are placed at one pitch, dummies included, at the least poly space (Gat.b), where the pSD, SalBlock and EXTBlock of neighbours merge. Each end of the row holds a dummy segment with both heads tied to the ring on Metal1, so LVS drops it as a shorted device. The body of every segment is the substrate, which the ring ties to vss. The rows, straps and ring are drawn by the same code as those of the pair and the mirror.
 
-Every head rises on Metal1 to a Via1 on a Metal2 track. Each resistor has a track of its own above the row and one below, and its segments are joined in the order of the row, alternately over the top and the bottom heads. In a pair, RIN takes the inner track above and RFB the inner track below. Both ports of a resistor run along its track past the dummies, and the pins of every resistor lie at the same places at the two ends of the row. Both paths of a pair therefore hold the same length of Metal2 and of Metal1 risers, and one Via1 for each head. They differ only in where the length lies, because RIN's joins over the top span three pitches and those under the bottom one, and RFB's the other way round.
+Every head rises on Metal1 to a Via1 on a Metal2 track. Each resistor has a track of its own above the row and one below, and its segments are joined in the order of the row, alternately over the top and the bottom heads. In a pair, RIN takes the inner track above and RFB the inner track below. Both ports of a resistor run along its track past the dummies, and the pins of every resistor lie at the same places at the two ends of the row. A resistor of an odd count leaves its last segment over the top head, so its second port runs along its track above the row. Both paths of a pair of equal counts therefore hold the same length of Metal2 and of Metal1 risers, and one Via1 for each head. They differ only in where the length lies, because RIN's joins over the top span three pitches and those under the bottom one, and RFB's the other way round.
 
 | Port | Metal | Net |
 | --- | --- | --- |
