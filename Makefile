@@ -21,6 +21,10 @@ GENERATED_OUT := build/generated
 GENERATE := $(VENV)/bin/python -m moopa.generate --sizes $(GENERATED_SIZES) --out $(GENERATED_OUT) \
 	--folder build/generate
 
+# Cells of the set that make bench-generated extracts, and the report of their bench
+GENERATED_CELLS := pair_pmos_short pair_pmos_abba mirror_nmos_1to4 cmim_6u5 rppd_1to2
+GENERATED_REPORT ?= doc/generated.md
+
 # Cells whose matched passives make passives reports, and the configuration that lists them
 PASSIVES_CONFIG ?= $(SPEC)
 PASSIVES_CELLS ?= cmim_array rppd_pair rb
@@ -37,8 +41,8 @@ BASE_PYTHON ?=
 
 DEBIAN_PACKAGES := python3-venv
 
-.PHONY: setup sizing budgets layout netlist generated schematic match check study passives routed bench-router signoff \
-	test clean \
+.PHONY: setup sizing budgets layout netlist generated schematic match check study passives routed bench-router \
+	bench-generated signoff test clean \
 	debian-packages
 
 setup: $(VENV_STAMP)
@@ -151,6 +155,13 @@ routed: setup layout netlist
 # Route synthetic channels of 10, 100 and 1,000 nets and print their tracks and time per net
 bench-router: setup
 	$(VENV)/bin/python -m moopa.layout.router_bench
+
+# Simulate the generated set on its netlists and on their extraction, and report the figures beside their hand values
+bench-generated: generated
+	@command -v signoff >/dev/null || { echo "error: signoff not found on PATH; it is installed on the machine, not in this repository" >&2; exit 1; }
+	signoff extract $(SPEC) $(GENERATED_CELLS)
+	$(VENV)/bin/python -m moopa.generated --netlists $(GENERATED_OUT) --extracted build/extracted \
+	  --sizes $(GENERATED_SIZES) --folder build/bench-generated --report $(GENERATED_REPORT)
 
 # Run sign-off on the fresh views, once the sizing meets its budgets
 signoff: setup layout netlist generated

@@ -26,6 +26,8 @@ from moopa.sizing.budget import Budgets
 TEMPLATES = Path(__file__).parent / "templates"
 SUBCIRCUIT = ".subckt amp_classab inp inn out vdd vss"
 NETLIST_NAME = "amp_classab.spice"
+DECK_NAME = "bench.spice"
+OUTPUT_NAME = "ngspice.out"
 LOOP_FILE = "loop.txt"
 END_MARKER = "study_end_of_results"
 ERROR_LINE = re.compile(r"\berror\b", re.IGNORECASE)
@@ -175,28 +177,34 @@ def simulator(kit=KIT):
     return Simulator(ngspice, str(spiceinit), kit)
 
 
-def simulate(task):
-    """Run one deck in its own folder and return the path of ngspice's output."""
-    name, deck, netlist, folder, tools = task
+def run_deck(name, deck, files, folder, tools, marker=END_MARKER):
+    """Run one deck with the files that it includes in a fresh run folder, and return the path of ngspice's output."""
     folder = Path(folder)
 
     # Start from an empty run folder
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / "bench.spice").write_text(deck)
-    (folder / NETLIST_NAME).write_text(netlist)
+    (folder / DECK_NAME).write_text(deck)
+    for file_name, text in files.items():
+        (folder / file_name).write_text(text)
     shutil.copyfile(tools.spiceinit, folder / ".spiceinit")
 
     # Run ngspice with both streams in one file, in order
-    output = folder / "ngspice.out"
+    output = folder / OUTPUT_NAME
     with open(output, "w") as stream:
-        result = subprocess.run([tools.ngspice, "-b", "bench.spice"], cwd=folder, stdout=stream,
+        result = subprocess.run([tools.ngspice, "-b", DECK_NAME], cwd=folder, stdout=stream,
                                 stderr=subprocess.STDOUT, env=dict(os.environ, PDK=tools.kit))
-    check_output(output)
+    check_output(output, marker)
     if result.returncode != 0:
         raise StudyError("%s: ngspice exited with %d (see %s)" % (name, result.returncode, output))
     return str(output)
+
+
+def simulate(task):
+    """Run one deck of the study in its own folder and return the path of ngspice's output."""
+    name, deck, netlist, folder, tools = task
+    return run_deck(name, deck, {NETLIST_NAME: netlist}, folder, tools)
 
 
 def run_all(tasks, jobs):
@@ -218,8 +226,8 @@ def run_all(tasks, jobs):
 
 
 # Output parsers
-def check_output(path):
-    """Refuse an ngspice output that is missing, empty, reports an error or was cut before its end."""
+def check_output(path, marker=END_MARKER):
+    """Refuse an ngspice output that is missing, empty, reports an error or was cut before its end marker."""
     path = Path(path)
     if not path.is_file():
         raise StudyError("ngspice output %s is missing" % path)
@@ -229,14 +237,14 @@ def check_output(path):
     errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
     if errors:
         raise StudyError("ngspice output %s reports: %s" % (path, "; ".join(errors[:5])))
-    if END_MARKER not in [line.strip() for line in text.splitlines()]:
+    if marker not in [line.strip() for line in text.splitlines()]:
         raise StudyError("ngspice output %s ends before the end of its results, so the run was cut" % path)
     return text
 
 
-def read_values(path, names):
+def read_values(path, names, marker=END_MARKER):
     """Printed values of an ngspice output by name, each of which must be there once as a finite number."""
-    text = check_output(path)
+    text = check_output(path, marker)
     printed = {}
     for line in text.splitlines():
         found = VALUE_LINE.match(line)
@@ -440,18 +448,24 @@ def write_devices(path, values, netlist_instances):
 
 
 # Report writing
-def provenance(tools):
-    """Date, ngspice version line and source revision of this run."""
+def ngspice_version(tools):
+    """The version line that ngspice -v prints."""
     result = subprocess.run([tools.ngspice, "-v"], capture_output=True, text=True)
     found = re.search(r"(ngspice-\S+ : .*?)\s*$", result.stdout, re.M)
     if result.returncode != 0 or not found:
         raise StudyError("ngspice -v printed no version line")
+    return found.group(1)
+
+
+def provenance(tools):
+    """Date, ngspice version line and source revision of this run."""
+    version = ngspice_version(tools)
     try:
         run = revision.source()
     except revision.RevisionError as error:
         raise StudyError(str(error))
     source = run["commit"][:7] + ("" if run["clean"] else "-dirty")
-    return {"date": run["date"], "ngspice": found.group(1), "revision": source}
+    return {"date": run["date"], "ngspice": version, "revision": source}
 
 
 def estimate_points(estimates):

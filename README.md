@@ -76,6 +76,10 @@ A command draws its cell in about a second, most of it spent loading the kit's P
 | `cmim_6u5` | cap_cmim array of CA and CB, 4 units of 6.5 um by 6.5 um each, in a ring of dummy units and a substrate ring |
 | `rppd_1to2` | rppd pair RIN2, RFB2 of 2 and 4 segments of 1 um by 10 um, in one row, in a substrate ring |
 
+`make bench-generated` simulates the set with one deck, `benches/generated.spice`, at tt, 27 C and 1.2 V, first on the netlists of `build/generated/` and then on those that `signoff extract` writes from the layouts into `build/extracted/`. The deck measures the drain currents of both sides of each PMOS pair with equal gates and drains and their imbalance, the mirror's output over its reference current at 10 uA and equal drain voltages, R(b1 to b2) over R(a1 to a2) of the resistor pair, and the capacitance from each top plate of `cmim_6u5` to its bottom plate at 1 MHz. On the schematic each figure that has a hand value must lie within 1e-3 of it, so a netlist with a unit too many or too few or a port swapped stops the target. The hand values are an imbalance of 0, the ratios 4, 2 and 1, and each capacitance from the kit's cap_cmim area and perimeter coefficients. The figures after extraction are written beside those of the schematic, without a limit, into `doc/generated.md` (set `GENERATED_REPORT` to write the report elsewhere). Note that a capacitor unit with its plates swapped is not seen, because cap_cmim has the same capacitance from either plate.
+
+The target runs `python -m moopa.generated --netlists build/generated --extracted build/extracted --report FILE`, which you can also run on the schematic netlists alone by leaving out `--extracted`. Every figure must be printed once as a finite number, and a missing figure, an ngspice error or a cut output stops it.
+
 ## Cells
 
 The sections after this table describe each cell and the tools around it, and serve as the reference part of this guide.
@@ -385,6 +389,7 @@ make passives PASSIVES_CONFIG=build/proto.toml PASSIVES_CELLS="proto_cap proto_r
 | `netlist` | Runs `sizing` (or reads `SIZES=FILE`), then writes `build/netlist/amp_classab.spice`, its parameter file for the schematic and the test cells' netlists |
 | `schematic` | Netlists `xschem/amp_classab.sch` and its testbench with the kit's xschemrc |
 | `match` | Runs `netlist` and `schematic`, then compares the two netlists of the amplifier device by device |
+| `bench-generated` | Runs `generated`, extracts the generated set with `signoff extract`, simulates it on both netlists and writes `doc/generated.md` |
 | `bench-router` | Routes synthetic channels of 10, 100 and 1,000 nets and prints their tracks against their density and the time per net |
 | `check` | Checks the guard rings, dummies, unit lines, cuts and centroids of every GDS in `build/gds/` and `build/generated/` |
 | `study` | Runs `netlist`, then simulates the amplifier's schematic and writes `doc/sizing.rst` |
