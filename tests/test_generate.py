@@ -71,6 +71,17 @@ def test_one_step_under_the_least_is_refused_with_the_rule(kind, changes, rule):
     assert rule in str(error.value)
 
 
+@pytest.mark.parametrize("kind", sorted(LEAST))
+def test_every_metal_piece_holds_the_least_area(kind):
+    cell = LEAST[kind](**({"units": (1, 4)} if kind == "mirror" else {}))
+    drawing = cell.drawing
+    least = drawing.kit.rule("Mn.d")
+    for metal in ("Metal2", "Metal3", "Metal4", "Metal5"):
+        areas = [polygon.area() * drawing.layout.dbu ** 2 for polygon in drawing.region(metal).merged().each()]
+        print("%s: %d pieces, the smallest %.4f um2" % (metal, len(areas), min(areas, default=0)))
+        assert all(area >= least - 1e-9 for area in areas), metal
+
+
 def test_least_ring_width_and_a_wider_one_are_drawn():
     for width in (0.36, 1.0):
         cell = LEAST["mirror"](ring_width=width)

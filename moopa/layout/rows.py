@@ -1,7 +1,7 @@
 # Rows of matched units with their straps
 import pya
 
-from moopa.layout.drawing import contact_row, snap, up
+from moopa.layout.drawing import DBU, contact_row, snap, up
 
 DUMMY = "dummy"
 LABEL = ("Exchange0", "text")
@@ -132,9 +132,12 @@ class UnitLayout:
         """
         d = self.d
         reach = self.via // 2 + self.via_enclosure
+        least = up(d.kit.rule("Mn.d") / (STRAP_WIDTH * DBU * DBU) / 2)
         boxes = {}
         for (row, net), (y, left, right) in self.straps.items():
-            box = d.box("Metal2", left - reach, y - STRAP_WIDTH // 2, right + reach, y + STRAP_WIDTH // 2)
+            # Stretch a strap of one riser, such as the drain of a one-unit device, to the least Metal2 area
+            half = max(reach, least - (right - left) // 2)
+            box = d.box("Metal2", left - half, y - STRAP_WIDTH // 2, right + half, y + STRAP_WIDTH // 2)
             wanted = net in labelled if labelled is not None else row == labelled_row and net not in hidden
             if wanted:
                 boxes[net] = box
