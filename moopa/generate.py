@@ -29,7 +29,7 @@ RESERVED = {"nmos", "pmos", "cmim", "rppd", "sg13_lv_nmos", "sg13_lv_pmos", "cap
 EXAMPLES = """examples:
   python -m moopa.generate pair pair_p --type pmos --w 2 --l 0.5 --fingers 2 --units 4 --style cross
   python -m moopa.generate mirror mirror_n4 --type nmos --w 2 --l 1 --fingers 2 --units 1,4
-  python -m moopa.generate caps cmim_5 --w 5 --l 5 --units 4
+  python -m moopa.generate caps cmim_7 --w 7 --l 7 --units 4
   python -m moopa.generate resistors rppd_2 --w 1 --l 10 --segments 2,4
   python -m moopa.generate pair pair_p --sizes my_sizes.json --names M1,M2 --style abba
 """
@@ -122,17 +122,20 @@ def _top_is(path, name):
 _session = {}
 
 
-def _kit(kit_name):
-    """The kit, with its PCell library loaded into this process once, in a run folder of its own."""
+def load_kit(kit_name=KIT, folder=None):
+    """The kit, with its PCell library loaded into this process once, its temporary files in folder.
+
+    Without folder, the library's files go into a temporary folder of their own, which is removed afterwards.
+    """
     from moopa.layout.run import load_library
 
     if kit_name not in _session:
         kit = Kit(kit_name)
-        folder = tempfile.mkdtemp(prefix="moopa-generate-")
-        try:
+        if folder is None:
+            with tempfile.TemporaryDirectory(prefix="moopa-generate-") as temporary:
+                load_library(temporary, kit_name)
+        else:
             load_library(folder, kit_name)
-        finally:
-            shutil.rmtree(folder, ignore_errors=True)
         _session[kit_name] = kit
     return _session[kit_name]
 
@@ -179,7 +182,7 @@ def pair_of(name, side_a, side_b, style="cross", ring_width=None, kit=KIT, sourc
     from moopa.layout.diffpair import draw_pair
 
     _check_name(name, [side_a.name, side_b.name])
-    drawing = draw_pair(_kit(kit), name, side_a, side_b, style, ring_width)
+    drawing = draw_pair(load_kit(kit), name, side_a, side_b, style, ring_width)
     summary = "%s %s pair of %s and %s, %d units of %g x %g um a side, %d fingers a unit" % (
         side_a.type, style, side_a.name, side_b.name, side_a.units, side_a.w_unit, side_a.l, side_a.fingers)
     return _finish("pair", name, summary, drawing,
@@ -198,7 +201,7 @@ def mirror_of(name, devices, diode=False, ring_width=None, kit=KIT, source="a Py
     from moopa.layout.mirror import draw_mirror
 
     _check_name(name, [device.name for device in devices])
-    drawing = draw_mirror(_kit(kit), name, devices, diode, ring_width)
+    drawing = draw_mirror(load_kit(kit), name, devices, diode, ring_width)
     reference = devices[0]
     summary = "%s mirror of %s, %s units of %g x %g um, %d fingers a unit%s" % (
         reference.type, ", ".join(device.name for device in devices),
@@ -221,7 +224,7 @@ def caps_of(name, capacitors, ring_width=None, kit=KIT, source="a Python call"):
     from moopa.layout.cap_array import draw_capacitor_array
 
     _check_name(name, [capacitor.name for capacitor in capacitors])
-    drawing = draw_capacitor_array(_kit(kit), name, capacitors, ring_width)
+    drawing = draw_capacitor_array(load_kit(kit), name, capacitors, ring_width)
     first = capacitors[0]
     summary = "cap_cmim array of %s, %d units of %g x %g um each" % (
         " and ".join(capacitor.name for capacitor in capacitors), first.units, first.w, first.l)
@@ -243,7 +246,7 @@ def resistors_of(name, resistors, ring_width=None, kit=KIT, source="a Python cal
     from moopa.layout.resistor import draw_resistors
 
     _check_name(name, [resistor.name for resistor in resistors])
-    drawing = draw_resistors(_kit(kit), name, resistors, ring_width)
+    drawing = draw_resistors(load_kit(kit), name, resistors, ring_width)
     first = resistors[0]
     summary = "rppd row of %s, %s segments of %g x %g um" % (
         " and ".join(resistor.name for resistor in resistors),
@@ -406,6 +409,7 @@ def main(argv=None):
             sizes = Path(options.sizes).resolve()
             if sizes in ((out / (options.name + suffix)).resolve() for suffix in (".gds", ".spice")):
                 raise SizeError("the sizes file %s is one of the outputs; write the cell elsewhere" % options.sizes)
+        load_kit(options.kit, folder / "library")
         cell = draw(options)
         results = cell.check(folder / "check")
         failed = [result for result in results if not result.passed]

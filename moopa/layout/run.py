@@ -52,7 +52,7 @@ def run(script, folder, variables=(), kit_name=KIT, **options):
 
 
 def load_library(folder, kit_name=KIT):
-    """Load the kit's PCell library into this process, as klayout -zz does, with a temporary folder in folder.
+    """Load the kit's SG13_dev PCell library into this process as the kit's autorun macro does, its files in folder.
 
     The library warns once for every module when psutil is missing, though it only uses psutil to look for
     KLAYOUT in the names of the running processes, which no device that the generators draw depends on. Those

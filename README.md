@@ -60,7 +60,7 @@ NMOS devices, capacitors and resistors are enclosed in the substrate ring (`vss`
 
 Sizes that the kit or the pattern can't take stop the command with a message that names the device and the rule (a length under Gat.a1, for example), and nothing is written. An unknown kind, a missing option, a sizes file that is not valid JSON or that has an entry with a missing field, a size that is not positive or of the wrong type, and a cell that fails the layout check stop it the same way. The command never writes over a file that it did not write itself, or over the sizes file that it reads.
 
-A command draws its cell in about a second, most of it spent loading the kit's PCell library into Python. The library runs in the command's own process (the `klayout` package of `.venv`), with the preprocessed modules that it writes kept in a temporary folder of the run's own.
+A command draws, checks and writes a cell of the generated set in 0.6 to 0.8 s, and a pair of 64 units a side in 1.4 s (timed with two cores at 052a9e5), most of it spent loading the kit's PCell library into Python. The library runs in the command's own process (the `klayout` package of `.venv`), with the preprocessed modules that it writes kept in a temporary folder of the run's own.
 
 `make layout SIZES=FILE` draws the test cells from your own sizes file, which must hold every device of the test cells. The file is only read, and the sizing is not run then. Set `LAYOUT_OUT` for another output folder and `LAYOUT_CELLS` to draw some cells only (for example `LAYOUT_CELLS=mirror_nmos,rb`).
 
@@ -68,13 +68,15 @@ A command draws its cell in about a second, most of it spent loading the kit's P
 
 `make generated` draws five cells at sizes unlike the amplifier's from `tests/cases/generated.json` into `build/generated/`, with one command each. They are signed off beside the test cells, and `make check` checks them too.
 
-| Cell | Contents |
-| --- | --- |
-| `pair_pmos_short` | PMOS pair MPA, MPB in two rows A B over B A, 4 units of 2 um by 0.5 um a side, 2 fingers a unit, in an NWell ring |
-| `pair_pmos_abba` | PMOS pair MPC, MPD in one row A B B A, 4 units of 1.5 um by 0.35 um a side, in an NWell ring 1 um wide |
-| `mirror_nmos_1to4` | NMOS mirror MNR, MNO of ratio 1 to 4 (B B A B B), units of 2 um by 1 um with 2 fingers, in a substrate ring |
-| `cmim_6u5` | cap_cmim array of CA and CB, 4 units of 6.5 um by 6.5 um each, in a ring of dummy units and a substrate ring |
-| `rppd_1to2` | rppd pair RIN2, RFB2 of 2 and 4 segments of 1 um by 10 um, in one row, in a substrate ring |
+| Cell | Contents | Size (um) | Area (um2) |
+| --- | --- | --- | ---: |
+| `pair_pmos_short` | PMOS pair MPA, MPB in two rows A B over B A, 4 units of 2 um by 0.5 um a side, 2 fingers a unit, in an NWell ring | 16.23 x 10.82 | 175.61 |
+| `pair_pmos_abba` | PMOS pair MPC, MPD in one row A B B A, 4 units of 1.5 um by 0.35 um a side, in an NWell ring 1 um wide | 16.29 x 8.44 | 137.49 |
+| `mirror_nmos_1to4` | NMOS mirror MNR, MNO of ratio 1 to 4 (B B A B B), units of 2 um by 1 um with 2 fingers, in a substrate ring | 24.52 x 5.70 | 139.76 |
+| `cmim_6u5` | cap_cmim array of CA and CB, 4 units of 6.5 um by 6.5 um each, in a ring of dummy units and a substrate ring | 54.08 x 39.48 | 2135.1 |
+| `rppd_1to2` | rppd pair RIN2, RFB2 of 2 and 4 segments of 1 um by 10 um, in one row (B A B B A B), in a substrate ring | 12.79 x 15.10 | 193.13 |
+
+The sizes are those that the command printed and the areas are signoff's area figures, both from the run at 052a9e5. The area that the command prints (the cell's bounding box) agreed with signoff's figure for all five cells to the 0.1 um2 that it prints.
 
 ## Cells
 
@@ -91,6 +93,8 @@ The sections after this table describe each cell and the tools around it, and se
 | `rppd_pair` | layout and netlist | The FFT bench's resistors RIN and RFB, interleaved in one row of rppd segments, in a substrate ring |
 | `rb` | layout and netlist | The bias resistor RB as one row of rppd segments, in a substrate ring |
 | `input_fold` | layout and netlist | The pair of `diffpair_cross` under the folded sources of `mirror_pmos`, with f1 and f2 routed through the channel between them |
+
+The five cells of the generated set, at sizes unlike the amplifier's, are listed in the section on drawing your own cells.
 
 ## The amplifier
 
