@@ -31,6 +31,15 @@ def run_generator(sizes, out, cells=None, kit=None):
                            capture_output=True, text=True, cwd=ROOT)
 
 
+def edited_copy(source, tmp_path, change):
+    """A copy of a JSON file in tmp_path, with change applied to its parsed table."""
+    data = json.loads(Path(source).read_text())
+    change(data)
+    path = tmp_path / "sizes.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
 def run_netlist(sizes, out, cells=None):
     """Render the netlists of cells, the pair cells unless told, and return the finished process."""
     cells = list(PAIRS) if cells is None else cells

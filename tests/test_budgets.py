@@ -7,7 +7,7 @@ import subprocess
 
 import pytest
 
-from conftest import CASES, ROOT, TABLES
+from conftest import CASES, ROOT, TABLES, edited_copy
 from moopa.sizing import budget
 from moopa.sizing.budget import Budgets
 
@@ -17,11 +17,7 @@ VENV = ROOT / ".venv"
 
 def edited(tmp_path, change):
     """A copy of the met budget rows with change applied to the parsed table."""
-    data = json.loads(MET.read_text())
-    change(data)
-    path = tmp_path / "sizes.json"
-    path.write_text(json.dumps(data))
-    return path
+    return edited_copy(MET, tmp_path, change)
 
 
 def gate(path, capsys):

@@ -8,7 +8,7 @@ import sys
 
 import pytest
 
-from conftest import CASES, ROOT, SIZED
+from conftest import CASES, ROOT, SIZED, edited_copy
 from moopa import generate
 from moopa.sizes import SizeError
 
@@ -190,14 +190,6 @@ def test_command_refuses_numbers_it_cannot_read(tmp_path, arguments):
 
 # Sizes files that the command refuses
 
-def sizes_with(tmp_path, change):
-    data = json.loads(GENERATED.read_text())
-    change(data)
-    path = tmp_path / "sizes.json"
-    path.write_text(json.dumps(data))
-    return path
-
-
 @pytest.mark.parametrize("kind, names, change, message", [
     ("pair", "MPA,MPB", lambda data: data["devices"]["MPA"].pop("l"), "device MPA has no 'l'"),
     ("pair", "MPA,MPB", lambda data: data["devices"]["MPB"].update(w_unit=-2.0),
@@ -213,7 +205,7 @@ def sizes_with(tmp_path, change):
 ])
 def test_sizes_file_with_a_bad_entry_fails_and_writes_nothing(tmp_path, kind, names, change, message):
     out = tmp_path / "out"
-    arguments = [kind, "cell_x", "--sizes", sizes_with(tmp_path, change), "--out", out]
+    arguments = [kind, "cell_x", "--sizes", edited_copy(GENERATED, tmp_path, change), "--out", out]
     result = run(*arguments, *(["--names", names] if names else []))
     assert result.returncode == 1
     assert message in result.stderr
