@@ -37,9 +37,8 @@ BASE_PYTHON ?=
 
 DEBIAN_PACKAGES := python3-venv
 
-.PHONY: setup sizing budgets layout netlist generated schematic match check study passives routed bench-router signoff \
-	test clean \
-	debian-packages
+.PHONY: setup sizing budgets layout netlist generated schematic match check study passives routed bench-router \
+	signoff test clean debian-packages
 
 setup: $(VENV_STAMP)
 
@@ -112,7 +111,7 @@ generated: setup
 
 # Check the guard rings, dummies, unit lines, cuts and centroids of every built layout
 check: setup
-	$(VENV)/bin/python -m moopa.check build/gds/*.gds $(GENERATED_OUT)/*.gds
+	$(VENV)/bin/python -m moopa.check $(LAYOUT_OUT)/*.gds $(GENERATED_OUT)/*.gds
 
 # Write the matching SPICE netlists
 netlist: $(SIZED)
