@@ -19,7 +19,7 @@ make test
 
 The last line that `signoff` prints decides the result. Only `SIGNOFF PASS` means the block is signed off. `SIGNOFF OPEN` means that every failure found is an item on the pending list in `signoff/pending`, and any other result is a failure. `amp_classab` is listed for sign-off with its netlist and no layout yet, so its specification rows stay open on the pending list until its benches and layout exist.
 
-CI runs `.ci/run`, which takes the same steps, runs `make budgets`, `make generated schematic match check`, prints the figures of `make passives` and `make routed` (writing their reports into `build/`), runs `make test`, prints the pending list and ends with `signoff`, whose exit code it returns.
+CI runs `.ci/run`, which takes the same steps, runs `make budgets`, `make generated schematic match check`, prints the figures of `make passives`, `make routed` and `make bench-generated` (writing their reports into `build/`), runs `make test`, prints the pending list and ends with `signoff`, whose exit code it returns.
 
 ## Drawing your own cells
 
@@ -78,7 +78,7 @@ A command draws, checks and writes a cell of the generated set in 0.6 to 0.8 s, 
 
 The sizes are those that the command printed and the areas are signoff's area figures, both from the run at 052a9e5. The area that the command prints (the cell's bounding box) agreed with signoff's figure for all five cells to the 0.1 um2 that it prints.
 
-`make bench-generated` simulates the set with one deck, `benches/generated.spice`, at tt, 27 C and 1.2 V, first on the netlists of `build/generated/` and then on those that `signoff extract` writes from the layouts into `build/extracted/`. The deck measures the drain currents of both sides of each PMOS pair with equal gates and drains and their imbalance, the mirror's output over its reference current at 10 uA and equal drain voltages, R(b1 to b2) over R(a1 to a2) of the resistor pair, and the capacitance from each top plate of `cmim_6u5` to its bottom plate at 1 MHz. On the schematic each figure that has a hand value must lie within 1e-3 of it, so a netlist with a unit too many or too few or a port swapped stops the target. The hand values are an imbalance of 0, the ratios 4, 2 and 1, and each capacitance from the kit's cap_cmim area and perimeter coefficients. The figures after extraction are written beside those of the schematic, without a limit, into `doc/generated.md` (set `GENERATED_REPORT` to write the report elsewhere). Note that a capacitor unit with its plates swapped is not seen, because cap_cmim has the same capacitance from either plate.
+`make bench-generated` simulates the set with one deck, `benches/generated.spice`, at tt, 27 C and 1.2 V, first on the netlists of `build/generated/` and then on those that `signoff extract` writes from the layouts into `build/extracted/`. The deck measures the drain currents of both sides of each PMOS pair with equal gates and drains and their imbalance, the mirror's output over its reference current at 10 uA and equal drain voltages, R(b1 to b2) over R(a1 to a2) of the resistor pair, and the capacitance from each top plate of `cmim_6u5` to its bottom plate at 1 MHz. On the schematic each figure that has a hand value must lie within 1e-3 of it, so a netlist with a unit too many or too few or a port swapped stops the target. The hand values are an imbalance of 0, the ratios 4, 2 and 1, and each capacitance from the kit's cap_cmim area and perimeter coefficients. The figures after extraction are written beside those of the schematic, without a limit, into `doc/generated.md` (set `GENERATED_REPORT` to write the report elsewhere). Note that a capacitor unit with its plates swapped is not seen, because cap_cmim has the same capacitance from either plate. In the run at c8dba36 the extracted ratio of `rppd_1to2` came out 0.027 % under 2, because the Metal2 of a ratio pair is not in ratio, and each capacitance of `cmim_6u5` 1.44 % over its hand value from the wiring. The pairs and the mirror are extracted with C only, so their DC figures after extraction repeat those of the schematic.
 
 The target runs `python -m moopa.generated --netlists build/generated --extracted build/extracted --report FILE`, which you can also run on the schematic netlists alone by leaving out `--extracted`. Every figure must be printed once as a finite number, and a missing figure, an ngspice error or a cut output stops it.
 
