@@ -42,7 +42,7 @@ BASE_PYTHON ?=
 DEBIAN_PACKAGES := python3-venv
 
 .PHONY: setup sizing budgets layout netlist generated schematic match check study passives routed bench-router \
-	bench-generated signoff test clean debian-packages
+	bench-generated signoff test clean debian-packages passives-report routed-report generated-report
 
 setup: $(VENV_STAMP)
 
@@ -101,9 +101,9 @@ budgets: setup
 # Draw the test cells with the kit's PCells
 # The run folder takes the bytecode and a temporary folder of this run's own.
 layout: $(SIZED)
-	mkdir -p $(LAYOUT_OUT)
-	$(VENV)/bin/python -m moopa.layout.run --folder build/layout moopa/layout/build.py sizes=$(SIZES) \
-	  out=$(LAYOUT_OUT) $(if $(LAYOUT_CELLS),cells=$(LAYOUT_CELLS))
+	mkdir -p "$(LAYOUT_OUT)"
+	$(VENV)/bin/python -m moopa.layout.run --folder build/layout moopa/layout/build.py "sizes=$(SIZES)" \
+	  "out=$(LAYOUT_OUT)" $(if $(LAYOUT_CELLS),cells=$(LAYOUT_CELLS))
 
 # Draw the primitives of the generated set, one cell a command
 generated: setup
@@ -115,12 +115,12 @@ generated: setup
 
 # Check the guard rings, dummies, unit lines, cuts and centroids of every built layout
 check: setup
-	$(VENV)/bin/python -m moopa.check $(LAYOUT_OUT)/*.gds $(GENERATED_OUT)/*.gds
+	$(VENV)/bin/python -m moopa.check "$(LAYOUT_OUT)"/*.gds $(GENERATED_OUT)/*.gds
 
 # Write the matching SPICE netlists
 netlist: $(SIZED)
 	mkdir -p build/netlist
-	$(VENV)/bin/python -m moopa.netlist --sizes $(SIZES) --out build/netlist
+	$(VENV)/bin/python -m moopa.netlist --sizes "$(SIZES)" --out build/netlist
 
 # Netlist the xschem schematic and its testbench with the kit's xschemrc
 schematic: setup
@@ -134,33 +134,45 @@ match: netlist schematic
 
 # Simulate the amplifier's schematic and write its report
 study: netlist
-	$(VENV)/bin/python -m moopa.study --netlist build/netlist/amp_classab.spice --sizes $(SIZES) \
+	$(VENV)/bin/python -m moopa.study --netlist build/netlist/amp_classab.spice --sizes "$(SIZES)" \
 	  --out build/study --report doc/sizing.rst
 
+# Check a report's path before any work: the make variable, the path and the program that writes the report
+CHECK_REPORT := $(VENV)/bin/python -m moopa.paths --report
+
+passives-report: setup
+	$(CHECK_REPORT) PASSIVES_REPORT "$(PASSIVES_REPORT)" "python -m moopa.extracted"
+
+routed-report: setup
+	$(CHECK_REPORT) ROUTED_REPORT "$(ROUTED_REPORT)" "python -m moopa.routed"
+
+generated-report: setup
+	$(CHECK_REPORT) GENERATED_REPORT "$(GENERATED_REPORT)" "python -m moopa.generated"
+
 # Extract the matched capacitors and resistors and report them
-passives: setup layout netlist
+passives: passives-report setup layout netlist
 	@command -v signoff >/dev/null || { echo "error: signoff not found on PATH; it is installed on the machine, not in this repository" >&2; exit 1; }
 	signoff extract $(PASSIVES_CONFIG) $(PASSIVES_CELLS)
-	$(VENV)/bin/python -m moopa.extracted --report $(PASSIVES_REPORT) $(PASSIVES_CELLS:%=build/extracted/%.spice)
+	$(VENV)/bin/python -m moopa.extracted --report "$(PASSIVES_REPORT)" $(PASSIVES_CELLS:%=build/extracted/%.spice)
 
 # Extract the routed cell and its primitives' test cells and compare the router's C with extraction
-routed: setup layout netlist
+routed: routed-report setup layout netlist
 	@command -v signoff >/dev/null || { echo "error: signoff not found on PATH; it is installed on the machine, not in this repository" >&2; exit 1; }
 	signoff extract $(SPEC) $(ROUTED_CELL) $(ROUTED_PARTS)
 	$(VENV)/bin/python -m moopa.routed --route build/gds/$(ROUTED_CELL).route.json \
 	  --extracted build/extracted/$(ROUTED_CELL).spice $(ROUTED_PARTS:%=--part build/extracted/%.spice) \
-	  --report $(ROUTED_REPORT)
+	  --report "$(ROUTED_REPORT)"
 
 # Route synthetic channels of 10, 100 and 1,000 nets and print their tracks and time per net
 bench-router: setup
 	$(VENV)/bin/python -m moopa.layout.router_bench
 
 # Simulate the generated set on its netlists and on their extraction, and report the figures beside their hand values
-bench-generated: generated
+bench-generated: generated-report generated
 	@command -v signoff >/dev/null || { echo "error: signoff not found on PATH; it is installed on the machine, not in this repository" >&2; exit 1; }
 	signoff extract $(SPEC) $(GENERATED_CELLS)
 	$(VENV)/bin/python -m moopa.generated --netlists $(GENERATED_OUT) --extracted build/extracted \
-	  --sizes $(GENERATED_SIZES) --folder build/bench-generated --report $(GENERATED_REPORT)
+	  --sizes $(GENERATED_SIZES) --folder build/bench-generated --report "$(GENERATED_REPORT)"
 
 # Run sign-off on the fresh views, once the sizing meets its budgets
 signoff: setup layout netlist generated

@@ -11,7 +11,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from moopa import revision
+from moopa import paths, revision
 from moopa.cells import CAPACITOR_ARRAYS, CAPACITOR_PORTS, RESISTORS, resistor_ports
 from moopa.match import TOKEN, MatchError, logical_lines, number, pairs, subcircuit
 from moopa.pdk import KIT, KitError
@@ -562,6 +562,10 @@ def same_file(first, second):
 
 def check_report(path, inputs, header=HEADER):
     """Refuse a report path that is one of the inputs, or an existing file that does not begin with header."""
+    try:
+        paths.output_file(path, "the report")
+    except paths.PathError as error:
+        raise ExtractedError("%s, so nothing is written" % error)
     for source in inputs:
         if same_file(path, source):
             raise ExtractedError("the report %s is the input %s, so nothing is written" % (path, source))

@@ -261,7 +261,8 @@ def main(argv=None):
     parser.add_argument("--netlists", required=True, help="folder of the schematic netlists (make generated)")
     parser.add_argument("--extracted", help="folder of the extracted netlists (signoff extract)")
     parser.add_argument("--folder", default="build/bench-generated", help="run folder of the bench")
-    parser.add_argument("--sizes", default=str(SIZES.relative_to(ROOT)), help="sizes file of the set")
+    parser.add_argument("--sizes", default=str(SIZES), help="sizes file of the set (default: the package's %s)"
+                        % SIZES.relative_to(ROOT))
     parser.add_argument("--report", help="markdown report to write")
     parser.add_argument("--kit", default=KIT)
     options = parser.parse_args(argv)

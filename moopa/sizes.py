@@ -4,8 +4,9 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+from moopa import paths
 from moopa.cells import LETTERS
-from moopa.pdk import FINGER_GRID_UM, MIN_FINGER_UM
+from moopa.pdk import FINGER_GRID_UM, GRID_UM, MIN_FINGER_UM
 
 CAPACITOR_LETTERS = "ab"
 
@@ -19,17 +20,42 @@ PASSIVE_FIELDS = {
 # Largest sizes
 # Units a device, far above a matched block's, where a pair or a two-device mirror draws and checks in seconds
 MAX_DEVICE_UNITS = 256
+# Gates a unit, the kit's nmos_maxNG and pmos_maxNG
+MAX_FINGERS = 100
+# Width of one gate (w_unit / fingers), the kit's nmos_maxW and pmos_maxW of 10 um
+MAX_FINGER_WIDTH_UM = 10
+# Unit width, the kit's most gates of its widest gate (nmos_maxNG x nmos_maxW)
+MAX_UNIT_WIDTH_UM = MAX_FINGERS * MAX_FINGER_WIDTH_UM
+# Channel length, the kit's nmos_maxL and pmos_maxL of 10 um
+MAX_DEVICE_LENGTH_UM = 10
 # Units a capacitor, far above a matched pair's, where their array draws and checks in seconds
 MAX_CAPACITOR_UNITS = 256
+# Unit width and length, far above a matched array's 8 um, where 256 units a capacitor draw and check in seconds
+MAX_CAPACITOR_SIDE_UM = 25
 # Segments a resistor, far above a matched pair's, where a pair of 1 mm segments draws and checks in seconds
 MAX_SEGMENTS = 256
+# Segment width, the kit's rppd_maxW of 1 mm
+MAX_SEGMENT_WIDTH_UM = 1000
 # Segment length, the kit's rppd_maxL of 1 mm
 MAX_SEGMENT_LENGTH_UM = 1000
-DEVICE_BOUNDS = {"units": (MAX_DEVICE_UNITS, "units")}
+# Guard ring width, far above a matched block's (1 um at most), where the largest cell draws and checks in seconds
+MAX_RING_WIDTH_UM = 10
+# Span of a cell's units and dummies in x or y, past the 1.12 mm row of 514 rppd segments of 2 um, where the
+# densest rows of MOS units that the other bounds allow still draw and check in seconds
+MAX_EXTENT_UM = 1200
+DEVICE_BOUNDS = {"w_unit": (MAX_UNIT_WIDTH_UM, "um"), "l": (MAX_DEVICE_LENGTH_UM, "um"),
+                 "units": (MAX_DEVICE_UNITS, "units"), "fingers": (MAX_FINGERS, "fingers")}
 PASSIVE_BOUNDS = {
-    "capacitors": {"units": (MAX_CAPACITOR_UNITS, "units")},
-    "resistors": {"l": (MAX_SEGMENT_LENGTH_UM, "um"), "segments": (MAX_SEGMENTS, "segments")},
+    "capacitors": {"w": (MAX_CAPACITOR_SIDE_UM, "um"), "l": (MAX_CAPACITOR_SIDE_UM, "um"),
+                   "units": (MAX_CAPACITOR_UNITS, "units")},
+    "resistors": {"w": (MAX_SEGMENT_WIDTH_UM, "um"), "l": (MAX_SEGMENT_LENGTH_UM, "um"),
+                  "segments": (MAX_SEGMENTS, "segments")},
 }
+
+# Lengths of every entry lie on the kit's grid, and ring widths on whole pairs of its steps, so that the ring's
+# centre line lies on the grid too
+LENGTHS = ("w_unit", "l", "w")
+RING_GRID_UM = 2 * GRID_UM
 
 
 class SizeError(ValueError):
@@ -63,11 +89,17 @@ def read(path, kind="sizes file", tables=("devices", *PASSIVE_FIELDS)):
 
     An entry of one of tables is named in the singular, as in "device M1".
     """
-    path = Path(path)
-    if not path.is_file():
-        raise SizeError("%s %s is missing" % (kind, path))
     try:
-        data = json.loads(path.read_text(), parse_constant=_NotFinite, parse_float=_float, parse_int=_int)
+        path = paths.input_file(path, kind)
+        text = path.read_text()
+    except paths.PathError as error:
+        raise SizeError(str(error))
+    except OSError as error:
+        raise SizeError("%s %s can't be read: %s" % (kind, path, error.strerror or error))
+    except UnicodeDecodeError as error:
+        raise SizeError("%s %s is not valid JSON: %s" % (kind, path, error))
+    try:
+        data = json.loads(text, parse_constant=_NotFinite, parse_float=_float, parse_int=_int)
     except (ValueError, RecursionError) as error:
         raise SizeError("%s %s is not valid JSON: %s" % (kind, path, error))
     if not isinstance(data, dict):
@@ -107,7 +139,7 @@ def _refuse_not_finite(path, data, kind, tables):
         if isinstance(value, dict):
             places.extend(((*keys, key), item) for key, item in reversed(value.items()))
         elif isinstance(value, list):
-            places.extend(((*keys, str(index)), item) for index, item in reversed(list(enumerate(value))))
+            places.extend(((*keys, "row %d" % number), item) for number, item in reversed(list(enumerate(value, 1))))
         elif isinstance(value, _NotFinite):
             owner = list(keys[:-1])
             if len(owner) > 1 and owner[0] in tables:
@@ -116,11 +148,47 @@ def _refuse_not_finite(path, data, kind, tables):
                             % (path, keys[-1], " ".join(owner) or "the " + kind, value.text))
 
 
+def finite(value):
+    """Whether a number is finite, where a whole number past the float range is not."""
+    try:
+        return math.isfinite(value)
+    except OverflowError:
+        return False
+
+
+def shown(value):
+    if isinstance(value, int) and not finite(value):
+        return "a whole number past the float range"
+    return repr(value)
+
+
+def on_grid(value, grid):
+    """Whether a length in um lies on a grid of grid um, where a length that is not finite does not."""
+    if not finite(value):
+        return False
+    steps = value / grid
+    return math.isfinite(steps) and abs(steps - round(steps)) <= 1e-6
+
+
+def _refuse_not_finite_field(path, noun, name, entry, keys):
+    for key in keys:
+        if not finite(entry[key]):
+            raise SizeError("%s: the '%s' of %s %s is %s, which must be a finite number"
+                            % (path, key, noun, name, shown(entry[key])))
+
+
 def _refuse_oversize(path, noun, name, entry, bounds):
     for key, (bound, unit) in bounds.items():
         if entry[key] > bound:
             raise SizeError("%s: the '%s' of %s %s is %r, over the bound of %g %s"
                             % (path, key, noun, name, entry[key], bound, unit))
+
+
+def _refuse_off_grid(path, noun, name, entry):
+    for key in LENGTHS:
+        if key in entry and not on_grid(entry[key], GRID_UM):
+            raise SizeError("%s: the '%s' of %s %s is %r um, off the %g um grid"
+                            % (path, key, noun, name, entry[key], GRID_UM))
 
 
 def load(path):
@@ -155,18 +223,63 @@ def device(path, name, entry):
             raise SizeError("%s: device %s has a '%s' of the wrong type (%r)" % (path, name, key, value))
     if entry["type"] not in TYPES:
         raise SizeError("%s: device %s has type '%s', not one of %s" % (path, name, entry["type"], ", ".join(TYPES)))
-    for key in ("w_unit", "l", "units", "fingers"):
+    numbers = ("w_unit", "l", "units", "fingers")
+    _refuse_not_finite_field(path, "device", name, entry, numbers)
+    for key in numbers:
         if entry[key] <= 0:
             raise SizeError("%s: device %s has a '%s' of %r, which must be positive" % (path, name, key, entry[key]))
     _refuse_oversize(path, "device", name, entry, DEVICE_BOUNDS)
+    _refuse_off_grid(path, "device", name, entry)
+    finger = entry["w_unit"] / entry["fingers"]
+    if finger > MAX_FINGER_WIDTH_UM + 1e-9:
+        raise SizeError("%s: the gates of device %s are %g um wide ('w_unit' %r over %d 'fingers'), over the bound "
+                        "of %g um a gate"
+                        % (path, name, finger, entry["w_unit"], entry["fingers"], MAX_FINGER_WIDTH_UM))
     return Device(name=name, **entry)
+
+
+def recheck(source, item):
+    """A Device, Capacitor or Resistor made outside a sizes file, failing on a field as the sizes file would."""
+    fields = {key: value for key, value in vars(item).items() if key != "name"}
+    if isinstance(item, Device):
+        return device(source, item.name, fields)
+    section = {Capacitor: "capacitors", Resistor: "resistors"}.get(type(item))
+    if section is None:
+        raise SizeError("%s: %r is not a device, capacitor or resistor" % (source, item))
+    passive(source, section, item.name, fields)
+    return item
+
+
+def check_ring_width(cell, width):
+    """The guard ring width in um of cell, None for the least, failing on one that no ring takes.
+
+    The least width follows from the kit's rules and is checked where the ring is drawn.
+    """
+    if width is None:
+        return None
+    if isinstance(width, bool) or not isinstance(width, (int, float)):
+        raise SizeError("%s: the ring width %r is not a number of um" % (cell, width))
+    if not finite(width):
+        raise SizeError("%s: the ring width is %s, which must be a finite number" % (cell, shown(width)))
+    if width > MAX_RING_WIDTH_UM:
+        raise SizeError("%s: the ring width is %r um, over the bound of %g um" % (cell, width, MAX_RING_WIDTH_UM))
+    if not on_grid(width, RING_GRID_UM):
+        raise SizeError("%s: ring width %g um is off the %g um grid, which keeps the ring's contacts on the drawing "
+                        "grid" % (cell, width, RING_GRID_UM))
+    return width
+
+
+def check_extent(names, width, height):
+    """Stop on units and dummies that would span more than MAX_EXTENT_UM, in um, before any of them is placed."""
+    if width > MAX_EXTENT_UM or height > MAX_EXTENT_UM:
+        raise SizeError("%s: the units and dummies would span %.2f x %.2f um, over the bound of %g um in x or y"
+                        % (" and ".join(names), width, height, MAX_EXTENT_UM))
 
 
 def check_unit(device, least_length):
     """Stop on a unit that the kit's PCell can't draw."""
     finger = device.finger
-    steps = finger / FINGER_GRID_UM
-    if abs(steps - round(steps)) > 1e-6:
+    if not on_grid(finger, FINGER_GRID_UM):
         raise SizeError("%s: finger width %.4g um is off the %g um grid, where the kit's PCell draws no contacts"
                         % (device.name, finger, FINGER_GRID_UM))
     if finger < MIN_FINGER_UM - 1e-9:
@@ -174,8 +287,7 @@ def check_unit(device, least_length):
                         % (device.name, finger, MIN_FINGER_UM))
     if device.l < least_length - 1e-9:
         raise SizeError("%s: length %.4g um is under Gat.a1 (%g um)" % (device.name, device.l, least_length))
-    steps = device.l / FINGER_GRID_UM
-    if abs(steps - round(steps)) > 1e-6:
+    if not on_grid(device.l, FINGER_GRID_UM):
         raise SizeError("%s: length %.4g um is off the %g um grid" % (device.name, device.l, FINGER_GRID_UM))
 
 
@@ -212,12 +324,16 @@ def passive(path, section, name, entry):
         raise SizeError("%s: %s %s is not a table" % (path, section[:-1], name))
     for key, kind in fields.items():
         value = entry.get(key)
-        if isinstance(value, bool) or not isinstance(value, kind) or not value > 0:
+        if isinstance(value, bool) or not isinstance(value, kind):
+            raise SizeError("%s: %s %s needs a positive '%s', not %r" % (path, section[:-1], name, key, value))
+        _refuse_not_finite_field(path, section[:-1], name, entry, [key])
+        if not value > 0:
             raise SizeError("%s: %s %s needs a positive '%s', not %r" % (path, section[:-1], name, key, value))
     unknown = sorted(set(entry) - set(fields))
     if unknown:
         raise SizeError("%s: %s %s has unknown keys %s" % (path, section[:-1], name, ", ".join(unknown)))
     _refuse_oversize(path, section[:-1], name, entry, PASSIVE_BOUNDS[section])
+    _refuse_off_grid(path, section[:-1], name, entry)
 
 
 def mirror_pattern(counts):
@@ -326,8 +442,7 @@ def check_capacitors(capacitors, least_size=None):
             if least_size is not None and value < least_size - 1e-9:
                 raise SizeError("%s: unit %s of %g um is under MIM.a (%g um)"
                                 % (capacitor.name, key, value, least_size))
-            steps = value / FINGER_GRID_UM
-            if abs(steps - round(steps)) > 1e-6:
+            if not on_grid(value, FINGER_GRID_UM):
                 raise SizeError("%s: unit %s of %g um is off the %g um grid"
                                 % (capacitor.name, key, value, FINGER_GRID_UM))
         if capacitor.units % 2:
@@ -363,8 +478,7 @@ def check_segment(resistor, least_width, least_length):
                                       ("length", resistor.l, least_length, "the rppd PCell's Lmin")):
         if value < least - 1e-9:
             raise SizeError("%s: segment %s %g um is under %s (%g um)" % (resistor.name, label, value, rule, least))
-        steps = value / FINGER_GRID_UM
-        if abs(steps - round(steps)) > 1e-6:
+        if not on_grid(value, FINGER_GRID_UM):
             raise SizeError("%s: segment %s %g um is off the %g um grid, which keeps the segment's centre on "
                             "the drawing grid" % (resistor.name, label, value, FINGER_GRID_UM))
 

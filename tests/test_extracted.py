@@ -391,7 +391,7 @@ def test_report_on_a_file_of_another_tool_is_refused(first_line, tmp_path, capsy
 def test_report_on_a_folder_is_refused(tmp_path, capsys):
     print("--report on a folder must be refused")
     error = refused(["--report", tmp_path, CASES / "extracted_rb.spice"], capsys)
-    assert error == "error: the report %s is not a file, so nothing is written\n" % tmp_path
+    assert error == "error: the report %s is a folder, not a file, so nothing is written\n" % tmp_path
 
 
 def test_report_of_this_tool_is_written_again(tmp_path, capsys):

@@ -1,8 +1,11 @@
 # Generator command and Python API
 import hashlib
 import json
+import os
 import re
+import select
 import shutil
+import signal
 import subprocess
 import sys
 
@@ -130,7 +133,9 @@ def test_command_writes_the_cell_and_prints_its_ports_and_area(tmp_path):
     result = run("mirror", "mirror_n4", "--type", "nmos", "--w", 2, "--l", 1, "--fingers", 2, "--units", "1,4",
                  "--out", tmp_path)
     assert result.returncode == 0
-    assert sorted(path.name for path in tmp_path.iterdir()) == ["mirror_n4.gds", "mirror_n4.spice"]
+    assert sorted(path.name for path in tmp_path.iterdir()) == [".moopa", "mirror_n4.gds", "mirror_n4.spice"]
+    assert sorted(path.name for path in (tmp_path / ".moopa").iterdir()) == ["mirror_n4.gds.sha256",
+                                                                            "mirror_n4.spice.sha256"]
     assert re.search(r"^size \d+\.\d{3} x \d+\.\d{3} um, area \d+\.\d um2$", result.stdout, re.MULTILINE)
     ports = [line.split()[0] for line in result.stdout.splitlines() if re.match(r"\w+ +Metal\d ", line)]
     assert ports == ["g", "s", "da", "db", "vss"]
@@ -316,3 +321,173 @@ def test_readme_python_example_runs(tmp_path):
     print(result.stdout + result.stderr)
     assert result.returncode == 0
     assert list(tmp_path.glob("my_cells/*.gds")) and list(tmp_path.glob("my_cells/*.spice"))
+
+
+# Outputs that the command owns
+
+CAPS = ["caps", "cap_o", "--w", 6.5, "--l", 6.5, "--units", 2]
+
+
+def test_foreign_file_in_the_run_folder_is_refused(tmp_path):
+    check = tmp_path / "runf" / "check" / "cap_o.gds"
+    check.parent.mkdir(parents=True)
+    check.write_text("a designer's file\n")
+    result = run(*CAPS, "--out", tmp_path / "out", "--folder", tmp_path / "runf")
+    assert result.returncode == 1
+    assert "runf/check/cap_o.gds exists and moopa.generate did not write it" in result.stderr
+    assert check.read_text() == "a designer's file\n"
+    assert not (tmp_path / "out").exists()
+
+
+def test_run_folder_of_a_second_run_is_its_own(tmp_path):
+    arguments = [*CAPS, "--out", tmp_path / "out", "--folder", tmp_path / "runf"]
+    assert run(*arguments).returncode == 0
+    assert run(*arguments).returncode == 0
+
+
+def edited_gds(path):
+    """Add a box and a text to the top cell of a GDS, as a designer would in KLayout."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    layer = layout.layer(8, 0)
+    top.shapes(layer).insert(db.DBox(0, 0, 1, 1))
+    top.shapes(layer).insert(db.DText("note", 0.5, 0.5))
+    layout.write(str(path))
+    assert [cell.name for cell in layout.top_cells()] == ["cap_o"]
+
+
+@pytest.mark.parametrize("edit", ["gds", "spice"])
+def test_changed_output_is_refused_unless_forced(tmp_path, edit):
+    out = tmp_path / "out"
+    assert run(*CAPS, "--out", out).returncode == 0
+    gds, spice = out / "cap_o.gds", out / "cap_o.spice"
+    if edit == "gds":
+        edited_gds(gds)
+    else:
+        spice.write_text(spice.read_text() + "* a designer's note\n")
+    before = {path: digest(path) for path in (gds, spice)}
+    result = run(*CAPS, "--out", out)
+    assert result.returncode == 1
+    assert "cap_o.%s exists and moopa.generate did not write it, or it was changed since" % edit in result.stderr
+    assert {path: digest(path) for path in (gds, spice)} == before
+
+    # Write over the edit when told
+    result = run(*CAPS, "--out", out, "--force")
+    assert result.returncode == 0
+    assert digest(out / ("cap_o." + edit)) != before[out / ("cap_o." + edit)]
+    assert run(*CAPS, "--out", out).returncode == 0
+
+
+def test_read_only_netlist_leaves_both_outputs_as_they_were(tmp_path):
+    out = tmp_path / "out"
+    assert run(*CAPS, "--out", out).returncode == 0
+    spice = out / "cap_o.spice"
+    spice.chmod(0o444)
+    before = {path.name: digest(path) for path in out.iterdir() if path.is_file()}
+    result = run("caps", "cap_o", "--w", 7, "--l", 6.5, "--units", 2, "--out", out)
+    assert result.returncode == 1
+    assert "cap_o.spice is read-only" in result.stderr
+    assert "Traceback" not in result.stderr
+    assert {path.name: digest(path) for path in out.iterdir() if path.is_file()} == before
+
+
+def test_api_writes_both_or_neither(tmp_path):
+    cell = LEAST["caps"]()
+    gds, spice = cell.write(tmp_path)
+    spice.chmod(0o444)
+    before = digest(gds)
+    with pytest.raises(SizeError, match="read-only"):
+        LEAST["caps"](w=7).write(tmp_path)
+    assert digest(gds) == before
+    assert not [path for path in tmp_path.rglob("*") if ".tmp" in path.name]
+
+
+def test_concurrent_runs_into_one_folder_are_allowed(tmp_path):
+    names = ("cap_p", "cap_q", "cap_r")
+    runs = [subprocess.Popen([sys.executable, "-m", "moopa.generate", "caps", name, "--w", "6.5", "--l", "6.5",
+                              "--units", "2", "--out", str(tmp_path / "out"), "--folder", str(tmp_path / "runf")],
+                             cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True) for name in names]
+    for name, process in zip(names, runs):
+        output = process.communicate()[0]
+        print(output)
+        assert process.returncode == 0, name
+    assert sorted(path.name for path in (tmp_path / "out").glob("*.gds")) == [name + ".gds" for name in names]
+
+
+# Paths that the command refuses before any work
+
+@pytest.mark.parametrize("options, message", [
+    (lambda tmp: ["--out", tmp / "file"], "error: --out %(tmp)s/file is not a folder"),
+    (lambda tmp: ["--out", "/sys/out"], "error: --out /sys/out: the folder /sys can't be written"),
+    (lambda tmp: ["--folder", tmp / "file"], "error: --folder %(tmp)s/file is not a folder"),
+    (lambda tmp: ["--out", tmp / "file" / "out"], "error: --out %(tmp)s/file/out: %(tmp)s/file is not a folder"),
+])
+def test_command_refuses_an_output_path_by_option(tmp_path, options, message):
+    (tmp_path / "file").write_text("kept\n")
+    result = run(*CAPS, *options(tmp_path))
+    assert result.returncode == 1
+    assert message % {"tmp": tmp_path} in result.stderr
+    assert "Traceback" not in result.stderr
+    assert (tmp_path / "file").read_text() == "kept\n"
+
+
+def test_cell_name_too_long_for_a_file_is_refused(tmp_path):
+    longest = "c" * generate.MAX_NAME_LENGTH
+    generate._check_name(longest, [])
+    result = run("caps", longest + "c", "--w", 6.5, "--l", 6.5, "--units", 2, "--out", tmp_path / "out")
+    assert result.returncode == 1
+    assert "is %d characters long" % (generate.MAX_NAME_LENGTH + 1) in result.stderr
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("sizes", [".", "/dev/null"])
+def test_sizes_that_is_not_a_file_is_named_so(tmp_path, sizes):
+    result = run("caps", "cell_x", "--sizes", sizes, "--out", tmp_path / "out", cwd=tmp_path)
+    assert result.returncode == 1
+    assert "error: --sizes %s is not a file" % sizes in result.stderr
+
+
+def test_api_sizes_that_is_not_a_file_is_named_so(tmp_path):
+    with pytest.raises(SizeError, match="is not a file"):
+        generate.from_sizes("caps", "cell_x", tmp_path)
+
+
+# Temporary folders
+
+def temporary_folders(folder):
+    return sorted(path.name for path in folder.iterdir())
+
+
+def test_failed_run_removes_its_temporary_folder(tmp_path):
+    temporary = tmp_path / "tmp"
+    temporary.mkdir()
+    result = subprocess.run([sys.executable, "-m", "moopa.generate", *map(str, CAPS), "--ring-width", "0.35",
+                             "--out", str(tmp_path / "out")], capture_output=True, text=True, cwd=ROOT,
+                            env=dict(os.environ, TMPDIR=str(temporary)))
+    print(result.stdout + result.stderr)
+    assert result.returncode == 1 and "Cnt.a" in result.stderr
+    assert temporary_folders(temporary) == []
+
+
+def test_killed_run_removes_its_temporary_folder(tmp_path):
+    temporary = tmp_path / "tmp"
+    temporary.mkdir()
+    process = subprocess.Popen([sys.executable, "-m", "moopa.generate", *map(str, CAPS),
+                                "--out", str(tmp_path / "out")], cwd=ROOT, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True, env=dict(os.environ, TMPDIR=str(temporary)))
+
+    # Wait for the run folder, then stop the run as a job control would
+    for _ in range(2000):
+        if temporary_folders(temporary) or process.poll() is not None:
+            break
+        select.select([], [], [], 0.005)
+    assert temporary_folders(temporary), "the run made no temporary folder"
+    process.send_signal(signal.SIGTERM)
+    output = process.communicate()[0]
+    print(output)
+    assert process.returncode != 0
+    assert temporary_folders(temporary) == []
+    assert not (tmp_path / "out").exists()

@@ -2,6 +2,8 @@
 import json
 import re
 import shutil
+import subprocess
+import sys
 
 import pytest
 
@@ -269,3 +271,11 @@ def test_netlists_inside_the_run_folder_are_refused(schematic, tmp_path, capsys)
 def test_check_folder_refuses_a_kept_file_inside(tmp_path):
     with pytest.raises(GeneratedError, match="which a run would delete"):
         generated.check_folder(tmp_path, [tmp_path / "cells" / "cmim_6u5.spice"])
+
+
+def test_default_sizes_file_is_found_from_another_folder(schematic, tmp_path):
+    result = subprocess.run([sys.executable, "-m", "moopa.generated", "--netlists", str(schematic), "--folder",
+                             "run"], capture_output=True, text=True, cwd=tmp_path)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0
+    assert "every schematic figure lies within" in result.stdout

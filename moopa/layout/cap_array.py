@@ -5,7 +5,7 @@ import pya
 
 from moopa.cells import CAPACITOR_PORTS
 from moopa.layout.drawing import GRID, Drawing
-from moopa.layout.guard_ring import ring_width, stack_pad, substrate_ring, via_stack
+from moopa.layout.guard_ring import checked_width, ring_width, stack_pad, substrate_ring, via_stack
 from moopa.layout.rows import DUMMY, UnitLayout
 from moopa.sizes import CAPACITOR_LETTERS, SizeError, check_capacitors
 
@@ -27,6 +27,7 @@ def draw_capacitor_array(kit, name, capacitors, ring_width=None):
     """
     pattern = check_capacitors(capacitors, kit.rule("MIM.a"))
     drawing = Drawing(kit, name, ring_width=ring_width)
+    checked_width(drawing, drawing.ring_width)
     ArrayLayout(drawing, dict(zip(CAPACITOR_LETTERS, capacitors)), pattern).draw()
     return drawing
 
@@ -133,6 +134,8 @@ class ArrayLayout(UnitLayout):
         gap_x, gap_y = self.gaps()
         gap_x, offset, width = self.lines(gap_x)
         pitch_x, pitch_y = body.width() + gap_x, body.height() + gap_y
+        self.pitches = pitch_x, pitch_y
+        self.check_span()
         self.grid = self.place_grid(self.pattern, "a", pitch_x, pitch_y)
 
         active = [unit for unit in self.units if unit.side != DUMMY]
@@ -143,6 +146,12 @@ class ArrayLayout(UnitLayout):
         for letter, side in zip(CAPACITOR_LETTERS, (1, -1)):
             self._top_lines(letter, side, offset, width)
         self.enclose(substrate_ring, RING)
+
+    def span(self):
+        """Width and height of the full grid with its ring of dummies, once draw has found the pitches."""
+        body = self.geometry["a"]["body"]
+        pitch_x, pitch_y = self.pitches
+        return ((self.columns + 1) * pitch_x + body.width(), (self.rows + 1) * pitch_y + body.height())
 
     def _bounds(self, units):
         box = pya.Box()

@@ -1,7 +1,7 @@
 # Common-centroid differential pair
 from moopa.cells import BODY
 from moopa.layout.drawing import Drawing
-from moopa.layout.guard_ring import ring_of
+from moopa.layout.guard_ring import checked_width, ring_of
 from moopa.layout.rows import CLEARANCE, STRAP_PITCH, STRAP_WIDTH, RowLayout
 from moopa.sizes import SizeError, check_pair
 
@@ -23,6 +23,7 @@ def draw_pair(kit, name, side_a, side_b, style, ring_width=None):
         raise SizeError("pair style '%s' is not one of %s" % (style, ", ".join(STYLES)))
     check_pair(side_a, side_b, kit.rule("Gat.a1"))
     drawing = Drawing(kit, name, ring_width=ring_width)
+    checked_width(drawing, drawing.ring_width)
     PairLayout(drawing, {"a": side_a, "b": side_b}, pair_pattern(style, side_a.units)).draw()
     return drawing
 
@@ -35,6 +36,7 @@ class PairLayout(RowLayout):
         return "d" + letter
 
     def draw(self):
+        self.check_span()
         rows = len(self.pattern)
         if rows == 1:
             centres = [0]

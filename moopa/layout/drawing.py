@@ -4,6 +4,7 @@ import math
 import pya
 
 from moopa.pdk import GRID_UM
+from moopa.sizes import check_ring_width
 
 DBU = 0.001
 GRID = round(GRID_UM / DBU)
@@ -29,6 +30,9 @@ class Drawing:
     def __init__(self, kit, name, parent=None, ring_width=None):
         """A top cell name, whose guard ring is ring_width um wide, or the least width where that is None."""
         self.kit = kit
+
+        # Check the width in um, because dbu() would round a width off the grid onto it
+        ring_width = check_ring_width(name, ring_width)
         self.ring_width = None if ring_width is None else dbu(ring_width)
         self.pins = []
         if parent is None:

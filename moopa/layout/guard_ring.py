@@ -3,6 +3,7 @@ import math
 
 import pya
 
+from moopa.check.layout import MAX_CONTACT_GAP_UM
 from moopa.layout.drawing import GRID, contact_row, dbu, up
 from moopa.sizes import SizeError
 
@@ -22,11 +23,12 @@ def checked_width(drawing, width):
     if width is None:
         return least
     if width < least:
-        raise SizeError("ring width %g um is under %g um, the least that holds a Cont (Cnt.a) with Cnt.c, M1.c1 and "
-                        "pSD.c1 on both sides" % (width * drawing.layout.dbu, least * drawing.layout.dbu))
+        raise SizeError("%s: ring width %g um is under %g um, the least that holds a Cont (Cnt.a) with Cnt.c, M1.c1 "
+                        "and pSD.c1 on both sides" % (drawing.top.name, width * drawing.layout.dbu,
+                                                      least * drawing.layout.dbu))
     if width % (2 * GRID):
-        raise SizeError("ring width %g um is off the %g um grid, which keeps the ring's contacts on the drawing grid"
-                        % (width * drawing.layout.dbu, 2 * GRID * drawing.layout.dbu))
+        raise SizeError("%s: ring width %g um is off the %g um grid, which keeps the ring's contacts on the drawing "
+                        "grid" % (drawing.top.name, width * drawing.layout.dbu, 2 * GRID * drawing.layout.dbu))
     return width
 
 
@@ -107,9 +109,19 @@ def _ring(drawing, inner, width, net):
         y = side.center().y
         for x in contact_row(side.left, side.right, cut, space, enclosure):
             drawing.box("Cont", x - half, y - half, x + half, y + half)
+    start, stop = inner.bottom - width // 2, inner.top + width // 2
+    columns = contact_row(start, stop, cut, space, width // 2 + space)
+
+    # Run the side columns into the corners, clear of the top and bottom rows by Cnt.b, where a wide ring would
+    # otherwise leave more than the own check's MAX_CONTACT_GAP_UM between a row and a column
+    corner = outer.left + width // 2
+    rows = contact_row(outer.left, outer.right, cut, space, enclosure)
+    gap = (columns[0] - start if columns else stop - start) + max(rows[0] - corner, 0)
+    if gap > dbu(MAX_CONTACT_GAP_UM):
+        columns = contact_row(start, stop, cut, space, half + space)
     for side in sides[2:]:
         x = side.center().x
-        for y in contact_row(side.bottom - width // 2, side.top + width // 2, cut, space, width // 2 + space):
+        for y in columns:
             drawing.box("Cont", x - half, y - half, x + half, y + half)
 
     label = pya.Box(outer.left, outer.bottom, outer.left + 2 * width, inner.bottom)

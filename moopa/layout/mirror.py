@@ -1,7 +1,7 @@
 # Interdigitated current mirror
 from moopa.cells import BODY, GATE, LETTERS
 from moopa.layout.drawing import Drawing
-from moopa.layout.guard_ring import ring_of
+from moopa.layout.guard_ring import checked_width, ring_of
 from moopa.layout.rows import STRAP_PITCH, RowLayout
 from moopa.sizes import check_mirror
 
@@ -10,6 +10,7 @@ def draw_mirror(kit, name, devices, diode=False, ring_width=None):
     """Draw a mirror of devices, the reference first, as the top cell name, in a ring ring_width um wide."""
     pattern = check_mirror(devices, kit.rule("Gat.a1"))
     drawing = Drawing(kit, name, ring_width=ring_width)
+    checked_width(drawing, drawing.ring_width)
     MirrorLayout(drawing, dict(zip(LETTERS, devices)), [pattern], diode).draw()
     return drawing
 
@@ -26,6 +27,7 @@ class MirrorLayout(RowLayout):
         return "d" + letter
 
     def draw(self):
+        self.check_span()
         letters = list(self.devices)
         channels = {self.drain_net(letter): -1 - index for index, letter in enumerate(letters)}
         channels["s"] = -1 - len(letters)

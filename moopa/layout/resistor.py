@@ -3,7 +3,7 @@ import pya
 
 from moopa.cells import LETTERS
 from moopa.layout.drawing import LIBRARY, Drawing, up
-from moopa.layout.guard_ring import ring_width, substrate_ring
+from moopa.layout.guard_ring import checked_width, ring_width, substrate_ring
 from moopa.layout.rows import CLEARANCE, PIN_LENGTH, STRAP_PITCH, STRAP_WIDTH, UnitLayout
 from moopa.sizes import check_resistors
 
@@ -29,6 +29,7 @@ def draw_resistors(kit, name, resistors, ring_width=None):
     """Draw one resistor, or a matched pair interleaved, as the top cell name, in a ring ring_width um wide."""
     pattern = check_resistors(resistors, kit.rule("Rppd.a"), least_length())
     drawing = Drawing(kit, name, ring_width=ring_width)
+    checked_width(drawing, drawing.ring_width)
     ResistorLayout(drawing, dict(zip(LETTERS, resistors)), [pattern]).draw()
     return drawing
 
@@ -79,7 +80,14 @@ class ResistorLayout(UnitLayout):
                                "which overlap by twice Rppd.b, Rppd.d and Sal.c (%d nm)" % (gap, overlap))
         return gap
 
+    def span(self):
+        sides = [self.pattern[0][0]] + self.pattern[0] + [self.pattern[0][-1]]
+        bodies = [self.geometry[letter]["body"] for letter in sides]
+        width = sum(body.width() for body in bodies) + (len(bodies) - 1) * self.gap
+        return width, max(body.height() for body in bodies)
+
     def draw(self):
+        self.check_span()
         row = self.place_row(0, self.pattern[0], self.gap, lambda letter: 0)
         letters = list(self.devices)
 

@@ -2,6 +2,7 @@
 import pya
 
 from moopa.layout.drawing import DBU, contact_row, snap, up
+from moopa.sizes import check_extent
 
 DUMMY = "dummy"
 LABEL = ("Exchange0", "text")
@@ -148,6 +149,15 @@ class UnitLayout:
                 pin = pya.Box(box.left, box.bottom, min(box.right, box.left + PIN_LENGTH), box.top)
             d.port("Metal2", net, pin)
 
+    def check_span(self):
+        """Stop on units and dummies that would span more than the bound, before any of them is placed."""
+        width, height = self.span()
+        check_extent([device.name for device in self.devices.values()], width * DBU, height * DBU)
+
+    def span(self):
+        """Width and height of the placed units and dummies in database units."""
+        raise NotImplementedError
+
     # Ring and dummies
 
     def enclose(self, ring, net):
@@ -239,6 +249,10 @@ class RowLayout(UnitLayout):
     def row_width(self, letters):
         sides = [letters[0]] + letters + [letters[-1]]
         return sum(self.pitch(letter) for letter in sides) - self.gap
+
+    def span(self):
+        tallest = max(geometry["activ"].height() for geometry in self.geometry.values())
+        return max(self.row_width(letters) for letters in self.pattern), len(self.pattern) * tallest
 
     def _strap_y(self, unit, slot, gate):
         """Centre line of strap number slot on the gate side (gate) or the channel side of a row."""

@@ -78,21 +78,23 @@ def load_library(folder, kit_name=KIT):
     sys.stdout.flush()
     sys.stderr.flush()
     streams = {stream: os.dup(stream) for stream in (1, 2)}
-    with tempfile.TemporaryFile(mode="w+", dir=temporary) as log:
-        for stream in streams:
-            os.dup2(log.fileno(), stream)
-        try:
-            import sg13g2_pycell_lib  # noqa: F401
-        finally:
-            for stream, copy in streams.items():
-                os.dup2(copy, stream)
-                os.close(copy)
-            tempfile.tempdir = saved
-            log.seek(0)
-            for line in log:
-                if line.strip() != PSUTIL_WARNING:
-                    sys.stderr.write(line)
-    shutil.rmtree(temporary, ignore_errors=True)
+    try:
+        with tempfile.TemporaryFile(mode="w+", dir=temporary) as log:
+            for stream in streams:
+                os.dup2(log.fileno(), stream)
+            try:
+                import sg13g2_pycell_lib  # noqa: F401
+            finally:
+                for stream, copy in streams.items():
+                    os.dup2(copy, stream)
+                    os.close(copy)
+                tempfile.tempdir = saved
+                log.seek(0)
+                for line in log:
+                    if line.strip() != PSUTIL_WARNING:
+                        sys.stderr.write(line)
+    finally:
+        shutil.rmtree(temporary, ignore_errors=True)
     if not pya.Library.library_by_name(LIBRARY):
         raise KitError("the kit's %s PCell library did not load from %s" % (LIBRARY, kit.klayout / "python"))
 
