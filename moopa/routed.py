@@ -21,10 +21,18 @@ TRANSISTORS = {model: (4, {"w": None, "l": None, "ad": 0, "pd": 0, "as": 0, "ps"
                            "pre_layout": 1})
                for model in ("sg13_lv_nmos", "sg13_lv_pmos")}
 
-# Fields of a route file and of each of its nets
+# Fields of a route file and of each of its nets, as names, whole counts and real figures
 NAMES = ("cell", "channel")
-COUNTS = ("density", "tracks_used", "tracks", "pitch_um", "doglegs")
+COUNTS = ("density", "tracks_used", "tracks", "doglegs")
+LENGTHS = ("pitch_um",)
+NET_COUNTS = ("vias",)
+NET_FIGURES = ("metal2_um", "metal3_um", "r_ohm", "c_ff")
 NET_FIELDS = ("metal2_um", "metal3_um", "vias", "r_ohm", "c_ff")
+FIELDS = (*NAMES, "generator", *COUNTS, *LENGTHS, "matched", "nets", "report")
+
+# The shortest wire that the wire model takes, 0.2 um of Metal3 at its least width, holds about 15 aF, so a net
+# under 1 aF has no wire drawn, and its ratio and differences would be taken against nothing
+LEAST_C_FF = 1e-3
 
 
 class RoutedError(ValueError):
@@ -105,19 +113,36 @@ def figure(path, owner, key, value):
     return value
 
 
+def count(path, owner, key, value):
+    """A count of the route file, which must be a whole number of zero or more."""
+    if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+        raise RoutedError("route file %s: the '%s' of %s is %r, not a whole number of zero or more"
+                          % (path, key, owner, value))
+    return value
+
+
+def check_keys(where, entry, known):
+    unknown = [key for key in entry if key not in known]
+    if unknown:
+        raise RoutedError("%s has the key %s, which is not one of %s"
+                          % (where, ", ".join(map(repr, unknown)), ", ".join(known)))
+
+
 def read_route(path):
     path = Path(path)
     try:
         data = read_json(path, "route file", ("nets",))
     except SizeError as error:
         raise RoutedError(str(error))
-    missing = [key for key in (*NAMES, *COUNTS, "matched", "nets", "report") if key not in data]
+    missing = [key for key in FIELDS if key != "generator" and key not in data]
     if missing:
         raise RoutedError("route file %s has no %s" % (path, ", ".join(missing)))
-    for key in NAMES:
-        if not isinstance(data[key], str) or not data[key]:
+    check_keys("route file %s" % path, data, FIELDS)
+    for key in (*NAMES, "generator"):
+        if key in data and (not isinstance(data[key], str) or not data[key]):
             raise RoutedError("route file %s: the '%s' is %r, not a name" % (path, key, data[key]))
-    counts = {key: figure(path, "the route file", key, data[key]) for key in COUNTS}
+    counts = {key: count(path, "the route file", key, data[key]) for key in COUNTS}
+    counts.update((key, figure(path, "the route file", key, data[key])) for key in LENGTHS)
 
     # Check every net's figures
     nets = data["nets"]
@@ -129,24 +154,33 @@ def read_route(path):
         missing = [key for key in NET_FIELDS if key not in entry]
         if missing:
             raise RoutedError("route file %s: net %s has no %s" % (path, net, ", ".join(missing)))
-        for key in NET_FIELDS:
+        check_keys("route file %s: net %s" % (path, net), entry, NET_FIELDS)
+        for key in NET_COUNTS:
+            count(path, "net %s" % net, key, entry[key])
+        for key in NET_FIGURES:
             figure(path, "net %s" % net, key, entry[key])
 
-        # Refuse a net without capacitance, whose ratio and difference would divide by zero
-        if entry["c_ff"] == 0:
-            raise RoutedError("route file %s: net %s has a c_ff of 0, so the router drew no wire for it"
-                              % (path, net))
+        # Refuse a net without capacitance, whose ratio and difference would divide by next to nothing
+        if entry["c_ff"] < LEAST_C_FF:
+            raise RoutedError("route file %s: net %s has a c_ff of %g, under %g fF, so the router drew no wire for it"
+                              % (path, net, entry["c_ff"], LEAST_C_FF))
 
     # Check the matched pairs against the nets
     matched = data["matched"]
     if not isinstance(matched, list) or not matched:
         raise RoutedError("route file %s: 'matched' lists no pair of nets" % path)
+    paired = set()
     for pair in matched:
         if not isinstance(pair, list) or len(pair) != 2 or not all(isinstance(net, str) for net in pair):
             raise RoutedError("route file %s: matched %r is not a pair of net names" % (path, pair))
+        if pair[0] == pair[1]:
+            raise RoutedError("route file %s: matched %s and %s is one net twice, not a pair" % (path, *pair))
         for net in pair:
             if net not in nets:
                 raise RoutedError("route file %s: matched net %s has no figures under 'nets'" % (path, net))
+            if net in paired:
+                raise RoutedError("route file %s: net %s is matched twice" % (path, net))
+            paired.add(net)
     report = data["report"]
     if not isinstance(report, list) or not all(isinstance(line, str) for line in report):
         raise RoutedError("route file %s: 'report' is not a list of lines" % path)

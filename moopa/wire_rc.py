@@ -1,11 +1,13 @@
 # Wire resistance and capacitance
 import argparse
 import math
+import numbers
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from moopa.paths import PathError, input_file
 from moopa.pdk import Kit, KitError
 
 TABLE = Path("libs.tech") / "parasitics" / "itf" / "sg13g2_typ.itf"
@@ -107,6 +109,9 @@ class Stack:
         conductor = self.conductor(layer)
         if conductor.layer_type == DIFFUSION:
             raise WireError("layer %s is a diffusion in the substrate, not a wire over it" % layer)
+        for name, value in (("length", length_um), ("width", width_um)):
+            if isinstance(value, bool) or not isinstance(value, numbers.Real):
+                raise WireError("%s %r is not a number" % (name, value))
         length = _finite("length", length_um)
         width = _finite("width", width_um)
         for name, value in (("length", length), ("width", width)):
@@ -130,14 +135,14 @@ class Stack:
             raise WireError("via %s is not in %s (known: %s)" % (name, self.path, ", ".join(self.vias)))
         return self.vias[name].ohm
 
-    def via_between(self, lower, upper):
-        """Name and resistance of one cut of the via from lower to upper."""
-        for layer in (lower, upper):
+    def via_between(self, first, second):
+        """Name and resistance of one cut of the via that joins two conductors, given in either order."""
+        for layer in (first, second):
             self.conductor(layer)
         for via in self.vias.values():
-            if (via.lower, via.upper) == (lower, upper):
+            if {via.lower, via.upper} == {first, second} and first != second:
                 return via.name, via.ohm
-        raise WireError("no via of %s joins %s to %s" % (self.path, lower, upper))
+        raise WireError("no via of %s joins %s to %s" % (self.path, first, second))
 
 
 def _fields(kind, name, body, where):
@@ -173,9 +178,10 @@ def _fields(kind, name, body, where):
 
 def read_stack(path):
     """The dielectrics, conductors and vias of a layer table in the kit's ITF form."""
-    path = Path(path)
-    if not path.is_file():
-        raise WireError("layer table %s is missing" % path)
+    try:
+        path = input_file(path, "layer table")
+    except PathError as error:
+        raise WireError(str(error))
     try:
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
@@ -250,7 +256,7 @@ def main(argv=None):
     parser.add_argument("--itf", help="layer table to read instead of the kit's typical one")
     options = parser.parse_args(argv)
     try:
-        layers = read_stack(options.itf) if options.itf else stack()
+        layers = stack() if options.itf is None else read_stack(options.itf)
         wire = layers.wire(options.layer, options.length, options.width)
     except (WireError, KitError) as error:
         print("error: %s" % error, file=sys.stderr)

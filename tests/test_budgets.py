@@ -2,6 +2,7 @@
 import json
 import math
 import os
+import re
 import shutil
 import subprocess
 
@@ -108,12 +109,37 @@ def test_value_that_is_not_finite_fails(tmp_path, capsys, text):
     path.write_text(MET.read_text().replace('"value": 61.9', '"value": ' + text))
     status, out, err = gate(path, capsys)
     assert status == 2
-    assert "the 'value' of budgets 1 is %s, which must be a finite number" % text in err
+    assert "the 'value' of budgets row 2 is %s, which must be a finite number" % text in err
+
+
+def test_budget_given_twice_fails(capsys):
+    path = CASES / "budgets_duplicate_row.json"
+    status, out, err = gate(path, capsys)
+    assert status == 2
+    assert err == "error: %s: budget rows 1 and 4 are both phase margin at tt\n" % path
+    assert "budgets met" not in out
+
+
+def test_budget_at_two_points_passes(capsys):
+    status, out, err = gate(MET, capsys)
+    assert status == 0
+    assert [line.split()[:3] for line in out.splitlines()[2:4]] == [["phase", "margin", "tt"],
+                                                                  ["phase", "margin", "ff_cold"]]
+
+
+def test_value_that_is_not_finite_is_named_by_its_row_from_1(tmp_path, capsys):
+    path = tmp_path / "sizes.json"
+    path.write_text(MET.read_text().replace('"value": 61.9', '"value": NaN'))
+    status, out, err = gate(path, capsys)
+    assert status == 2
+    assert re.search(r"\bbudgets?( row)? 2\b", err), "row 2 of the file is not named as row 2"
 
 
 def test_missing_and_garbled_files_fail(tmp_path, capsys):
     for path, says in ((tmp_path / "absent.json", "is missing"),
-                       (CASES / "budgets_garbled.json", "is not valid JSON")):
+                       (CASES / "budgets_garbled.json", "is not valid JSON"),
+                       (tmp_path, "is not a file"),
+                       ("/dev/null", "is not a file")):
         status, out, err = gate(path, capsys)
         assert status == 2
         assert err.startswith("error: sizes file %s" % path) and says in err

@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, SIZED, run_generator
 from moopa import extracted, routed
 from moopa.cells import ROUTED
 
@@ -113,7 +113,8 @@ def test_every_difference_names_the_larger_in_both_orders(first, second, larger)
     ("route_text.json", "route file %s: the 'c_ff' of net f2 is '6.5', not a number of zero or more"),
     ("route_no_c_ff.json", "route file %s: net f2 has no c_ff"),
     ("route_no_tracks_used.json", "route file %s has no tracks_used"),
-    ("route_zero_c_ff.json", "route file %s: net f2 has a c_ff of 0, so the router drew no wire for it"),
+    ("route_zero_c_ff.json", "route file %s: net f2 has a c_ff of 0, under 0.001 fF, so the router drew no wire "
+                             "for it"),
     ("route_matched_unknown.json", "route file %s: matched net f3 has no figures under 'nets'"),
     ("route_other_cell.json", "route file %s: the project routes no cell nofold (input_fold)"),
     ("route_missing.json", "route file %s is missing"),
@@ -123,6 +124,46 @@ def test_unreadable_route_fails(case, message, capsys):
     print("%s must fail" % case)
     error = refused(arguments(route=case), capsys)
     assert error == "error: %s\n" % (message % path)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("route_matched_itself.json", "route file %s: matched f1 and f1 is one net twice, not a pair"),
+    ("route_matched_twice.json", "route file %s: net f2 is matched twice"),
+    ("route_density_fraction.json", "route file %s: the 'density' of the route file is 1.5, not a whole number of "
+                                    "zero or more"),
+    ("route_doglegs_fraction.json", "route file %s: the 'doglegs' of the route file is 0.5, not a whole number of "
+                                    "zero or more"),
+    ("route_vias_fraction.json", "route file %s: the 'vias' of net f2 is 3.5, not a whole number of zero or more"),
+    ("route_tiny_c_ff.json", "route file %s: net f2 has a c_ff of 1e-300, under 0.001 fF, so the router drew no "
+                             "wire for it"),
+    ("route_c_ff_under_bound.json", "route file %s: net f2 has a c_ff of 0.00099, under 0.001 fF, so the router "
+                                    "drew no wire for it"),
+    ("route_unknown_key.json", "route file %s has the key 'tracks_free', which is not one of cell, channel, "
+                               "generator, density, tracks_used, tracks, doglegs, pitch_um, matched, nets, report"),
+    ("route_unknown_net_key.json", "route file %s: net f1 has the key 'metal4_um', which is not one of metal2_um, "
+                                   "metal3_um, vias, r_ohm, c_ff"),
+])
+def test_route_with_a_bad_pair_count_or_key_fails(case, message, capsys):
+    path = CASES / case
+    print("%s must fail" % case)
+    error = refused(arguments(route=path), capsys)
+    assert error == "error: %s\n" % (message % path)
+
+
+def test_route_at_the_least_c_passes():
+    route = routed.read_route(CASES / "route_c_ff_at_bound.json")
+    print("c_ff of f2 at the bound: %r" % route.nets["f2"]["c_ff"])
+    assert route.nets["f2"]["c_ff"] == routed.LEAST_C_FF
+
+
+def test_route_file_of_the_generator_passes(tmp_path):
+    result = run_generator(SIZED, tmp_path, ["input_fold"])
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0
+    route = routed.read_route(tmp_path / "input_fold.route.json")
+    print(routed.route_line(route))
+    assert route.matched == [("f1", "f2")]
+    assert route.counts["doglegs"] == 0 and route.nets["f1"]["vias"] == 3
 
 
 def test_garbled_route_fails(capsys):

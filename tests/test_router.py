@@ -1,4 +1,7 @@
 # Channel router
+import math
+import re
+
 import pytest
 
 from moopa import wire_rc
@@ -209,3 +212,110 @@ def test_matched_nets_that_face_each_other_in_a_column_fail():
             Pin("q", RIGHT)]
     with pytest.raises(RouteError, match="matched nets p/q cross in column 4"):
         route(Channel("facing", 10, 4, pins, matched=[("p", "q")]), GRID)
+
+
+# Refused pins and channels
+@pytest.mark.parametrize("pins, message", [
+    ([Pin("a", TOP, 1.5), Pin("a", BOTTOM, 2)], "net a has a top pin in column 1.5, which must be a whole number"),
+    ([Pin("a", TOP, "3"), Pin("a", BOTTOM, 2)], "net a has a top pin in column '3', which must be a whole number"),
+    ([Pin("a", TOP, 1), Pin("a", BOTTOM, True)], "net a has a bottom pin in column True, which must be a whole"),
+    ([Pin("a", TOP, 1), Pin("a", LEFT, 0.5)], "net a has a left pin, which must be a whole number"),
+    ([Pin("a", TOP, 1, math.nan), Pin("a", BOTTOM, 2)],
+     "net a has a top pin in column 1 at y = nan, which must be a finite number of um"),
+    ([Pin("a", TOP, 1), Pin("a", BOTTOM, 2, math.inf)], "net a has a bottom pin in column 2 at y = inf, which must"),
+    ([Pin("a", TOP, 1, True), Pin("a", BOTTOM, 2)], "net a has a top pin in column 1 at y = True, which must"),
+])
+def test_pin_off_the_grid_or_not_a_number_fails(pins, message):
+    print("must fail with: %s" % message)
+    with pytest.raises(RouteError, match="channel bad: " + re.escape(message)):
+        route(Channel("bad", 4, 2, pins), GRID)
+
+
+@pytest.mark.parametrize("changes, message", [
+    (dict(columns=8.5), "columns = 8.5, which must be a whole number"),
+    (dict(columns=True), "columns = True, which must be a whole number"),
+    (dict(tracks="2"), "tracks = '2', which must be a whole number"),
+    (dict(x=math.nan), "x = nan, which must be a finite number of um"),
+    (dict(top=None), "top = None, which must be a finite number of um"),
+    (dict(axis=math.nan), "axis = nan, which must"),
+    (dict(left=math.nan), "left = nan, which must"),
+    (dict(right=math.inf), "right = inf, which must"),
+    (dict(top_edge=math.nan), "top_edge = nan, which must"),
+    (dict(bottom_edge=False), "bottom_edge = False, which must"),
+])
+def test_channel_field_that_is_not_a_number_fails(changes, message):
+    values = dict(name="bad", columns=4, tracks=2, pins=two_pin("a", 1, 2))
+    values.update(changes)
+    print("%r must fail with: %s" % (changes, message))
+    with pytest.raises(RouteError, match="channel bad: " + re.escape(message)):
+        route(Channel(**values), GRID)
+
+
+# Top edge at 0.5 um and bottom edge at -1 um, one pitch past the two tracks, unless given
+@pytest.mark.parametrize("pins, edges, message", [
+    ([Pin("a", TOP, 1, -50.0), Pin("a", BOTTOM, 2)], dict(bottom_edge=-2.0),
+     "net a has a top pin in column 1 at y = -50.000 um, below the channel's top edge at 0.500 um"),
+    ([Pin("a", TOP, 1), Pin("a", BOTTOM, 2, 50.0)], dict(top_edge=2.0),
+     "net a has a bottom pin in column 2 at y = 50.000 um, above the channel's bottom edge at -1.000 um"),
+    ([Pin("a", TOP, 1, 0.499), Pin("a", BOTTOM, 2)], {},
+     "net a has a top pin in column 1 at y = 0.499 um, below the channel's top edge at 0.500 um"),
+    ([Pin("a", TOP, 1), Pin("a", BOTTOM, 2, -0.999)], {},
+     "net a has a bottom pin in column 2 at y = -0.999 um, above the channel's bottom edge at -1.000 um"),
+    ([Pin("a", TOP, 1, 2.999), Pin("a", BOTTOM, 2)], dict(top_edge=3.0),
+     "net a has a top pin in column 1 at y = 2.999 um, below the channel's top edge at 3.000 um"),
+    ([Pin("a", TOP, 1), Pin("a", BOTTOM, 2, -2.999)], dict(bottom_edge=-3.0),
+     "net a has a bottom pin in column 2 at y = -2.999 um, above the channel's bottom edge at -3.000 um"),
+])
+def test_pin_inside_the_channel_or_past_it_fails(pins, edges, message):
+    print("must fail with: %s" % message)
+    with pytest.raises(RouteError, match="channel bad: " + re.escape(message)):
+        route(Channel("bad", 4, 2, pins, **edges), GRID)
+
+
+@pytest.mark.parametrize("top, bottom, edges", [(0.5, -1.0, {}), (3.0, -3.0, dict(top_edge=3.0, bottom_edge=-3.0))])
+def test_pins_on_the_channel_edges_pass(top, bottom, edges):
+    routing = route(Channel("edges", 4, 2, [Pin("a", TOP, 1, top), Pin("a", BOTTOM, 2, bottom)], **edges), GRID)
+    ends = sorted(end for branch in routing.branches for end in (branch.y1, branch.y2))
+    print(routing.branches)
+    assert ends[0] == pytest.approx(bottom - GRID.pad / 2)
+    assert ends[-1] == pytest.approx(top + GRID.pad / 2)
+
+
+@pytest.mark.parametrize("pins, message", [
+    ([Pin("a", TOP, 1), Pin("a", TOP, 1)], "net a has a top pin in column 1 twice"),
+    ([Pin("a", TOP, 1), Pin("a", BOTTOM, 3, -2.0), Pin("a", BOTTOM, 3, -3.0)],
+     "net a has a bottom pin in column 3 twice"),
+    ([Pin("a", TOP, 1), Pin("a", LEFT), Pin("a", LEFT)], "net a has a left pin twice"),
+])
+def test_pin_given_twice_fails(pins, message):
+    with pytest.raises(RouteError, match="channel bad: " + message):
+        route(Channel("bad", 4, 2, pins), GRID)
+
+
+@pytest.mark.parametrize("net, marks", [('a"', "'\"'"), ("a'", "\"'\""), ("a/b", "'/'"), ("a'/b", "\"'\" and '/'")])
+def test_net_holding_a_reserved_character_fails(net, marks):
+    # A net a/b beside the matched pair of a and b takes the pair's name, and a" takes a lower part's
+    pins = two_pin("a", 0, 1) + two_pin("b", 9, 8) + two_pin(net, 4, 5)
+    message = "channel bad: net %s holds %s, which the router keeps for the names of split nets and matched pairs" \
+              % (net, marks)
+    print("must fail with: %s" % message)
+    with pytest.raises(RouteError, match=re.escape(message)):
+        route(Channel("bad", 10, 2, pins, matched=[("a", "b")]), GRID)
+
+
+@pytest.mark.parametrize("sizes, message", [
+    ("", "--sizes '' lists no net count"),
+    ("abc", "--sizes 'abc': 'abc' is not a whole number of nets above zero"),
+    ("1.5", "--sizes '1.5': '1.5' is not a whole number of nets above zero"),
+    ("0", "--sizes '0': '0' is not a whole number of nets above zero"),
+    ("10,-3", "--sizes '10,-3': '-3' is not a whole number of nets above zero"),
+    ("10,,20", "--sizes '10,,20': '' is not a whole number of nets above zero"),
+])
+def test_bench_command_refuses_sizes_that_are_not_counts(sizes, message, capsys):
+    from moopa.layout.router_bench import main
+    status = main(["--sizes", sizes])
+    output = capsys.readouterr()
+    print("--sizes %r: exit %d, %s" % (sizes, status, output.err.strip()))
+    assert status == 1
+    assert output.out == ""
+    assert output.err == "error: %s\n" % message

@@ -112,15 +112,17 @@ def test_metal3_lies_higher_with_less_capacitance_than_metal2(layers):
 
 
 # Vias
-def test_via2_joins_metal2_to_metal3(layers):
+def test_via2_joins_metal2_to_metal3_in_either_order(layers):
     assert layers.via("Via2") == 9
     assert layers.via_between("Metal2", "Metal3") == ("Via2", 9)
+    assert layers.via_between("Metal3", "Metal2") == ("Via2", 9)
 
 
 @pytest.mark.parametrize("call, message", [
     (lambda layers: layers.via("Via9"), "via Via9 is not in .* \\(known: TopVia2, TopVia1, Via4"),
-    (lambda layers: layers.via_between("Metal3", "Metal2"), "no via of .* joins Metal3 to Metal2"),
     (lambda layers: layers.via_between("Metal1", "Metal3"), "no via of .* joins Metal1 to Metal3"),
+    (lambda layers: layers.via_between("Metal3", "Metal1"), "no via of .* joins Metal3 to Metal1"),
+    (lambda layers: layers.via_between("Metal2", "Metal2"), "no via of .* joins Metal2 to Metal2"),
     (lambda layers: layers.via_between("Metal2", "Metal9"), "layer Metal9 is not a conductor"),
 ])
 def test_unknown_via_fails(layers, call, message):
@@ -139,6 +141,11 @@ def test_unknown_via_fails(layers, call, message):
     ("Metal2", math.nan, 0.2, "length nan is not a finite number"),
     ("Metal2", 100, math.inf, "width inf is not a finite number"),
     ("Metal2", "1OO", 0.2, "length '1OO' is not a number"),
+    ("Metal2", "100", 0.2, "length '100' is not a number"),
+    ("Metal2", 100, "0.2", "width '0.2' is not a number"),
+    ("Metal2", True, 0.2, "length True is not a number"),
+    ("Metal2", 100, True, "width True is not a number"),
+    ("Metal2", None, 0.2, "length None is not a number"),
     ("Metal2", 1e308, 1e308, "which are not both finite"),
 ])
 def test_refused_wire_fails(layers, layer, length, width, message):
@@ -157,6 +164,12 @@ def test_wire_at_the_minimum_width_passes(layers):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(WireError, match="layer table .*missing.itf is missing"):
         wire_rc.read_stack(tmp_path / "missing.itf")
+
+
+@pytest.mark.parametrize("path", [TABLES, "/dev/null"])
+def test_table_that_is_not_a_file_fails(path):
+    with pytest.raises(WireError, match="^layer table %s is not a file$" % re.escape(str(path))):
+        wire_rc.read_stack(path)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -205,6 +218,10 @@ def test_command_prints_r_and_c():
 @pytest.mark.parametrize("arguments, message", [
     (("Metal9", 100, 0.2), "error: layer Metal9 is not a conductor"),
     (("Metal2", 100, 0.2, "--itf", TABLES / "not_a_number.itf"), "error: .*not_a_number.itf line 4: Metal2 RPSQ"),
+    (("Metal2", 10, 0.2, "--itf", TABLES), "error: layer table %s is not a file$" % re.escape(str(TABLES))),
+    (("Metal2", 10, 0.2, "--itf", "/dev/null"), "error: layer table /dev/null is not a file$"),
+    (("Metal2", 10, 0.2, "--itf", TABLES / "absent.itf"), "error: layer table .*absent.itf is missing$"),
+    (("Metal2", 10, 0.2, "--itf="), "error: layer table is empty$"),
 ])
 def test_command_refusal_exits_1(arguments, message):
     result = run_command(*arguments)

@@ -1,5 +1,6 @@
 # Channel router on a fixed grid
 import math
+import numbers
 from dataclasses import dataclass, field
 
 from moopa.pdk import GRID_UM
@@ -14,6 +15,17 @@ MIRRORED_SIDE = {TOP: TOP, BOTTOM: BOTTOM, LEFT: RIGHT, RIGHT: LEFT}
 
 # Names of the two parts of a net split by a dogleg
 UPPER, LOWER = "'", '"'
+
+# Characters that the router puts into the names of split nets and matched pairs, and so no net may hold
+GROUP_MARK = "/"
+RESERVED = (UPPER, LOWER, GROUP_MARK)
+
+# Fields of a channel that give a position in um, and those that may be left as None
+POSITIONS = ("x", "top", "axis", "left", "right", "top_edge", "bottom_edge")
+OPTIONAL_POSITIONS = ("axis", "left", "right", "top_edge", "bottom_edge")
+
+# A pin exactly at the channel's edge passes, though the edge and the pin's height are rounded apart
+EDGE_TOLERANCE_UM = 0.0005
 
 # Matched nets may differ by one database unit of length from rounding
 LENGTH_TOLERANCE_UM = 0.001
@@ -65,7 +77,8 @@ class Grid:
 class Pin:
     """Where a net meets the channel: a column on the top or bottom edge, or the left or right end.
 
-    y is the height of the pin's own via on the primitive's strap, or None for a pin at the channel's edge.
+    y is the height of the pin's own via on the primitive's strap, or None for a pin at the channel's edge. A top
+    pin's y lies at or above the channel's top edge, and a bottom pin's at or below its bottom edge.
     """
 
     net: str
@@ -166,7 +179,7 @@ class Group:
 
     def __init__(self, parts):
         self.parts = parts
-        self.name = "/".join(part.name for part in parts)
+        self.name = GROUP_MARK.join(part.name for part in parts)
 
 
 @dataclass
@@ -250,18 +263,60 @@ def check_matched(first, second):
 
 # Pins and matched pairs
 
-def _check_pins(channel):
+def _whole(value):
+    return isinstance(value, numbers.Integral) and not isinstance(value, bool)
+
+
+def _finite(value):
+    return isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _check_channel(channel):
+    for key in ("columns", "tracks"):
+        if not _whole(getattr(channel, key)):
+            raise RouteError("channel %s: %s = %r, which must be a whole number"
+                             % (channel.name, key, getattr(channel, key)))
     if channel.columns < 1 or channel.tracks < 1:
         raise RouteError("channel %s has %d columns and %d tracks, and needs one of each at least"
                          % (channel.name, channel.columns, channel.tracks))
+    for key in POSITIONS:
+        value = getattr(channel, key)
+        if value is None and key in OPTIONAL_POSITIONS:
+            continue
+        if not _finite(value):
+            raise RouteError("channel %s: %s = %r, which must be a finite number of um" % (channel.name, key, value))
+
+
+def _pin_text(pin):
+    """The pin as the messages name it, by its side and, on an edge, its column."""
+    if pin.side in (TOP, BOTTOM):
+        return "a %s pin in column %r" % (pin.side, pin.column)
+    return "a %s pin" % pin.side
+
+
+def _check_pins(channel):
     nets = {}
     taken = {}
+    given = {}
     for pin in channel.pins:
         if not pin.net:
             raise RouteError("channel %s has a pin with no net" % channel.name)
+        if not isinstance(pin.net, str):
+            raise RouteError("channel %s has a pin of net %r, which is not a name" % (channel.name, pin.net))
+        marks = [repr(mark) for mark in RESERVED if mark in pin.net]
+        if marks:
+            raise RouteError("channel %s: net %s holds %s, which the router keeps for the names of split nets and "
+                             "matched pairs (%s)" % (channel.name, pin.net, " and ".join(marks),
+                                                     ", ".join(repr(mark) for mark in RESERVED)))
         if pin.side not in SIDES:
             raise RouteError("channel %s: net %s has a pin on side '%s', not one of %s"
                              % (channel.name, pin.net, pin.side, ", ".join(SIDES)))
+        if not _whole(pin.column):
+            raise RouteError("channel %s: net %s has %s, which must be a whole number"
+                             % (channel.name, pin.net, _pin_text(pin)))
+        if pin.y is not None and not _finite(pin.y):
+            raise RouteError("channel %s: net %s has %s at y = %r, which must be a finite number of um"
+                             % (channel.name, pin.net, _pin_text(pin), pin.y))
         if pin.side in (TOP, BOTTOM):
             if not 0 <= pin.column < channel.columns:
                 raise RouteError("channel %s: net %s has a pin in column %d, outside columns 0 to %d"
@@ -270,6 +325,12 @@ def _check_pins(channel):
             if other != pin.net:
                 raise RouteError("channel %s: nets %s and %s both have a pin in column %d on the %s edge"
                                  % (channel.name, other, pin.net, pin.column, pin.side))
+
+        # Refuse a pin given twice, which would be routed as a stub of its own
+        spot = (pin.side, pin.column if pin.side in (TOP, BOTTOM) else None)
+        if spot in given.setdefault(pin.net, set()):
+            raise RouteError("channel %s: net %s has %s twice" % (channel.name, pin.net, _pin_text(pin)))
+        given[pin.net].add(spot)
         nets.setdefault(pin.net, []).append(pin)
     for net, pins in nets.items():
         if len(pins) < 2:
@@ -291,6 +352,30 @@ def _mirror(channel, column):
 
 def _pin_spots(channel, pins):
     return sorted((pin.side, pin.column if pin.side in (TOP, BOTTOM) else 0) for pin in pins)
+
+
+def _edges(channel, grid):
+    """Left and right ends and top and bottom edges of the channel in um, as given or one pitch past the grid."""
+    pitch = grid.pitch
+    left = channel.x - pitch if channel.left is None else channel.left
+    right = channel.x + channel.columns * pitch if channel.right is None else channel.right
+    top = channel.top + pitch if channel.top_edge is None else channel.top_edge
+    bottom = channel.top - channel.tracks * pitch if channel.bottom_edge is None else channel.bottom_edge
+    return left, right, top, bottom
+
+
+def _check_heights(channel, grid):
+    """Refuse a pin on a strap inside the channel or past its other edge, whose branch would cross the tracks."""
+    _, _, top, bottom = _edges(channel, grid)
+    for pin in channel.pins:
+        if pin.y is None:
+            continue
+        if pin.side == TOP and pin.y < top - EDGE_TOLERANCE_UM:
+            raise RouteError("channel %s: net %s has %s at y = %.3f um, below the channel's top edge at %.3f um"
+                             % (channel.name, pin.net, _pin_text(pin), pin.y, top))
+        if pin.side == BOTTOM and pin.y > bottom + EDGE_TOLERANCE_UM:
+            raise RouteError("channel %s: net %s has %s at y = %.3f um, above the channel's bottom edge at %.3f um"
+                             % (channel.name, pin.net, _pin_text(pin), pin.y, bottom))
 
 
 def _check_matched(channel, nets):
@@ -455,7 +540,9 @@ def _break_cycle(channel, groups, members):
 
 def route(channel, grid):
     """Assign every net's trunks to tracks by the left-edge method with vertical constraints and doglegs."""
+    _check_channel(channel)
     nets = _check_pins(channel)
+    _check_heights(channel, grid)
     _check_matched(channel, nets)
     parts = {net: Part(net, pins, net) for net, pins in nets.items()}
     partner = {}
@@ -537,10 +624,7 @@ def _draw(channel, grid, parts, tracks):
     """Drawn extents of the trunks and branches and the centres of the vias of every part."""
     pitch = grid.pitch
     half = grid.pad / 2
-    left_end = channel.x - pitch if channel.left is None else channel.left
-    right_end = channel.x + channel.columns * pitch if channel.right is None else channel.right
-    top_edge = channel.top + pitch if channel.top_edge is None else channel.top_edge
-    bottom_edge = channel.top - channel.tracks * pitch if channel.bottom_edge is None else channel.bottom_edge
+    left_end, right_end, top_edge, bottom_edge = _edges(channel, grid)
     trunks, branches, vias = [], [], []
 
     def x_of(column):

@@ -1,6 +1,7 @@
 # Router speed on synthetic channels
 import argparse
 import random
+import re
 import sys
 import time
 
@@ -13,6 +14,22 @@ SEED = 1
 # Pins of a net lie within this many columns of its centre, and two columns a net leave room for doglegs
 WINDOW = 12
 COLUMNS_PER_NET = 2
+
+
+class BenchError(ValueError):
+    """Options that name no channel to route."""
+
+
+def counts(text):
+    """Net counts of the --sizes option, each a whole number above zero."""
+    if not text.strip():
+        raise BenchError("--sizes %r lists no net count" % text)
+    found = []
+    for item in text.split(","):
+        if not re.fullmatch(r"[0-9]+", item.strip()) or int(item) < 1:
+            raise BenchError("--sizes %r: %r is not a whole number of nets above zero" % (text, item))
+        found.append(int(item))
+    return found
 
 
 def synthetic(nets, seed=SEED):
@@ -55,10 +72,9 @@ def main(argv=None):
     parser.add_argument("--sizes", default=",".join(map(str, SIZES)), help="net counts, comma-separated")
     options = parser.parse_args(argv)
     try:
-        sizes = [int(size) for size in options.sizes.split(",") if size]
-        for row in run(sizes, options.seed):
+        for row in run(counts(options.sizes), options.seed):
             print("  ".join("%s = %s" % item for item in row), flush=True)
-    except (ValueError, RouteError, KitError) as error:
+    except (BenchError, RouteError, KitError) as error:
         print("error: %s" % error, file=sys.stderr)
         return 1
     return 0

@@ -80,6 +80,7 @@ class Budgets:
         if not isinstance(records, list) or not records:
             raise BudgetError("%s holds no budget rows; make sizing writes them" % where)
         rows = []
+        seen = {}
         for number, record in enumerate(records, 1):
             if not isinstance(record, dict) or set(record) != set(Row.__dataclass_fields__):
                 raise BudgetError("%s: budget row %d is not a row of %s"
@@ -98,6 +99,12 @@ class Budgets:
             if value is not None and not _finite(value):
                 raise BudgetError("%s: budget row %d (%s at %s) has a value %r that is neither a number nor null"
                                   % (where, number, record["name"], record["point"], value))
+
+            # Refuse a budget given twice
+            first = seen.setdefault((record["name"], record["point"]), number)
+            if first != number:
+                raise BudgetError("%s: budget rows %d and %d are both %s at %s"
+                                  % (where, first, number, record["name"], record["point"]))
             rows.append(Row(record["name"], record["point"], _number(value), float(limit), record["sense"],
                             record["unit"]))
         return cls(rows)
