@@ -45,20 +45,23 @@ cell.write("my_cells")
 | Option | Kind | Meaning |
 | --- | --- | --- |
 | `--type nmos` or `pmos` | pair, mirror | device type, `sg13_lv_nmos` or `sg13_lv_pmos` |
-| `--w`, `--l` | every kind | width of a unit (drawn as `--fingers` gates of w / fingers each) and its length, the width and length of a capacitor unit, or of one resistor segment, in um |
-| `--fingers` | pair, mirror | gates of a unit (1 unless given) |
-| `--units` | pair, mirror, caps | units of each side of a pair, of each capacitor, or of each device of a mirror, the reference first (for example `1,4`) |
-| `--segments` | resistors | segments of one resistor, or of each resistor of a pair (for example `2,4`) |
+| `--w`, `--l` | every kind | width of a unit (drawn as `--fingers` gates of w / fingers each) and its length, the width and length of a capacitor unit, or of one resistor segment, in um (at most 1000 um wide in gates of at most 10 um and 10 um long for a device, 25 um for a capacitor unit, 1000 um for a segment) |
+| `--fingers` | pair, mirror | gates of a unit (1 unless given, at most 100) |
+| `--units` | pair, mirror, caps | units of each side of a pair, of each capacitor, or of each device of a mirror, the reference first (for example `1,4`), at most 256 each, with all units and dummies spanning at most 1200 um in x and in y |
+| `--segments` | resistors | segments of one resistor, or of each resistor of a pair (for example `2,4`), at most 256 each, with all segments and dummies spanning at most 1200 um in x and in y |
 | `--style abba` or `cross` | pair | one row A B B A, or two rows A B over B A (cross unless given) |
 | `--diode` | mirror | joins the reference's drain to the gate |
-| `--ring-width` | every kind | width of the guard ring in um, on the 0.01 um grid (0.36 um, the least, unless given) |
+| `--ring-width` | every kind | width of the guard ring in um, on the 0.01 um grid (0.36 um, the least, unless given, at most 10 um) |
 | `--names` | every kind | device, capacitor or resistor names for the labels and the netlist, separated by commas |
 | `--sizes FILE` | every kind | takes the sizes from a file of the same form as the sizing's, with `--names` picking its entries |
 | `--folder` | every kind | run folder for the check's files, which is kept (a temporary folder unless given) |
+| `--force` | every kind | writes over a file at an output's place that the command did not write, or that was changed since |
 
 NMOS devices, capacitors and resistors are enclosed in the substrate ring (`vss`), and PMOS devices in the NWell ring (`vdd`). A pair takes two devices of one type, length, finger count and even unit count. A mirror takes devices of one type and length, at most one of them with an odd unit count. An array takes two capacitors of one unit size and an even unit count each, and a resistor row takes one resistor or a pair of one segment size. The rules and limits of each primitive are those of its section below.
 
-Sizes that the kit or the pattern can't take stop the command with a message that names the device and the rule (a length under Gat.a1, for example), and nothing is written. An unknown kind, a missing option, a sizes file that is not valid JSON or that has an entry with a missing field, a size that is not positive or of the wrong type, and a cell that fails the layout check stop it the same way. The command never writes over a file that it did not write itself, or over the sizes file that it reads.
+Sizes that the kit or the pattern can't take stop the command with a message that names the device and the rule (a length under Gat.a1, for example), and nothing is written. An unknown kind, a missing option, a sizes file that is not valid JSON or that has an entry with a missing field, a size that is not positive, not finite, off the 5 nm grid, past its bound or of the wrong type, and a cell that fails the layout check stop it the same way. The Python functions raise `SizeError` for each of these, naming the device and the field.
+
+The paths are checked before anything is drawn. An `--out` or `--folder` that is a file, lies under a file or can't be written, a `--sizes` that is missing or is not a file, and a cell name too long for a file name (over 200 characters) each stop the command with a message that names the option and the path. The command keeps a SHA-256 digest of every file that it writes in a `.moopa` folder beside it, in the form that `sha256sum -c` reads. It writes over a file only where the file still matches its digest, so a cell that you edited in KLayout or a netlist with a line added is left as it is unless you give `--force` (or `force=True` in Python). A read-only file is never written over, and the sizes file that the command reads is never an output. `NAME.gds` and `NAME.spice` are written under temporary names and then renamed, so a run writes both or neither. The check's GDS in the run folder follows the same rules. A run that fails, or that is stopped by an interrupt or SIGTERM, removes its temporary folder. Note that outputs written before the digests were kept have none, so the command refuses to write over them until you delete them or give `--force`.
 
 A command draws, checks and writes a cell of the generated set in 0.6 to 0.8 s, and a pair of 64 units a side in 1.4 s (timed with two cores at 052a9e5), most of it spent loading the kit's PCell library into Python. The library runs in the command's own process (the `klayout` package of `.venv`), with the preprocessed modules that it writes kept in a temporary folder of the run's own.
 
@@ -118,7 +121,7 @@ An NMOS input pair (M1, M2) with its tail M3 is folded into PMOS sources (M4, M5
 
 `python -m moopa.sizing.amp_classab` then turns the design choices at the top of `moopa/sizing/amp_classab.py` (currents, gm/ID, lengths and densities) into devices, solves both class-AB loops together and evaluates the sized amplifier at the three corners of the specification, at each of them moved to 1.26 V and 125 C, and at every crossing of the plan. It prints the currents, the MAP and MAN split, every headroom margin, A0, UGF, phase and gain margin from a small-signal model of the loop, gm7 + gm9 over gm1, the mirror pole over UGF, the offset sigma from the kit's mismatch coefficients and Iq. It then prints every resistor with its segments and resistance, and the ratio sigma of the FFT bench's feedback pair. It writes `build/sizing/amp_classab.json`, which every generator and template reads, with every budget row in its `budgets` table. A budget that is missed is printed as `MISSED` with its margin, and the sizes are written all the same, so a weakened design (a planted fault, for example) still reaches the netlist, the layout and the benches. The script exits non-zero only when it can't size, for example when a table is missing or a loop does not solve.
 
-`make budgets` is the gate. It runs `python -m moopa.sizing.budget build/sizing/amp_classab.json`, which judges the rows that the sizing wrote without sizing again, prints them and names each missed budget. It exits with 1 when a budget is missed, and with 2 when the file or its rows can't be read. CI and `make signoff` run it after the sizing.
+`make budgets` is the gate. It runs `python -m moopa.sizing.budget build/sizing/amp_classab.json`, which judges the rows that the sizing wrote without sizing again, prints them and names each missed budget. It exits with 1 when a budget is missed, and with 2 when the file or its rows can't be read or a row (a budget at one point) is given twice. Rows are counted from 1 in its messages. CI and `make signoff` run it after the sizing.
 
 The sizes file lists devices by instance name, in um, with the capacitor arrays and resistors in their own tables:
 
@@ -245,6 +248,8 @@ Trunks are assigned to tracks by the left-edge method with vertical constraints:
 
 Matched nets are given as pairs with an axis of mirror symmetry. Their pins must be mirror images about that axis, and each pair is placed on one track as mirror images, doglegs included. After routing, the Metal2 and Metal3 lengths and the via counts of the two nets must agree within 1 nm, or the router stops and names the longer net. A channel whose density is larger than its track count, or whose constraints need more tracks than it holds, stops with a message that names the channel, its density and its track count.
 
+The router refuses a channel that it can't route as drawn, with a message that names the net and the pin. That covers a column that is not a whole number or lies outside the channel, a pin height or a channel position that is not a finite number, a top pin whose strap lies below the channel's top edge (or a bottom pin above its bottom edge), one pin given twice, and a net name that holds `'`, `"` or `/`, which the router keeps for the names of split nets and matched groups.
+
 The router prints every net's Metal2 and Metal3 length, via count, resistance and capacitance, and for each matched pair their difference in percent. The figures come from the wire model of the next section, every trunk and branch taken as a lone wire over the substrate with 9 ohm for each Via2. `make bench-router` routes synthetic channels of 10, 100 and 1,000 nets (seed 1, two or three pins a net within 12 columns of a random centre). A run at commit 0a3f63c gave:
 
 | Nets | Columns | Density | Tracks used | Doglegs | Time per net (us) |
@@ -261,7 +266,7 @@ The time per net grows slowly with the channel's size. The tracks used exceed th
 
 The resistance is the sheet resistance times the squares of the wire. The capacitance is the parallel plate of the wire's width over its height above the substrate plus the fringe of Sakurai and Tamaru for both edges, in the series permittivity of the dielectrics below the wire. A conductor's height is the sum of the dielectrics listed below it in the table, so Metal2 lies at 2.40 um. The figures leave out coupling to neighbouring wires and to the layers between the wire and the substrate, the ends of the wire, bends and the temperature coefficient of the resistance. For 100 um by 0.2 um of Metal2 the model gives 44 ohm and 8.18 fF, about 11 % above the 7.34 fF of the kit's Magic extraction coefficients for Metal2 over the substrate.
 
-The command exits with 1 and prints `error:` for an unknown layer, a diffusion (Activ), a length or width under the layer's minimum width and a table that can't be read, such as a missing file, an unknown line or field, a missing or non-positive number, or a via to a conductor that the table does not hold.
+The command exits with 1 and prints `error:` for an unknown layer, a diffusion (Activ), a length or width under the layer's minimum width and a table that can't be read, such as a missing file, a path that is not a file, an unknown line or field, a missing or non-positive number, or a via to a conductor that the table does not hold. In Python, a length or width given as text or as a bool is refused too, and `via_between` finds the via between two conductors given in either order.
 
 ## The routed cell
 
@@ -306,7 +311,7 @@ In the run of `make routed` at 7c5de1b, which `doc/input_fold.md` records, the r
 
 The tool exits with 1 and prints the reason in each of these cases:
 
-- The route file is missing or is not JSON, lacks a field, holds a number that is not finite, negative or not a number, gives a net a C of 0, names a matched net that has no figures, or is of a cell that the project does not route.
+- The route file is missing or is not JSON, lacks a field or holds an unknown key, holds a number that is not finite, negative or not a number, gives a count (density, tracks, doglegs or vias) that is not whole, gives a net a C under 0.001 fF (no wire drawn), names a matched net that has no figures, matches a net with itself or matches one net twice, or is of a cell that the project does not route.
 - A netlist is missing or holds a line that the tool can't read, such as an instance other than sg13_lv_nmos and sg13_lv_pmos, a parameter that it does not read, or a transistor without w or l.
 - The routed netlist's subcircuit is not the route file's cell, or a routed net or the strap of a test cell is not a port of its netlist or has no wiring capacitance.
 - A `--part` is not a test cell of the routed cell or is given twice, a test cell of the mapping has no `--part`, or the mapping of a test cell does not give exactly one strap for each routed net.
@@ -402,5 +407,7 @@ make passives PASSIVES_CONFIG=build/proto.toml PASSIVES_CELLS="proto_cap proto_r
 | `signoff` | Runs `setup`, `layout`, `netlist`, `generated` and `budgets`, then `signoff run signoff/amp_classab.toml` |
 | `test` | Runs `setup`, then pytest |
 | `clean` | Removes `build/` and `.venv` |
+
+The report targets (`passives`, `routed` and `bench-generated`) check the path of their report (`PASSIVES_REPORT`, `ROUTED_REPORT`, `GENERATED_REPORT`) before any other step, and stop with `error:` naming the variable where the path lies under a file, is a folder, can't be written or holds a file that the report's tool did not write. A path with spaces is passed on as one argument.
 
 To create the virtual environment from a particular interpreter, set it on the command line (for example `make setup BASE_PYTHON=python3.12`).
