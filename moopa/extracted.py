@@ -569,16 +569,10 @@ def check_report(path, inputs, header=HEADER):
     for source in inputs:
         if same_file(path, source):
             raise ExtractedError("the report %s is the input %s, so nothing is written" % (path, source))
-    report = Path(path)
-    if not report.exists() and not report.is_symlink():
-        return
-    if not report.is_file():
-        raise ExtractedError("the report %s is not a file, so nothing is written" % path)
-    with report.open("rb") as stream:
-        start = stream.read(len(header.encode()))
-    if start != header.encode():
-        raise ExtractedError("the report %s exists and does not begin with \"%s\", so it was not written by this "
-                             "tool and is left as it is" % (path, header))
+    try:
+        paths.check_header(path, "the report", header)
+    except paths.PathError as error:
+        raise ExtractedError(str(error))
 
 
 def render(path, template, **values):
