@@ -8,7 +8,7 @@ import jinja2
 
 from moopa import extracted
 from moopa.cells import ROUTED
-from moopa.extracted import Difference, ExtractedError
+from moopa.extracted import DIGITS, Difference, ExtractedError
 from moopa.sizes import SizeError, read as read_json
 
 TEMPLATE = "routed.md.j2"
@@ -33,6 +33,12 @@ FIELDS = (*NAMES, "generator", *COUNTS, *LENGTHS, "matched", "nets", "report")
 # The shortest wire that the wire model takes, 0.2 um of Metal3 at its least width, holds about 15 aF, so a net
 # under 1 aF has no wire drawn, and its ratio and differences would be taken against nothing
 LEAST_C_FF = 1e-3
+
+# Largest difference between the route's shares of two matched nets by extraction, in percent of their mean
+MATCHED_LIMIT_PERCENT = 1.0
+
+# Digits of the percentage in a refusal, enough to show how far past the limit a pair lies
+LIMIT_DIGITS = 6
 
 
 class RoutedError(ValueError):
@@ -276,6 +282,28 @@ def figures(route, cell, parts):
     return Figures(route, cell, given, list(nets.values()), pairs)
 
 
+# Limit of the matched nets
+def past_limit(pair):
+    """Whether the route's shares of a matched pair differ by more than the limit."""
+    return abs(pair.route.percent) > MATCHED_LIMIT_PERCENT
+
+
+def check_matched(pairs):
+    """Refuse every matched pair whose route shares differ by more than the limit, naming the larger net."""
+    misses = []
+    for pair in pairs:
+        if not past_limit(pair):
+            continue
+        difference = pair.route
+        misses.append("the route's shares of the matched nets %s and %s by extraction are %.*f fF and %.*f fF, so %s "
+                      "is larger by %.*f fF (%.*f %% of their mean), more than the limit of %g %%"
+                      % (pair.first.net, pair.second.net, DIGITS, pair.first.route / FEMTO, DIGITS,
+                         pair.second.route / FEMTO, difference.larger, DIGITS, abs(difference.value) / FEMTO,
+                         LIMIT_DIGITS, abs(difference.percent), MATCHED_LIMIT_PERCENT))
+    if misses:
+        raise RoutedError(", and ".join(misses))
+
+
 # Printing
 def route_line(route):
     counts = route.counts
@@ -297,6 +325,7 @@ def lines(found):
         for label, difference in (("extracted", pair.extracted), ("route", pair.route), ("router", pair.router)):
             text.append("%s %s_difference = %s (%s of their mean), larger: %s"
                         % (pair.name, label, difference.shown, difference.shown_percent, difference.larger))
+        text.append("%s route_limit_percent = %g" % (pair.name, MATCHED_LIMIT_PERCENT))
         text.append("%s coupling_ff = %.3f" % (pair.name, pair.coupling / FEMTO))
         text.append("%s route_coupling_ff = %.3f" % (pair.name, pair.route_coupling / FEMTO))
     return text
@@ -328,8 +357,14 @@ def main(argv=None):
         # Compare
         found = figures(route, cell, parts)
         print("\n".join(lines(found)), flush=True)
+
+        # Hold the matched nets to the limit before any report is written
+        check_matched(found.pairs)
+        print("the route's shares of every matched pair are within %g %% of their mean" % MATCHED_LIMIT_PERCENT,
+              flush=True)
         if options.report:
-            extracted.render(options.report, TEMPLATE, run=run, found=found, route_line=route_line, femto=FEMTO)
+            extracted.render(options.report, TEMPLATE, run=run, found=found, route_line=route_line, femto=FEMTO,
+                             limit=MATCHED_LIMIT_PERCENT)
             print("wrote %s" % options.report)
     except (RoutedError, ExtractedError, jinja2.TemplateError, OSError) as error:
         print("error: %s" % error, file=sys.stderr, flush=True)
