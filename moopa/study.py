@@ -1,10 +1,9 @@
 # Schematic study of amp_classab
 import argparse
 import math
+import multiprocessing
 import os
 import re
-import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -15,10 +14,11 @@ import jinja2
 import numpy as np
 
 from moopa import corners as corner_table
-from moopa import revision
+from moopa import ngspice, revision
 from moopa import sizes as sizing
 from moopa.analysis.loop import LoopError, margins
-from moopa.pdk import KIT, Kit, KitError
+from moopa.ngspice import NgspiceError
+from moopa.pdk import KIT, KitError
 from moopa.sizing.amp_classab import (BUDGETED_PATHS, COMMON_MODE, DC_GAIN_DB, GAIN_MARGIN_DB, IQ_TT,
                                       LOAD_CAPACITANCE, LOAD_RESISTANCE, PHASE_MARGIN, UGF_SS_HOT)
 from moopa.sizing.budget import Budgets
@@ -26,12 +26,8 @@ from moopa.sizing.budget import Budgets
 TEMPLATES = Path(__file__).parent / "templates"
 SUBCIRCUIT = ".subckt amp_classab inp inn out vdd vss"
 NETLIST_NAME = "amp_classab.spice"
-DECK_NAME = "bench.spice"
-OUTPUT_NAME = "ngspice.out"
 LOOP_FILE = "loop.txt"
 END_MARKER = "study_end_of_results"
-ERROR_LINE = re.compile(r"\berror\b", re.IGNORECASE)
-VALUE_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
 # Bench values
 BREAK_INDUCTANCE = 1e6
@@ -159,64 +155,26 @@ def power_up_deck(point, ramp):
                    step=min(ramp, SETTLE_TIME) / STEPS_PER_SEGMENT, stop=stop, measure_at=MEASURE_SHARE * stop)
 
 
-# ngspice runs
-@dataclass(frozen=True)
-class Simulator:
-    ngspice: str
-    spiceinit: str
-    kit: str
-
-
-def simulator(kit=KIT):
-    ngspice = shutil.which("ngspice")
-    if not ngspice:
-        raise StudyError("ngspice is not on PATH")
-    spiceinit = Kit(kit).root / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise StudyError("kit file %s is missing" % spiceinit)
-    return Simulator(ngspice, str(spiceinit), kit)
-
-
-def run_deck(name, deck, files, folder, tools, marker=END_MARKER):
-    """Run one deck with the files that it includes in a fresh run folder, and return the path of ngspice's output."""
-    folder = Path(folder)
-
-    # Start from an empty run folder
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / DECK_NAME).write_text(deck)
-    for file_name, text in files.items():
-        (folder / file_name).write_text(text)
-    shutil.copyfile(tools.spiceinit, folder / ".spiceinit")
-
-    # Run ngspice with both streams in one file, in order
-    output = folder / OUTPUT_NAME
-    with open(output, "w") as stream:
-        result = subprocess.run([tools.ngspice, "-b", DECK_NAME], cwd=folder, stdout=stream,
-                                stderr=subprocess.STDOUT, env=dict(os.environ, PDK=tools.kit))
-    check_output(output, marker)
-    if result.returncode != 0:
-        raise StudyError("%s: ngspice exited with %d (see %s)" % (name, result.returncode, output))
-    return str(output)
-
-
+# Deck runs
 def simulate(task):
     """Run one deck of the study in its own folder and return the path of ngspice's output."""
     name, deck, netlist, folder, tools = task
-    return run_deck(name, deck, {NETLIST_NAME: netlist}, folder, tools)
+    return ngspice.run_deck(name, deck, {NETLIST_NAME: netlist}, folder, tools, END_MARKER)
 
 
 def run_all(tasks, jobs):
     """Run every task, one ngspice run per worker, and return the output paths by name."""
     outputs = {}
     failures = []
-    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(tasks)))) as pool:
+    # Start the workers from a fork server, because forking a threaded caller such as a test worker can
+    # deadlock the child
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(tasks))),
+                             mp_context=multiprocessing.get_context("forkserver")) as pool:
         futures = {task[0]: pool.submit(simulate, task) for task in tasks}
         for count, (name, future) in enumerate(futures.items(), 1):
             try:
                 outputs[name] = future.result()
-            except (StudyError, OSError) as error:
+            except (StudyError, NgspiceError, OSError) as error:
                 failures.append("%s: %s" % (name, error))
             if not name.startswith("mismatch") or count == len(tasks):
                 print("finished %s (%d of %d)" % (name, count, len(tasks)), flush=True)
@@ -226,48 +184,6 @@ def run_all(tasks, jobs):
 
 
 # Output parsers
-def check_output(path, marker=END_MARKER):
-    """Refuse an ngspice output that is missing, empty, reports an error or was cut before its end marker."""
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError("ngspice output %s is missing" % path)
-    text = path.read_text(errors="replace")
-    if not text.strip():
-        raise StudyError("ngspice output %s is empty" % path)
-    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
-    if errors:
-        raise StudyError("ngspice output %s reports: %s" % (path, "; ".join(errors[:5])))
-    if marker not in [line.strip() for line in text.splitlines()]:
-        raise StudyError("ngspice output %s ends before the end of its results, so the run was cut" % path)
-    return text
-
-
-def read_values(path, names, marker=END_MARKER):
-    """Printed values of an ngspice output by name, each of which must be there once as a finite number."""
-    text = check_output(path, marker)
-    printed = {}
-    for line in text.splitlines():
-        found = VALUE_LINE.match(line)
-        if found:
-            printed.setdefault(found.group(1).lower(), []).append(found.group(2))
-    values = {}
-    for name in names:
-        fields = printed.get(name.lower())
-        if not fields:
-            raise StudyError("ngspice output %s has no value of %s (a measurement failed or was left out)"
-                             % (path, name))
-        if len(fields) > 1:
-            raise StudyError("ngspice output %s holds %s %d times" % (path, name, len(fields)))
-        try:
-            value = float(fields[0])
-        except ValueError:
-            raise StudyError("ngspice output %s: %s is %r, not a number" % (path, name, fields[0]))
-        if not math.isfinite(value):
-            raise StudyError("ngspice output %s: %s is %s" % (path, name, fields[0]))
-        values[name] = value
-    return values
-
-
 def read_loop(path):
     """Frequencies and complex loop gain from the wrdata file of the AC run."""
     path = Path(path)
@@ -388,7 +304,7 @@ def power_up(netlist, point, ramp, folder, tools):
 
 def power_up_result(output):
     """Output error and Iq read from the output of a power-up run."""
-    values = read_values(output, ["result_out", "result_iq"])
+    values = ngspice.read_values(output, ["result_out", "result_iq"], END_MARKER)
     return abs(values["result_out"] - COMMON_MODE), values["result_iq"]
 
 
@@ -420,7 +336,8 @@ def collect(outputs, netlist, points, out):
     figures = []
     for point in points:
         result = Figures(point)
-        values = read_values(outputs["%s_op" % point.name], ["result_iq", "result_offset"] + device_names)
+        values = ngspice.read_values(outputs["%s_op" % point.name], ["result_iq", "result_offset"] + device_names,
+                                     END_MARKER)
         result.iq = values["result_iq"]
         result.offset = values["result_offset"]
         result.saturation = saturation(values, netlist_instances)
@@ -433,7 +350,8 @@ def collect(outputs, netlist, points, out):
         for ramp in RAMPS:
             result.power_up[ramp] = power_up_result(outputs["%s_power_up_%gus" % (point.name, ramp * 1e6)])
         figures.append(result)
-    offsets = [read_values(outputs["mismatch_%03d" % seed], ["result_offset"])["result_offset"] for seed in SEEDS]
+    offsets = [ngspice.read_values(outputs["mismatch_%03d" % seed], ["result_offset"], END_MARKER)["result_offset"]
+               for seed in SEEDS]
     return figures, offsets
 
 
@@ -448,18 +366,9 @@ def write_devices(path, values, netlist_instances):
 
 
 # Report writing
-def ngspice_version(tools):
-    """The version line that ngspice -v prints."""
-    result = subprocess.run([tools.ngspice, "-v"], capture_output=True, text=True)
-    found = re.search(r"(ngspice-\S+ : .*?)\s*$", result.stdout, re.M)
-    if result.returncode != 0 or not found:
-        raise StudyError("ngspice -v printed no version line")
-    return found.group(1)
-
-
 def provenance(tools):
     """Date, ngspice version line and source revision of this run."""
-    version = ngspice_version(tools)
+    version = ngspice.ngspice_version(tools)
     try:
         run = revision.source()
     except revision.RevisionError as error:
@@ -569,14 +478,14 @@ def main(argv=None):
     parser.add_argument("--sizes", default="build/sizing/amp_classab.json")
     parser.add_argument("--out", default="build/study")
     parser.add_argument("--report", default="doc/sizing.rst")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--kit", default=KIT)
     options = parser.parse_args(argv)
     start = time.monotonic()
     try:
         if options.jobs < 1:
             raise StudyError("jobs must be at least 1, not %d" % options.jobs)
-        tools = simulator(options.kit)
+        tools = ngspice.simulator(options.kit)
         netlist = read_netlist(options.netlist)
         estimates = estimates_of(options.sizes)
         points = corner_table.corners()
@@ -605,7 +514,8 @@ def main(argv=None):
         write_report(options.report, options.sizes, figures, offsets, estimates, rows, provenance(tools))
         print()
         print("wrote %s" % options.report)
-    except (StudyError, KitError, sizing.SizeError, corner_table.CornerError, jinja2.TemplateError) as error:
+    except (StudyError, NgspiceError, KitError, sizing.SizeError, corner_table.CornerError,
+            jinja2.TemplateError) as error:
         print("error: %s" % error, file=sys.stderr)
         return 1
     print("study took %.1f s on %d jobs" % (time.monotonic() - start, options.jobs))

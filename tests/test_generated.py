@@ -7,11 +7,10 @@ import sys
 
 import pytest
 
-from moopa import generate, generated, study
+from moopa import generate, generated, ngspice
 from moopa.generated import TOLERANCE, GeneratedError
 from moopa.kitmodels import KitModels
 from moopa.pdk import KIT, Kit
-from moopa.study import StudyError
 
 from conftest import CASES
 
@@ -68,19 +67,6 @@ def test_reader_takes_every_figure_of_a_good_output(found):
     assert not generated.misses(found.figures, values)
 
 
-@pytest.mark.parametrize("sample, message", [
-    ("generated_missing.out", "has no value of cmim_6u5_c_b"),
-    ("generated_garbled.out", "rppd_1to2_ratio is '2.00000O0163e\\+00', not a number"),
-    ("generated_nan.out", "cmim_6u5_ratio is nan"),
-    ("generated_cut.out", "ends before the end of its results"),
-    ("generated_error.out", "unknown subckt: xres"),
-])
-def test_bad_output_fails(found, sample, message):
-    with pytest.raises(StudyError, match=message) as error:
-        generated.read_figures(CASES / sample, found.figures)
-    print("refused %s: %s" % (sample, error.value))
-
-
 # Hand values and their tolerance
 def test_hand_values_follow_the_sizes(found):
     hands = {figure.vector: figure.hand for figure in found.figures if figure.hand is not None}
@@ -121,7 +107,7 @@ def test_non_finite_figure_is_caught(found):
 # Runs of the deck
 def test_deck_on_the_schematic_meets_every_hand_value(found, schematic, tmp_path):
     values = generated.run("schematic", schematic, found.ports, found.figures, tmp_path / "run",
-                           study.simulator())
+                           ngspice.simulator())
     assert values["mirror_nmos_1to4_ratio"] == pytest.approx(4, rel=TOLERANCE)
     assert values["rppd_1to2_ratio"] == pytest.approx(2, rel=TOLERANCE)
     assert values["cmim_6u5_ratio"] == pytest.approx(1, rel=TOLERANCE)
@@ -146,7 +132,7 @@ def test_simulated_capacitance_matches_the_kit_coefficients(found, schematic, tm
     perimeter = kit_coefficient("capacitors_mod.lib", r"\.model cmim_core C \(.*CJSW=([0-9.eE+-]+)\)")
     entries = json.loads(SIZES.read_text())["capacitors"]
     values = generated.run("schematic", schematic, found.ports, found.figures, tmp_path / "run",
-                           study.simulator())
+                           ngspice.simulator())
     for port, name in (("a", "CA"), ("b", "CB")):
         entry = entries[name]
         hand = entry["units"] * (area * entry["w"] * entry["l"] + perimeter * 2 * (entry["w"] + entry["l"]))
@@ -201,6 +187,14 @@ def test_missing_or_wrong_netlist_fails(schematic, tmp_path, capsys, change):
     error = capsys.readouterr().err
     print(error)
     assert "cmim_6u5" in error and ("is missing" in error or "is empty" in error or "holds 0 subcircuits" in error)
+
+
+def test_bench_without_ngspice_fails(schematic, tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert run_bench("--netlists", schematic, "--folder", tmp_path / "run") == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert error == "error: ngspice is not on PATH\n"
 
 
 def test_missing_extracted_netlist_fails(schematic, tmp_path, capsys):

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES, ROOT
-from moopa import corners, study
+from moopa import corners, ngspice, study
 from moopa import netlist as netlist_module
 from moopa.study import Figures, Instance, StudyError
 from moopa.sizing.budget import Budgets
@@ -125,20 +125,6 @@ def test_missing_figure_is_missed():
 
 # Parsers
 @pytest.mark.parametrize("sample, message", [
-    ("study_op_garbled.out", "result_offset is '2.52O904e-04', not a number"),
-    ("study_empty.out", "is empty"),
-    ("study_op_cut.out", "ends before the end of its results"),
-    ("study_op_missing.out", "has no value of result_iq"),
-    ("study_powerup_failed_measure.out", "Error: measure  settled_out  find\\(AT\\) : out of interval"),
-])
-def test_bad_ngspice_output_fails(sample, message):
-    print("reading %s" % sample)
-    with pytest.raises(StudyError, match=message) as error:
-        study.read_values(CASES / sample, ["result_iq", "result_offset"])
-    print("refused: %s" % error.value)
-
-
-@pytest.mark.parametrize("sample, message", [
     ("study_loop_garbled.txt", "line 4 is not numbers"),
     ("study_empty.out", "is empty"),
     ("study_loop_cut.txt", "runs from 10 to 9683.47 Hz"),
@@ -150,12 +136,30 @@ def test_bad_loop_file_fails(sample, message):
     print("refused: %s" % error.value)
 
 
-# Planted start-up bug
+# Runs
 @pytest.fixture(scope="module")
 def tools():
-    return study.simulator()
+    return ngspice.simulator()
 
 
+def test_failed_run_is_listed(tmp_path, tools):
+    tasks = [("tt_op", "* broken run\nXbad in 0 nosuch\n.end\n", "* no netlist\n", tmp_path / "tt_op", tools)]
+    with pytest.raises(StudyError, match="1 of 1 ngspice runs failed") as error:
+        study.run_all(tasks, 1)
+    print("refused: %s" % error.value)
+    assert "tt_op: ngspice output" in str(error.value) and "unknown subckt: xbad" in str(error.value)
+
+
+def test_study_without_ngspice_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    result = study.main(["--jobs", "1", "--out", str(tmp_path / "study"), "--report", str(tmp_path / "sizing.rst")])
+    error = capsys.readouterr().err
+    print(error)
+    assert result == 1
+    assert error == "error: ngspice is not on PATH\n"
+
+
+# Planted start-up bug
 @pytest.fixture(scope="module")
 def sizes():
     assert SIZES.is_file(), "%s is missing; make it with make sizing" % SIZES

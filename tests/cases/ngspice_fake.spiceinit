@@ -1,0 +1,1 @@
+* Stand-in for the kit's .spiceinit
