@@ -95,8 +95,12 @@ sizing: setup
 	$(VENV)/bin/python -m moopa.sizing.amp_classab --tables build/gmid --out $(SIZING)
 
 # Judge the budgets that make sizing wrote, without sizing again
-budgets: setup
+# The sizes file is an order-only prerequisite, so the sizing runs only when the file is missing.
+budgets: setup | $(SIZING)
 	$(VENV)/bin/python -m moopa.sizing.budget $(SIZING)
+
+$(SIZING):
+	$(MAKE) --no-print-directory sizing
 
 # Draw the test cells with the kit's PCells
 # The run folder takes the bytecode and a temporary folder of this run's own.
@@ -114,7 +118,7 @@ generated: setup
 	$(GENERATE) resistors rppd_1to2 --names RIN2,RFB2
 
 # Check the guard rings, dummies, unit lines, cuts and centroids of every built layout
-check: setup
+check: setup layout generated
 	$(VENV)/bin/python -m moopa.check "$(LAYOUT_OUT)"/*.gds $(GENERATED_OUT)/*.gds
 
 # Write the matching SPICE netlists
@@ -180,8 +184,11 @@ signoff: setup layout netlist generated
 	$(MAKE) --no-print-directory budgets
 	signoff run $(SPEC)
 
-test: setup
-	$(VENV)/bin/python -m pytest
+# Run the tests with one worker for each core that this process may use
+test: setup sizing netlist
+	@workers=$$($(VENV)/bin/python -c 'import os; print(len(os.sched_getaffinity(0)))'); \
+	echo "pytest with $$workers workers"; \
+	$(VENV)/bin/python -m pytest -n "$$workers"
 
 clean:
 	rm -rf build $(VENV) .pytest_cache *.egg-info

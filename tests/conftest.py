@@ -1,4 +1,5 @@
 # Shared fixtures
+import fcntl
 import json
 import os
 import shutil
@@ -75,7 +76,15 @@ def first_cut_gds(tmp_path_factory):
 @pytest.fixture(scope="session")
 def tables_folder():
     print("building or reusing the 18 gm/ID tables in %s" % TABLES.relative_to(ROOT))
-    gmid.build_tables(TABLES)
+
+    # Hold a lock on the folder while building, because every test worker runs this fixture
+    TABLES.mkdir(parents=True, exist_ok=True)
+    folder = os.open(TABLES, os.O_RDONLY)
+    try:
+        fcntl.flock(folder, fcntl.LOCK_EX)
+        gmid.build_tables(TABLES)
+    finally:
+        os.close(folder)
     return TABLES
 
 

@@ -2,6 +2,7 @@
 import argparse
 import hashlib
 import math
+import multiprocessing
 import os
 import re
 import shutil
@@ -213,7 +214,7 @@ def build_tables(out="build/gmid", jobs=None, kit=KIT):
         if not needed.is_file():
             raise GmidError("kit file %s is missing" % needed)
     if jobs is None:
-        jobs = os.cpu_count() or 1
+        jobs = len(os.sched_getaffinity(0))
     if jobs < 1:
         raise GmidError("jobs must be at least 1, not %d" % jobs)
 
@@ -235,7 +236,10 @@ def build_tables(out="build/gmid", jobs=None, kit=KIT):
     # Sweep the rest, one ngspice run per worker
     failures = []
     if tasks:
-        with ProcessPoolExecutor(max_workers=min(jobs, len(tasks))) as pool:
+        # Start the workers from a fork server, because forking a threaded caller such as a test worker can
+        # deadlock the child
+        with ProcessPoolExecutor(max_workers=min(jobs, len(tasks)),
+                                 mp_context=multiprocessing.get_context("forkserver")) as pool:
             futures = [pool.submit(_sweep, task) for task in tasks]
             for future in futures:
                 try:
@@ -443,7 +447,7 @@ def _number(field):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Build or reuse the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos.")
     parser.add_argument("--out", default="build/gmid")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--kit", default=KIT)
     options = parser.parse_args(argv)
     try:
