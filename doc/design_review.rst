@@ -362,6 +362,91 @@ for each. Severity follows the scale of the first table.
        single-device cells of MAP and MDP2.
      - open
 
+Cases of the fifth review
+-------------------------
+
+A fifth review read the plan for the whole layout (placement, routing,
+rails, extraction and the rows on the extracted block) against the landed
+router, the routed cell ``input_fold``, the primitives and their extraction.
+Its five cases are named VR1 to VR5 in the design review of the MOOPA plan
+(Fifth review), and the plan was changed for each. Every row is open, and
+the last column but one names the step that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 28 29 10
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - VR1
+     - high
+     - With PMOS on top, the Miller array and RB in the middle and NMOS
+       below, 13 nets have devices in both outer rows. The router knows pins
+       on a channel's edges and ends only, so ``gp`` under the array has one
+       pin and is refused, and a net given an end pin stops there.
+     - Two device rows face one channel, PMOS above and NMOS below, as in
+       ``input_fold``. The Miller array and RB stand at the channel's ends
+       and are reached through its end pins.
+     - The floorplan issue: the floorplan's data with a test that every
+       net's pins lie on the channel's edges or ends. Then the routed block
+       in ``signoff run``.
+     - open
+   * - VR2
+     - high
+     - The array's ``top_a`` and ``top_b`` ports are on TopMetal2 and
+       ``bottom`` on Metal4, with no Metal2 or Metal3 within 5 um. A router
+       pin there puts a Via2 over nothing, so ``f2``, ``s9`` and ``out``
+       would be open at CM1 and CM2, and the via would fail DRC.
+     - The array brings each terminal down through a via stack to a Metal2
+       strap on the router's grid, on the edge that faces the channel's end,
+       with CM1's plate towards the PMOS row and CM2's towards the NMOS row.
+     - The issue on the Miller array and the folded mirror: ``cmim_array``
+       clean in ``signoff run`` with its new ports, and a routed test cell
+       that joins the array to a channel.
+     - open
+   * - VR3
+     - high
+     - ``input_fold`` as extracted puts 82.3 fF of wiring on ``f1`` and
+       104.5 fF on ``f2``, most of it on the drain straps of
+       ``mirror_pmos``. With the array and the gate nodes added, the loop
+       gives 54.4 deg at ff_cold and 51.7 deg at the fast, hot crossing.
+     - M4 and M5 folded into two rows with their matched drain straps apart,
+       then the sizing changed until the phase margin with the estimated
+       wiring is at least 56.5 deg at every corner and crossing.
+     - The issue on the Miller array and the folded mirror (the folded
+       mirror), the floorplan issue (the wiring budget at every corner and
+       crossing), and ``spec:phase_margin`` on the routed block.
+     - open
+   * - VR4
+     - high
+     - The router gives 10.7 fF for each of ``f1`` and ``f2`` and no
+       coupling, against 82.3 and 104.5 fF extracted with 36.8 fF between
+       them. A budget on the router's figure passes at ff_cold where the
+       extracted figures fail.
+     - Each net is charged its primitives' extracted strap shares, the
+       route's figure over its measured ratio to extraction and a coupling
+       term per neighbouring track, compared once with the extraction of
+       ``input_fold`` within 15 %.
+     - The floorplan issue: that comparison as a test of the wiring
+       estimate, and the routed block's extracted figures beside the budget.
+     - open
+   * - VR5
+     - medium
+     - ``f2`` also reaches CM1's top plate and ``f1`` has nothing in the
+       mirror position, so the router refuses them as a matched pair near
+       the array. The Miller plates leave the array on opposite edges and
+       map onto each other by a half turn.
+     - ``f1`` and ``f2`` are matched between the input pair and M4 to M7
+       only, CM1's branch is a separate part of ``f2`` with its capacitance
+       printed, and the Miller plates are not matched nets.
+     - The routed block: its report of matched nets and their imbalance,
+       held to the routed report's limit on matched routes.
+     - open
+
 Mirror headroom study
 ---------------------
 
