@@ -299,7 +299,7 @@ The command exits with 1 and prints `error:` for an unknown layer, a diffusion (
 
 The router's figure covers a lone wire over the substrate, so it leaves out the coupling to neighbouring wires, which extraction includes. The extracted total also holds the straps and devices inside the primitives, and these are taken out by the test cells' shares. That step assumes that every strap keeps the capacitance it has in its own test cell, which holds only as far as its neighbours are the same in both cells. A difference is printed to 0.001 fF and to 0.0001 %, and one that rounds to zero in both names neither side.
 
-In the run of `make routed` at 7c5de1b, which `doc/input_fold.md` records, the router gives f1 and f2 10.716 fF each, and extraction gives the route 15.095 fF of f1 and 15.202 fF of f2, so the router's figure is 0.710 and 0.705 of the route's share. The route's shares differ by 0.107 fF (0.71 %), which is inside the limit. The extracted totals are 82.308 fF for f1 and 104.530 fF for f2, so f2 is larger by 22.223 fF (23.79 % of their mean). Nearly all of that comes from `mirror_pmos`, where `db` holds 75.161 fF against 53.045 fF on `da`, because `db` couples 32.0 fF to the source strap `s` and `da` only 3.7 fF. The pair's straps hold 14.168 fF and 14.167 fF. f1 and f2 couple 36.826 fF to each other, of which the route holds 1.553 fF and the test cells the rest.
+In the run of `make routed` at 56f3b41, which `doc/input_fold.md` records, the router gives f1 and f2 10.716 fF each, and extraction gives the route 15.095 fF of f1 and 15.202 fF of f2, so the router's figure is 0.710 and 0.705 of the route's share. The route's shares differ by 0.107 fF (0.71 %), which is inside the limit. The extracted totals are 82.308 fF for f1 and 104.530 fF for f2, so f2 is larger by 22.223 fF (23.79 % of their mean). Nearly all of that comes from `mirror_pmos`, where `db` holds 75.161 fF against 53.045 fF on `da`, because `db` couples 32.0 fF to the source strap `s` and `da` only 3.7 fF. The pair's straps hold 14.168 fF and 14.167 fF. f1 and f2 couple 36.826 fF to each other, of which the route holds 1.553 fF and the test cells the rest.
 
 | Figure | f1 (fF) | f2 (fF) |
 | --- | ---: | ---: |
