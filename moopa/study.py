@@ -166,10 +166,11 @@ def run_all(tasks, jobs):
     """Run every task, one ngspice run per worker, and return the output paths by name."""
     outputs = {}
     failures = []
-    # Start the workers from a fork server, because forking a threaded caller such as a test worker can
-    # deadlock the child
+
+    # Spawn the workers, because forking a threaded caller such as a test worker can deadlock the child,
+    # and a spawned worker still sees the caller's environment as it is now
     with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(tasks))),
-                             mp_context=multiprocessing.get_context("forkserver")) as pool:
+                             mp_context=multiprocessing.get_context("spawn")) as pool:
         futures = {task[0]: pool.submit(simulate, task) for task in tasks}
         for count, (name, future) in enumerate(futures.items(), 1):
             try:

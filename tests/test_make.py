@@ -1,4 +1,5 @@
 # Make targets on a fresh copy
+import os
 import re
 import shutil
 import subprocess
@@ -63,7 +64,9 @@ def fresh_copy(folder):
 
 def planned_steps(folder, target):
     """The steps of STEPS that make -n plans for target in folder."""
-    result = subprocess.run(["make", "-n", target], cwd=folder, capture_output=True, text=True)
+    # Clear the flags of an outer make, such as -k or a job server, so that only this dry run is seen
+    environment = dict(os.environ, MAKEFLAGS="", MAKELEVEL="")
+    result = subprocess.run(["make", "-n", target], cwd=folder, capture_output=True, text=True, env=environment)
     assert result.returncode == 0, result.stdout + result.stderr
     modules = set(re.findall(r"-m ([\w.]+)", result.stdout))
     return {step for step, module in STEPS.items() if module in modules}

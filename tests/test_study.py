@@ -2,6 +2,7 @@
 import math
 import shutil
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -148,6 +149,22 @@ def test_failed_run_is_listed(tmp_path, tools):
         study.run_all(tasks, 1)
     print("refused: %s" % error.value)
     assert "tt_op: ngspice output" in str(error.value) and "unknown subckt: xbad" in str(error.value)
+
+
+def test_pool_workers_see_the_environment_of_each_run(tmp_path, monkeypatch):
+    program = tmp_path / "fake" / "ngspice"
+    program.parent.mkdir()
+    shutil.copyfile(CASES / "ngspice_fake.sh", program)
+    program.chmod(0o755)
+    tools = ngspice.Simulator(str(program), str(CASES / "ngspice_fake.spiceinit"), "nokit")
+
+    # Run two pools, the second after the stand-in's case was changed
+    for run, case in enumerate(("study_op_garbled.out", "study_op_missing.out")):
+        monkeypatch.setenv("NGSPICE_CASE", str(CASES / case))
+        folder = tmp_path / ("run_%d" % run)
+        outputs = study.run_all([("tt_op", "* deck\n.end\n", "* netlist\n", folder, tools)], 1)
+        print("pool %d printed %s" % (run, case))
+        assert Path(outputs["tt_op"]).read_text() == (CASES / case).read_text()
 
 
 def test_study_without_ngspice_fails(tmp_path, monkeypatch, capsys):

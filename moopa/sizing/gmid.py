@@ -236,10 +236,10 @@ def build_tables(out="build/gmid", jobs=None, kit=KIT):
     # Sweep the rest, one ngspice run per worker
     failures = []
     if tasks:
-        # Start the workers from a fork server, because forking a threaded caller such as a test worker can
-        # deadlock the child
+        # Spawn the workers, because forking a threaded caller such as a test worker can deadlock the child,
+        # and a spawned worker still sees the caller's environment as it is now
         with ProcessPoolExecutor(max_workers=min(jobs, len(tasks)),
-                                 mp_context=multiprocessing.get_context("forkserver")) as pool:
+                                 mp_context=multiprocessing.get_context("spawn")) as pool:
             futures = [pool.submit(_sweep, task) for task in tasks]
             for future in futures:
                 try:
