@@ -41,7 +41,7 @@ BASE_PYTHON ?=
 
 DEBIAN_PACKAGES := python3-venv
 
-.PHONY: setup sizing budgets layout netlist generated schematic match check study passives routed bench-router \
+.PHONY: setup sizing budgets layout netlist generated schematic match check study step passives routed bench-router \
 	bench-generated signoff test clean debian-packages passives-report routed-report generated-report
 
 setup: $(VENV_STAMP)
@@ -140,6 +140,10 @@ match: netlist schematic
 study: netlist
 	$(VENV)/bin/python -m moopa.study --netlist build/netlist/amp_classab.spice --sizes "$(SIZES)" \
 	  --out build/study --report doc/sizing.rst
+
+# Step the loaded follower by 10 mV at every corner and fail on ringing that does not die away
+step: netlist
+	$(VENV)/bin/python -m moopa.benches corners step --netlist build/netlist/amp_classab.spice --out build/benches
 
 # Check a report's path before any work: the make variable, the path and the program that writes the report
 CHECK_REPORT := $(VENV)/bin/python -m moopa.paths --report

@@ -13,10 +13,12 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
+from moopa import benches
 from moopa import corners as corner_table
 from moopa import ngspice, revision
 from moopa import sizes as sizing
 from moopa.analysis.loop import LoopError, margins
+from moopa.analysis.step import StepError
 from moopa.ngspice import NgspiceError
 from moopa.pdk import KIT, KitError
 from moopa.sizing.amp_classab import (BUDGETED_PATHS, COMMON_MODE, DC_GAIN_DB, GAIN_MARGIN_DB, IQ_TT,
@@ -25,21 +27,12 @@ from moopa.sizing.budget import Budgets
 
 TEMPLATES = Path(__file__).parent / "templates"
 SUBCIRCUIT = ".subckt amp_classab inp inn out vdd vss"
-NETLIST_NAME = "amp_classab.spice"
-LOOP_FILE = "loop.txt"
-END_MARKER = "study_end_of_results"
+NETLIST_NAME = benches.NETLIST_NAME
+PLOTS = Path("build/plots")
 
 # Bench values
-BREAK_INDUCTANCE = 1e6
-BREAK_CAPACITANCE = 1
-AC_START = 10
-AC_STOP = 3e9
-POINTS_PER_DECADE = 50
-LEAST_POINTS_PER_DECADE = 40
 RAMPS = (1e-6, 100e-6)
 SETTLE_TIME = 20e-6
-STEPS_PER_SEGMENT = 100
-MEASURE_SHARE = 0.9999
 SEEDS = range(1, 201)
 PSP_VALUES = ("vds", "vdss", "ids")
 
@@ -48,6 +41,7 @@ TRIODE_BY_DESIGN = ("MS1", "MS2", "MS3", "MS4", "MCPB", "MCNB")
 
 # Budgets of the study
 OFFSET_LIMIT = 0.5e-3
+STEP_RATIO = 0.5
 POWER_UP_ERROR = 5e-3
 IQ_AGREEMENT = 0.10
 UGF_AGREEMENT = 0.20
@@ -80,6 +74,10 @@ class Figures:
     phase_margin_deg: float = math.nan
     gain_margin_db: float = math.nan
     power_up: dict = field(default_factory=dict)    # ramp in s: (output error in V, Iq in A)
+    overshoot: float = math.nan                     # share of the step
+    settling: float = math.nan                      # s, to 1 % of the step
+    step_ratio: float = math.nan                    # largest ratio of successive extrema outside the band
+    step_error: str = ""
     saturation: dict = field(default_factory=dict)  # device: (least |VDS| - |VDSAT| in V, instance)
 
     def least_saturation(self):
@@ -131,35 +129,31 @@ def _environment():
                               keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
 
 
-def _render(template, **values):
-    values.update(netlist=NETLIST_NAME, common_mode=COMMON_MODE, load_capacitance=LOAD_CAPACITANCE,
-                  load_resistance=LOAD_RESISTANCE, end_marker=END_MARKER)
-    return _environment().get_template(template).render(**values)
-
-
 def op_deck(point, netlist_instances, seed=None):
-    mos = "mos_%s_mismatch" % point.process if seed else "mos_%s" % point.process
-    vectors = [[op_vector(instance, value) for value in PSP_VALUES] for instance in netlist_instances]
-    return _render("study_op.spice.j2", point=point, mos=mos, seed=seed, device_vectors=vectors)
+    """The supply bench with the offset and every device's operating point printed too."""
+    last = ["let result_offset = v(out) - v(inp)", "print result_offset"]
+    for instance in netlist_instances:
+        last.append("print " + " ".join(op_vector(instance, value) for value in PSP_VALUES))
+    return benches.render("supply", point, seed=seed, last=last)
 
 
 def loop_deck(point):
-    return _render("study_loop.spice.j2", point=point, mos="mos_%s" % point.process,
-                   break_inductance=BREAK_INDUCTANCE, break_capacitance=BREAK_CAPACITANCE,
-                   points_per_decade=POINTS_PER_DECADE, start=AC_START, stop=AC_STOP, loop_file=LOOP_FILE)
+    return benches.render("loop", point)
 
 
 def power_up_deck(point, ramp):
-    stop = ramp + SETTLE_TIME
-    return _render("study_powerup.spice.j2", point=point, mos="mos_%s" % point.process, ramp=ramp,
-                   step=min(ramp, SETTLE_TIME) / STEPS_PER_SEGMENT, stop=stop, measure_at=MEASURE_SHARE * stop)
+    return benches.render("powerup", point, params={"tramp": "%gu" % (ramp * 1e6)})
+
+
+def step_deck(point):
+    return benches.render("step", point)
 
 
 # Deck runs
 def simulate(task):
     """Run one deck of the study in its own folder and return the path of ngspice's output."""
     name, deck, netlist, folder, tools = task
-    return ngspice.run_deck(name, deck, {NETLIST_NAME: netlist}, folder, tools, END_MARKER)
+    return ngspice.run_deck(name, deck, {NETLIST_NAME: netlist}, folder, tools, benches.END_MARKER)
 
 
 def run_all(tasks, jobs):
@@ -184,43 +178,6 @@ def run_all(tasks, jobs):
     return outputs
 
 
-# Output parsers
-def read_loop(path):
-    """Frequencies and complex loop gain from the wrdata file of the AC run."""
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError("loop-gain file %s is missing" % path)
-    lines = path.read_text(errors="replace").splitlines()
-    if not lines:
-        raise StudyError("loop-gain file %s is empty" % path)
-    if lines[0].split() != ["frequency", "loop_real", "loop_imag"]:
-        raise StudyError("loop-gain file %s does not begin with the vector names of the sweep" % path)
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != 3:
-            raise StudyError("loop-gain file %s line %d has %d fields, not 3" % (path, number, len(fields)))
-        try:
-            rows.append([float(value) for value in fields])
-        except ValueError:
-            raise StudyError("loop-gain file %s line %d is not numbers: %r" % (path, number, line))
-    data = np.array(rows).reshape(-1, 3)
-    if not np.all(np.isfinite(data)):
-        raise StudyError("loop-gain file %s holds a value that is not finite" % path)
-    frequencies = data[:, 0]
-    if len(frequencies) < 2 or not np.all(np.diff(frequencies) > 0):
-        raise StudyError("loop-gain file %s does not hold rising frequencies" % path)
-    if not (math.isclose(frequencies[0], AC_START, rel_tol=1e-3)
-            and math.isclose(frequencies[-1], AC_STOP, rel_tol=1e-3)):
-        raise StudyError("loop-gain file %s runs from %g to %g Hz, the sweep from %g to %g Hz, so it was cut"
-                         % (path, frequencies[0], frequencies[-1], AC_START, AC_STOP))
-    decades = math.log10(AC_STOP / AC_START)
-    if len(frequencies) < LEAST_POINTS_PER_DECADE * decades:
-        raise StudyError("loop-gain file %s holds %d points, fewer than %d a decade"
-                         % (path, len(frequencies), LEAST_POINTS_PER_DECADE))
-    return frequencies, data[:, 1] + 1j * data[:, 2]
-
-
 # Figures and budgets
 def loop_figures(frequencies, loop):
     """DC gain, unity-gain frequency, phase margin and gain margin of a loop gain."""
@@ -228,6 +185,31 @@ def loop_figures(frequencies, loop):
         return margins(frequencies, loop)
     except LoopError as error:
         raise StudyError("loop gain can't be read: %s" % error)
+
+
+def read_loop(folder, plot=None):
+    """Loop gain of a loop run, drawn as a Bode plot when plot is given."""
+    try:
+        frequencies, loop = benches.read_loop(folder)
+        if plot:
+            benches.bode_plot(frequencies, loop, plot)
+    except (LoopError, OSError) as error:
+        raise StudyError("loop run in %s can't be read: %s" % (folder, error))
+    return frequencies, loop
+
+
+def step_result(result, folder, plot=None):
+    """Overshoot, settling time and ringing of a step run, kept in result."""
+    try:
+        figures = dict(benches.step_figures(folder, plot)[0])
+    except StepError as error:
+        result.step_error = str(error)
+        return
+    except (LoopError, OSError) as error:
+        raise StudyError("step run in %s can't be read: %s" % (folder, error))
+    result.overshoot = figures["overshoot_pct"] / 100
+    result.settling = figures["settle_ns"] * 1e-9
+    result.step_ratio = figures["worst_ratio"]
 
 
 def saturation(values, netlist_instances):
@@ -265,6 +247,7 @@ def judge(figures, estimate):
         rows.at_least("unity-gain frequency", name, result.ugf_hz, UGF_LIMIT, "Hz")
         rows.at_least("DC gain", name, result.dc_gain_db, DC_GAIN_DB, "dB")
         rows.at_most("systematic offset, magnitude", name, abs(result.offset), OFFSET_LIMIT, "V")
+        rows.at_most("step, ratio of successive extrema", name, result.step_ratio, STEP_RATIO, "")
         if name == "tt":
             rows.at_most("quiescent current", name, result.iq, IQ_TT, "A")
         for ramp in RAMPS:
@@ -305,8 +288,8 @@ def power_up(netlist, point, ramp, folder, tools):
 
 def power_up_result(output):
     """Output error and Iq read from the output of a power-up run."""
-    values = ngspice.read_values(output, ["result_out", "result_iq"], END_MARKER)
-    return abs(values["result_out"] - COMMON_MODE), values["result_iq"]
+    values = ngspice.read_values(output, ["out_error_mv", "iq_ua"], benches.END_MARKER)
+    return values["out_error_mv"] * 1e-3, values["iq_ua"] * 1e-6
 
 
 def plan(netlist, points, out, tools):
@@ -318,6 +301,7 @@ def plan(netlist, points, out, tools):
         tasks.append(("%s_op" % point.name, op_deck(point, netlist_instances), netlist, runs / (point.name + "_op"),
                       tools))
         tasks.append(("%s_loop" % point.name, loop_deck(point), netlist, runs / (point.name + "_loop"), tools))
+        tasks.append(("%s_step" % point.name, step_deck(point), netlist, runs / (point.name + "_step"), tools))
         for ramp in RAMPS:
             name = "%s_power_up_%gus" % (point.name, ramp * 1e6)
             tasks.append((name, power_up_deck(point, ramp), netlist, runs / name, tools))
@@ -337,21 +321,23 @@ def collect(outputs, netlist, points, out):
     figures = []
     for point in points:
         result = Figures(point)
-        values = ngspice.read_values(outputs["%s_op" % point.name], ["result_iq", "result_offset"] + device_names,
-                                     END_MARKER)
-        result.iq = values["result_iq"]
+        values = ngspice.read_values(outputs["%s_op" % point.name], ["iq_ua", "result_offset"] + device_names,
+                                     benches.END_MARKER)
+        result.iq = values["iq_ua"] * 1e-6
         result.offset = values["result_offset"]
         result.saturation = saturation(values, netlist_instances)
         write_devices(Path(out) / ("%s_devices.csv" % point.name), values, netlist_instances)
 
-        loop_file = Path(outputs["%s_loop" % point.name]).parent / LOOP_FILE
+        loop_folder = Path(outputs["%s_loop" % point.name]).parent
         (result.dc_gain_db, result.ugf_hz, result.phase_margin_deg,
-         result.gain_margin_db) = loop_figures(*read_loop(loop_file))
+         result.gain_margin_db) = loop_figures(*read_loop(loop_folder, PLOTS / ("study_loop_%s.png" % point.name)))
+        step_result(result, Path(outputs["%s_step" % point.name]).parent, PLOTS / ("study_step_%s.png" % point.name))
 
         for ramp in RAMPS:
             result.power_up[ramp] = power_up_result(outputs["%s_power_up_%gus" % (point.name, ramp * 1e6)])
         figures.append(result)
-    offsets = [ngspice.read_values(outputs["mismatch_%03d" % seed], ["result_offset"], END_MARKER)["result_offset"]
+    offsets = [ngspice.read_values(outputs["mismatch_%03d" % seed], ["result_offset"],
+                                   benches.END_MARKER)["result_offset"]
                for seed in SEEDS]
     return figures, offsets
 
@@ -423,7 +409,7 @@ def write_report(path, sizes_path, figures, offsets, estimates, rows, run):
         samples=len(offsets), sigma_ratio=sigma / estimate["offset_sigma"], sigma_limit=SIGMA_RATIO,
         missed=[row_text(row) for row in rows.missed], rows=len(rows.rows), limits={
             "phase_margin": PHASE_MARGIN["tt"], "gain_margin": GAIN_MARGIN_DB, "ugf": UGF_LIMIT,
-            "dc_gain": DC_GAIN_DB, "offset": OFFSET_LIMIT, "iq": IQ_TT, "power_up": POWER_UP_ERROR,
+            "dc_gain": DC_GAIN_DB, "offset": OFFSET_LIMIT, "step_ratio": STEP_RATIO, "iq": IQ_TT, "power_up": POWER_UP_ERROR,
             "iq_agreement": IQ_AGREEMENT, "ugf_agreement": UGF_AGREEMENT, "phase_agreement": PHASE_AGREEMENT},
         common_mode=COMMON_MODE, load_capacitance=LOAD_CAPACITANCE, load_resistance=LOAD_RESISTANCE,
         settle_time=SETTLE_TIME)
@@ -455,16 +441,20 @@ def estimates_of(sizes_path):
 
 def summary(figures, offsets, estimate):
     """Lines of the figures per corner and the mismatch result."""
-    lines = ["%-8s %7s %8s %6s %6s %6s %6s %8s %8s %9s %s"
-             % ("corner", "Iq", "offset", "A0", "UGF", "PM", "GM", "pu 1us", "pu 100us", "least sat", "device")]
-    lines.append("%-8s %7s %8s %6s %6s %6s %6s %8s %8s %9s"
-                 % ("", "uA", "uV", "dB", "MHz", "deg", "dB", "mV", "mV", "mV"))
+    lines = ["%-8s %7s %8s %6s %6s %6s %6s %8s %8s %6s %6s %9s %s"
+             % ("corner", "Iq", "offset", "A0", "UGF", "PM", "GM", "pu 1us", "pu 100us", "over", "settle",
+                "least sat", "device")]
+    lines.append("%-8s %7s %8s %6s %6s %6s %6s %8s %8s %6s %6s %9s"
+                 % ("", "uA", "uV", "dB", "MHz", "deg", "dB", "mV", "mV", "%", "ns", "mV"))
     for result in figures:
         margin, device = result.least_saturation()
-        lines.append("%-8s %7.1f %8.1f %6.1f %6.1f %6.1f %6.1f %8.3f %8.3f %9.1f %s"
+        lines.append("%-8s %7.1f %8.1f %6.1f %6.1f %6.1f %6.1f %8.3f %8.3f %6.1f %6.1f %9.1f %s"
                      % (result.point.name, result.iq * 1e6, result.offset * 1e6, result.dc_gain_db,
                         result.ugf_hz / 1e6, result.phase_margin_deg, result.gain_margin_db,
-                        result.power_up[RAMPS[0]][0] * 1e3, result.power_up[RAMPS[1]][0] * 1e3, margin * 1e3, device))
+                        result.power_up[RAMPS[0]][0] * 1e3, result.power_up[RAMPS[1]][0] * 1e3,
+                        result.overshoot * 100, result.settling * 1e9, margin * 1e3, device))
+        if result.step_error:
+            lines.append("%-8s step: %s" % ("", result.step_error))
     mean, sigma = offset_statistics(offsets)
     ratio = sigma / estimate["offset_sigma"]
     lines.append("")
@@ -515,7 +505,7 @@ def main(argv=None):
         write_report(options.report, options.sizes, figures, offsets, estimates, rows, provenance(tools))
         print()
         print("wrote %s" % options.report)
-    except (StudyError, NgspiceError, KitError, sizing.SizeError, corner_table.CornerError,
+    except (StudyError, NgspiceError, KitError, sizing.SizeError, corner_table.CornerError, benches.BenchError,
             jinja2.TemplateError) as error:
         print("error: %s" % error, file=sys.stderr)
         return 1

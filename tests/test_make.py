@@ -27,6 +27,7 @@ READS = {
     "bench-router": ["setup"],
     "check": ["setup", "layout", "generated"],
     "study": ["setup", "netlist"],
+    "step": ["setup", "netlist"],
     "passives": ["setup", "layout", "netlist"],
     "routed": ["setup", "layout", "netlist"],
     "signoff": ["setup", "sizing", "layout", "netlist", "generated"],

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES, ROOT
-from moopa import corners, ngspice, study
+from moopa import benches, corners, ngspice, study
 from moopa import netlist as netlist_module
 from moopa.study import Figures, Instance, StudyError
 from moopa.sizing.budget import Budgets
@@ -18,8 +18,7 @@ ESTIMATE = {"supply_current": 135e-6, "ugf_hz": 26e6, "phase_margin_deg": 63, "d
             "offset_sigma": 1.2e-3, "output_current": 70e-6, "map_current": 8e-6, "man_current": 5e-6,
             "gain_margin_db": 9.0,
             "margins": {path: 0.1 for path in study.BUDGETED_PATHS + study.CORNER_ONLY_PATHS}}
-FREQUENCIES = np.logspace(1, math.log10(study.AC_STOP),
-                          round(math.log10(study.AC_STOP / 10) * study.POINTS_PER_DECADE) + 1)
+FREQUENCIES = np.logspace(1, math.log10(3e9), round(math.log10(3e9 / 10) * 50) + 1)
 
 
 def polar(magnitude_db, phase_deg):
@@ -32,6 +31,7 @@ def good_figures():
     for point in corners.corners():
         figures.append(Figures(point, iq=140e-6, offset=0.2e-3, dc_gain_db=72, ugf_hz=25e6, phase_margin_deg=64,
                                gain_margin_db=10, power_up={ramp: (0.3e-3, 140e-6) for ramp in study.RAMPS},
+                               overshoot=0.09, settling=40e-9, step_ratio=0.41,
                                saturation={"M10": (0.02, "XM10"), "MS1": (-0.3, "XMS1")}))
     return figures
 
@@ -74,13 +74,18 @@ def test_least_gain_margin_over_two_crossings(first, second):
 
 
 # Judging
-@pytest.mark.parametrize("phase_margin, met", [(59.99, False), (60.0, True)])
-def test_phase_margin_at_tt(phase_margin, met):
+@pytest.mark.parametrize("figure, corner, name, value, met", [
+    ("phase_margin_deg", "tt", "phase margin", 59.99, False),
+    ("phase_margin_deg", "tt", "phase margin", 60.0, True),
+    ("step_ratio", "ff_cold", "step, ratio of successive extrema", 0.5, True),
+    ("step_ratio", "ff_cold", "step, ratio of successive extrema", 0.5001, False),
+])
+def test_row_just_either_side_of_its_limit(figure, corner, name, value, met):
     figures = good_figures()
-    figures[0].phase_margin_deg = phase_margin
+    setattr([result for result in figures if result.point.name == corner][0], figure, value)
     rows = study.judge(figures, ESTIMATE)
-    verdict = row(rows, "phase margin", "tt").met
-    print("phase margin %.2f deg at tt: %s" % (phase_margin, "met" if verdict else "missed"))
+    verdict = row(rows, name, corner).met
+    print("%s %.4f at %s: %s" % (name, value, corner, "met" if verdict else "missed"))
     assert verdict is met
     assert len(rows.missed) == (0 if met else 1)
 
@@ -124,17 +129,14 @@ def test_missing_figure_is_missed():
     assert not row(rows, "UGF estimate, relative error", "tt").met
 
 
-# Parsers
-@pytest.mark.parametrize("sample, message", [
-    ("study_loop_garbled.txt", "line 4 is not numbers"),
-    ("study_empty.out", "is empty"),
-    ("study_loop_cut.txt", "runs from 10 to 9683.47 Hz"),
-])
-def test_bad_loop_file_fails(sample, message):
-    print("reading %s" % sample)
-    with pytest.raises(StudyError, match=message) as error:
-        study.read_loop(CASES / sample)
-    print("refused: %s" % error.value)
+# Step
+def test_step_that_rings_is_missed():
+    figures = good_figures()
+    figures[0].step_ratio = math.nan
+    figures[0].step_error = "ringing"
+    rows = study.judge(figures, ESTIMATE)
+    print("missed: %s" % [(item.name, item.point) for item in rows.missed])
+    assert [(item.name, item.point) for item in rows.missed] == [("step, ratio of successive extrema", "tt")]
 
 
 # Runs
@@ -159,12 +161,14 @@ def test_pool_workers_see_the_environment_of_each_run(tmp_path, monkeypatch):
     tools = ngspice.Simulator(str(program), str(CASES / "ngspice_fake.spiceinit"), "nokit")
 
     # Run two pools, the second after the stand-in's case was changed
-    for run, case in enumerate(("study_op_garbled.out", "study_op_missing.out")):
-        monkeypatch.setenv("NGSPICE_CASE", str(CASES / case))
+    for run in range(2):
+        case = tmp_path / ("case_%d.out" % run)
+        case.write_text("iq_ua = %d\n%s\n" % (140 + run, benches.END_MARKER))
+        monkeypatch.setenv("NGSPICE_CASE", str(case))
         folder = tmp_path / ("run_%d" % run)
         outputs = study.run_all([("tt_op", "* deck\n.end\n", "* netlist\n", folder, tools)], 1)
-        print("pool %d printed %s" % (run, case))
-        assert Path(outputs["tt_op"]).read_text() == (CASES / case).read_text()
+        print("pool %d printed %s" % (run, case.name))
+        assert Path(outputs["tt_op"]).read_text() == case.read_text()
 
 
 def test_study_without_ngspice_fails(tmp_path, monkeypatch, capsys):
@@ -189,7 +193,8 @@ def test_power_up_without_ms1_fails(tmp_path, tools, sizes):
     # Patch a copy of the templates
     templates = tmp_path / "templates"
     shutil.copytree(ROOT / "moopa" / "templates", templates)
-    result = subprocess.run(["patch", "-p1", "-d", str(templates), "-i", str(CASES / "no_startup.patch")],
+    patch = ROOT / "tests" / "faults" / "no_startup.patch"
+    result = subprocess.run(["patch", "-p3", "-d", str(templates), "-i", str(patch)],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     patched = netlist_module.render("amp_classab", sizes, templates)

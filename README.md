@@ -402,7 +402,8 @@ make passives PASSIVES_CONFIG=build/proto.toml PASSIVES_CELLS="proto_cap proto_r
 | `bench-generated` | Runs `generated`, extracts the generated set with `signoff extract`, simulates it on both netlists and writes `doc/generated.md` |
 | `bench-router` | Routes synthetic channels of 10, 100 and 1,000 nets and prints their tracks against their density and the time per net |
 | `check` | Runs `layout` and `generated`, then checks the guard rings, dummies, unit lines, cuts and centroids of every GDS in `build/gds/` and `build/generated/` |
-| `study` | Runs `netlist`, then simulates the amplifier's schematic and writes `doc/sizing.rst` |
+| `study` | Runs `netlist`, then simulates the amplifier's schematic with the decks of `benches/` and writes `doc/sizing.rst` |
+| `step` | Runs `netlist`, then steps the loaded follower by 10 mV at each corner with `benches/step.spice`, prints the overshoot and settling time, and fails on ringing that does not at least halve |
 | `passives` | Runs `layout` and `netlist`, extracts `cmim_array`, `rppd_pair` and `rb` with `signoff extract` and writes `doc/passives.md` |
 | `routed` | Runs `layout` and `netlist`, extracts `input_fold`, `diffpair_cross` and `mirror_pmos` with `signoff extract` and writes `doc/input_fold.md` |
 | `signoff` | Runs `setup`, `layout`, `netlist`, `generated` and `budgets`, then `signoff run signoff/amp_classab.toml` |
