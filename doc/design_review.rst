@@ -12,8 +12,13 @@ The status column shows the project with the sizing script, the amplifier's
 netlist and schematic, the test cells of the pair, the mirrors, the Miller
 capacitor array and the rppd resistors passing DRC, LVS and extraction in
 ``signoff run``, the own layout check and the planted fault
-``no_substrate_ring``. No bench and no layout of the whole amplifier exists
-yet.
+``no_substrate_ring``. The ``loop``, ``supply`` and ``powerup`` benches run
+on the amplifier's schematic at the three corners in ``signoff run``, where
+they meet their rows and catch the planted faults ``miller_quarter`` and
+``no_startup``, and ``make step`` judges the step of the loaded follower.
+The whole amplifier is not laid out and ``make crossings`` is not written
+yet, so these rows stay on the pending list as met on the schematic. The
+``offset`` and ``fft`` benches don't exist yet.
 
 Cases of the design review
 --------------------------
@@ -206,8 +211,11 @@ scale of the table above.
        follower must settle without sustained ringing.
      - Sizing check, gain margin of the ``loop`` bench, step bench.
        Now the script budgets gm7 + gm9 over gm1 and the gain margin of
-       its loop model at every corner and crossing, and the study
-       measures the gain margin at the three corners.
+       its loop model at every corner and crossing. ``spec:gain_margin``
+       in ``signoff run`` reads 8.16 to 11.69 dB on the schematic at the
+       three corners, the least over every -180 deg crossing, and
+       ``make step`` settles the loaded follower at each corner. The
+       extracted block and the crossings are still missing.
      - partly covered
    * - SR2
      - high
@@ -224,9 +232,11 @@ scale of the table above.
        fast and slow, at every corner and crossing. The bias current and the
        follower output must settle to their operating-point values.
      - Power-up bench.
-       Now the study ramps vdd in 1 us and 100 us at the three corners,
-       and ``tests/test_study.py`` shows that a netlist without MS1 stays
-       off at the slow and cold crossing.
+       Now ``spec:powerup`` and ``spec:powerup_cold`` in ``signoff run``
+       ramp ``vdd`` in 1 us and 100 us with every node discharged on the
+       schematic at the three corners, and the fault ``no_startup`` fails
+       ``spec:powerup_cold`` (TR2). The extracted block and the crossings
+       are still missing.
      - partly covered
    * - SR3
      - high
@@ -278,8 +288,123 @@ scale of the table above.
        larger of the 1.14 V and 1.26 V results.
      - ``make crossings``, sizing budget report.
        Now the script budgets Iq at each corner moved to 1.26 V and 125 C
-       and at the hot crossings.
+       and at the hot crossings, and ``spec:iq_hot_high`` in ``signoff
+       run`` reads 167.5 to 235.0 uA on the schematic at those three
+       points. The crossings at 1.26 V, 125 C and bcs wait for ``make
+       crossings``.
      - partly covered
+
+Cases of the third review
+-------------------------
+
+A held-out run on the sized schematic, with capacitances to ground added on
+its internal nets, found TR1. One reviewer then worked cases at limits,
+errors and mode changes with ngspice on the same schematic and found the
+other five. The six cases are named TR1 to TR6 in the design review of the
+MOOPA plan (Third review), and the plan was changed for each. Severity
+follows the scale of the first table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 28 29 10
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - TR1
+     - high
+     - At ff_cold the schematic has about 61 to 62 deg of phase margin.
+       Less wiring than the primitive cells' own extraction shows on the
+       folded nodes (75 fF on ``f1`` and ``f2``, 60 fF on ``gp`` and
+       ``gn``, 20 to 40 fF on ``md``, ``s8`` and ``s9``, 50 to 100 fF on
+       ``tail`` and ``out``) takes it to about 55 deg, and twice as much
+       to 47 deg, so the extracted block would fail ``spec:phase_margin``.
+     - Before the block is drawn, a floorplan estimates each net's wiring
+       from the router's R and C and gives it a budget, and the rows are
+       simulated with that wiring at the three corners and the crossings.
+       The floorplan is changed first and the sizing second.
+     - The floorplan step (the wiring budget report), then
+       ``spec:phase_margin`` on the extracted block at the three corners.
+     - open
+   * - TR2
+     - high
+     - Without the start-up's MS1 the block still powers up at tt, ss_hot
+       and ff_cold after both ramps, with the same error as the intact
+       block. It stays off only cold with slow devices, at -405 mV of
+       error and 3.4 uA at ss, 1.14 V, -40 C after the 100 us ramp.
+     - The row ``powerup_cold`` runs the power-up bench at 1.14 V and
+       -40 C at each corner, and the planted fault ``no_startup`` must
+       fail it.
+     - ``spec:powerup_cold`` and the fault ``no_startup`` in ``signoff
+       run``.
+       Now ``spec:powerup_cold`` reads 0.113 to 0.189 mV on the schematic,
+       and ``no_startup`` leaves 406 mV of error and 3.4 uA at ss_hot moved
+       to 1.14 V and -40 C after the 100 us ramp, so ``signoff run``
+       catches it. The extracted block and the crossings are still
+       missing.
+     - partly covered
+   * - TR3
+     - high
+     - The least phase margin of the schematic is at ff, 1.14 V, 125 C,
+       bcs (57.6 to 58.3 deg), not at ff_cold (61.9 deg). With the wiring
+       of TR1, ff_cold reaches 55 deg and this crossing 51.8 deg, so a
+       budget taken at ff_cold fails ``make crossings``. 50 fF between
+       ``f1`` and ``f2`` costs 2.3 deg at ff_cold, twice as much as 50 fF
+       to ground on each.
+     - The wiring budget is taken from the least margin over the corners
+       and crossings, and it counts the coupling between pairs of nets.
+     - The floorplan step (the wiring budget report) and ``make
+       crossings``.
+     - open
+   * - TR4
+     - medium
+     - With rppd feedback, SFDR is 64.3 to 67.6 dB at the three corners
+       but 61.1 dB at ss, 1.14 V, -40 C, wcs and 61.3 dB at ff, 1.14 V,
+       125 C, bcs, both set by HD3 and about 1 dB above the row before
+       extraction. With the wiring of TR1, ss_hot falls to 62.2 dB and
+       the fast, hot crossing to 59.2 dB, under the row.
+     - ``make crossings`` runs the ``fft`` bench too, the study reports
+       SFDR at every crossing, and the wiring budget is held to SFDR as
+       well as to the loop rows.
+     - The ``fft`` bench, then ``make crossings`` with it and the wiring
+       budget report in the floorplan step.
+     - open
+   * - TR5
+     - medium
+     - ``signoff`` takes a value between 1e-4 and 10^-1.5 of a lone
+       maximum as printed in the wrong unit. For the 5 mV power-up row
+       that is 0.0005 to 0.158 mV, and the crossings already give 0.113
+       to 0.154 mV, so a good block would fail ``powerup_cold``.
+     - The ``powerup`` bench is given ``as_printed = ["out_error_mv"]``
+       and prints the size of the error, because ``as_printed`` also drops
+       the sign check and a dead block's -405 mV would otherwise pass a
+       maximum.
+     - ``spec:powerup_cold`` on the clean block, and the fault
+       ``no_startup``.
+       Now ``spec:powerup`` (0.217 to 0.245 mV) and ``spec:powerup_cold``
+       (0.113 to 0.189 mV) pass on the schematic with ``as_printed`` set,
+       and ``no_startup`` fails ``spec:powerup_cold`` with its error read
+       as 406 mV. The extracted block and the crossings are still
+       missing.
+     - partly covered
+   * - TR6
+     - medium
+     - After the 10 mV step the extrema at ff_cold are 902, -328, 136,
+       5.9, 38, 19.5 and 20.1 uV. The late ones are the slow tail of the
+       mirror doublet, so a rule that successive peaks at least halve
+       fails the clean design at tt and ff_cold.
+     - Only extrema outside the 1 % band (100 uV) are judged, which
+       leaves ratios of 0.36 and 0.41 at ff_cold.
+     - The step check's tests with these records among them.
+       Now ``tests/test_step.py`` passes the ff_cold record with the band
+       and fails a decaying ringing under a slow tail once the band is cut
+       to 0.1 uV. ``make step`` runs in CI at the three corners and passes
+       the loaded follower, whose judged extrema at ff_cold are 898, -326
+       and 135 uV.
+     - covered
 
 Cases of the fourth review
 --------------------------
