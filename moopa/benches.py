@@ -141,10 +141,14 @@ def step_figures(folder, plot=None):
     if plot:
         step_plot(scale, vectors["out_v"].real, start, size, plot)
     result = step_analysis.judge_step(scale, vectors["out_v"].real, start, size, STEP_BAND)
-    peaks = [abs(deviation) for _, deviation in result.extrema]
-    worst = max([later / earlier for earlier, later in zip(peaks, peaks[1:])], default=0.0)
     return [("overshoot_pct", result.overshoot_pct), ("settle_ns", result.settling_time * 1e9),
-            ("worst_ratio", worst)], []
+            ("worst_ratio", worst_ratio(result.extrema))], []
+
+
+def worst_ratio(extrema):
+    """Largest ratio of an extremum to the one before it, 0 with fewer than two."""
+    peaks = [abs(deviation) for _, deviation in extrema]
+    return max([later / earlier for earlier, later in zip(peaks, peaks[1:])], default=0.0)
 
 
 # Plots

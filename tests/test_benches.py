@@ -89,13 +89,17 @@ def test_post_prints_the_figures_of_a_loop(tmp_path, capsys):
 
 @pytest.mark.parametrize("stop, points, message", [
     (9683.47, 200, "stops at 9683.47 Hz"),
-    (3e9, 300, "fewer than 40 a decade"),
+    (0.999e9, 400, "stops at 9.99e+08 Hz"),
+    (1e9, 400, ""),
+    (3e9, 339, "fewer than 40 a decade"),
+    (3e9, 340, ""),
 ])
 def test_post_refuses_a_cut_or_thin_sweep(tmp_path, capsys, stop, points, message):
     two_pole_break(tmp_path, np.logspace(1, math.log10(stop), points))
-    assert benches.main(["loop_break", "--dir", str(tmp_path), "--no-plot"]) == 1
+    result = benches.main(["loop_break", "--dir", str(tmp_path), "--no-plot"])
     printed = capsys.readouterr().out
-    print(printed)
+    print("%d points from 10 Hz to %g Hz: %s" % (points, stop, printed))
+    assert result == (1 if message else 0)
     assert message in printed
 
 
@@ -205,3 +209,16 @@ def test_step_at_the_corners_without_a_netlist_fails(tmp_path, capsys):
     error = capsys.readouterr().err
     print(error)
     assert "none.spice is missing" in error
+
+
+@pytest.mark.parametrize("deviations, worst", [
+    ((900e-6, -300e-6, 135e-6), 0.45),
+    ((900e-6, -405e-6, 121.5e-6), 0.45),
+    ((900e-6,), 0.0),
+    ((), 0.0),
+])
+def test_worst_ratio_of_successive_extrema(deviations, worst):
+    extrema = [(index * 7e-9, deviation) for index, deviation in enumerate(deviations)]
+    print("extrema %s uV: worst ratio %.3f" % ([round(value * 1e6, 1) for value in deviations],
+                                                benches.worst_ratio(extrema)))
+    assert benches.worst_ratio(extrema) == pytest.approx(worst)

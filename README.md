@@ -17,9 +17,9 @@ make test
 
 `make signoff` sizes the amplifier, builds every layout and netlist from source, stops if the sizing misses a budget (`make budgets`) and runs sign-off on the views. `make test` runs the pytest suite. Both install what they need into the virtual environment first.
 
-The last line that `signoff` prints decides the result. Only `SIGNOFF PASS` means the block is signed off. `SIGNOFF OPEN` means that every failure found is an item on the pending list in `signoff/pending`, and any other result is a failure. `amp_classab` is listed for sign-off with its netlist and no layout yet, so its specification rows stay open on the pending list until its benches and layout exist.
+The last line that `signoff` prints decides the result. Only `SIGNOFF PASS` means the block is signed off. `SIGNOFF OPEN` means that every failure found is an item on the pending list in `signoff/pending`, and any other result is a failure. `amp_classab` is listed for sign-off with its netlist and no layout yet. `signoff` measures each row that has a bench on the schematic as the item `ROW/schematic`, and the rows stay open on the pending list until the amplifier is laid out and extracted.
 
-CI runs `.ci/run`, which takes the same steps, runs `make budgets`, `make generated schematic match check`, prints the figures of `make passives`, `make routed` and `make bench-generated` (writing their reports into `build/`), runs `make test`, prints the pending list and ends with `signoff`, whose exit code it returns.
+CI runs `.ci/run`, which takes the same steps, runs `make budgets`, `make generated schematic match check`, prints the figures of `make passives`, `make routed` and `make bench-generated` (writing their reports into `build/`), runs `make step` and `make test`, prints the pending list and ends with `signoff`, whose exit code it returns.
 
 ## Drawing your own cells
 
@@ -145,7 +145,45 @@ Every number in the file must be finite. If you write `NaN`, `Infinity` or a num
 
 A resistor is drawn as `segments` equal straight rppd segments joined in series on metal, and its `w` and `l` are those of one segment. Every resistor entry must give `segments` as a positive whole number. The sizing solves the segment length on the 0.01 um grid so that all segments in series, each with its two contact ends, give the wanted resistance at tt and 27 C. The netlist renders RB as `XRB_1` to `XRB_4` in series from `sb` to `vss`, with the nets between them named `rb1` to `rb3`. The resistors table also holds RIN and RFB, the input and feedback resistors of the FFT bench (an inverting gain of -1, 20 kOhm each), which have an even segment count so that their segments can be interleaved. `matching` gives the one-sigma error of their ratio in percent, from the kit's rppd mismatch as R3-CMC scales it with each segment's W and L.
 
-`make study` simulates the rendered netlist as a unity-gain follower at the three corners (operating point with every device's saturation margin, loop gain with the loop broken by a large inductor and capacitor, power-up from 0 V with ramps of 1 us and 100 us, and 200 mismatch samples at tt). It holds the figures to the schematic budgets, compares them with the script's estimates at tt and writes `doc/sizing.rst`, which records the run that made its figures.
+`make study` runs the decks of `benches/` on the rendered netlist at the three corners (the `supply` bench's operating point with every device's saturation margin printed too, the `loop`, `powerup` and `step` benches, and 200 mismatch samples of the `supply` bench at tt). It holds the figures to the schematic budgets, compares them with the script's estimates at tt and writes `doc/sizing.rst`, which records the run that made its figures.
+
+## Benches
+
+Each bench is a plain ngspice deck in `benches/` and the only copy of its circuit. `signoff` runs the decks of the specification's rows at every corner, and `make study`, `make step` and the tests render the same decks with the corner's models, temperature and `{vdd}`. Every bench holds the amplifier as a unity-gain follower with its input at 0.6 V and the specification's load of 5 pF in parallel with 10 kOhm to 0.6 V.
+
+| Bench | Circuit | Figures | Rows |
+| --- | --- | --- | --- |
+| `loop` | loop broken between `out` and `inn` by a probe that injects a voltage, then a current (Tian's method, two AC runs from 10 Hz to 3 GHz) | `dc_gain_db`, `ugf_mhz`, `pm_deg`, `gm_db` | `dc_gain`, `ugf`, `phase_margin`, `gain_margin` |
+| `supply` | no signal, operating point | `iq_ua`, the whole current from `vdd` | `iq`, `iq_hot_high` |
+| `powerup` | `vdd` ramped from 0 V in `{tramp}` with every node discharged | `out_error_mv`, the size of the output's error 20 us after the ramp, and `iq_ua` then | `powerup`, `powerup_cold` |
+| `step` | input stepped up by 10 mV | `overshoot_pct`, `settle_ns` to 1 % of the step, `worst_ratio` | none; `make step` |
+| `loop_break` | loop closed at DC through 1 MH and opened at AC through 1 F | as `loop` | none; the loop's second simulation |
+
+The loop bench's post, `python -m moopa.benches loop`, reads the two runs that the deck writes into its run folder, computes the loop gain from them, prints the figures and draws a Bode plot into `build/plots/loop_RUN.png` with the crossover and every -180 deg crossing marked. The gain margin is the least over every -180 deg crossing. If the phase never reaches -180 deg below 3 GHz, the post prints a note and no margin, so the row `gain_margin` is not measured and fails. A sweep that stops below 1 GHz or holds fewer than 40 points a decade is refused, and the post exits with 1 on a missing, empty or garbled file, which voids the run.
+
+`powerup` prints the size of the error because `as_printed = ["out_error_mv"]` in `signoff/amp_classab.toml` also drops the sign check, and a dead block's error is negative. The flag is needed because a good block's error of a few tenths of a mV would otherwise look misprinted against the 5 mV row.
+
+No row reads `step`, so `signoff` does not run it. `make step` runs it at each corner, prints its figures and draws the response into `build/plots/step_CORNER.png`. The settling time runs from the step to the last time the output lies outside 1 % of the step (100 uV) about its final value. After the output first reaches its final value, the record is split at each crossing of that value and the largest deviation of each part is an extremum. Every extremum outside the band must be at most half of the one before it, or the target fails. Extrema inside the band are not judged, because the mirror's pole-zero doublet leaves a slow tail of a few tens of uV after the ringing has died.
+
+The probe is checked against `loop_break` at tt in `tests/test_benches.py`: the DC gain must agree within 0.5 dB and the phase margin within 2 deg. The same test file compares the step's overshoot and settling time with ngspice's own `meas` of the same run at ff_cold.
+
+Figures on the schematic, from `signoff run --only spec` at 56bdc1f (powerup rows: both ramps) and `make step` at cf45b39:
+
+| Figure | tt | ss_hot | ff_cold | Row |
+| --- | --- | --- | --- | --- |
+| DC gain (dB) | 74.23 | 69.06 | 77.21 | at least 60 |
+| Unity-gain frequency (MHz) | 25.54 | 19.14 | 34.89 | at least 15 |
+| Phase margin (deg) | 66.04 | 68.20 | 60.90 | at least 55 |
+| Gain margin (dB) | 9.98 | 11.69 | 8.16 | at least 6 |
+| Iq (uA) | 139.6 | 155.1 | 135.5 | at most 250 |
+| Iq at 1.26 V, 125 C (uA) | 196.9 | 167.5 | 235.0 | at most 250 |
+| Power-up error (mV) | 0.217 | 0.245 | 0.218 | at most 5 |
+| Power-up error at 1.14 V, -40 C (mV) | 0.149 | 0.113 | 0.189 | at most 5 |
+| Step overshoot (%) | 0.75 | 0.75 | 8.98 | |
+| Step settling to 1 % (ns) | 19.6 | 22.0 | 25.6 | |
+| Step, largest ratio of successive extrema | 0 | 0 | 0.41 | at most 0.5 |
+
+Two planted faults test the benches in `signoff run`. `miller_quarter` sizes both Miller capacitors at a quarter, and the phase margin falls to between -6.7 deg (ff_cold) and 4.6 deg at the three corners. `no_startup` leaves MS1 out of the netlist. The block then stays dead at ss_hot moved to 1.14 V and -40 C after the 100 us ramp, with 406 mV of error, and `powerup_cold` fails. These figures come from the fault runs of `signoff run` in CI at 56bdc1f.
 
 ## The schematic
 
