@@ -161,11 +161,8 @@ def _pyplot():
 
 def bode_plot(frequencies, gain, path):
     """Magnitude and phase of the loop gain, with the crossover and every -180 deg point marked."""
-    import numpy as np
     pyplot = _pyplot()
-    magnitude = 20 * np.log10(np.abs(gain))
-    phase = np.degrees(np.unwrap(np.angle(gain)))
-    phase -= 360 * round(phase[0] / 360)
+    magnitude, phase = loop_analysis.bode(frequencies, gain)
     unity, turns = loop_analysis.crossings(frequencies, gain)
 
     figure, (upper, lower) = pyplot.subplots(2, 1, sharex=True, figsize=(7, 6))
