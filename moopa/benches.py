@@ -46,10 +46,10 @@ def deck_text(name):
     return path.read_text()
 
 
-def render(name, point, params=None, seed=None, first=(), last=()):
+def render(name, point, params=None, seed=None, last=()):
     """A bench deck with the models, temperature and parameters of one point, as signoff renders it.
 
-    first goes right after .control and last right before .endc, followed by the end marker.
+    last goes right before .endc, followed by the end marker.
     """
     lines = deck_text(name).splitlines()
     body = lines[1:]
@@ -74,7 +74,7 @@ def render(name, point, params=None, seed=None, first=(), last=()):
 
     # Read the netlist again after seeding, because agauss draws its values while the netlist is read
     seeding = ["setseed %d" % seed, "mc_source"] if seed else []
-    control = body[:starts[0] + 1] + seeding + list(first) + body[starts[0] + 1:ends[0]]
+    control = body[:starts[0] + 1] + seeding + body[starts[0] + 1:ends[0]]
     text = "\n".join(header + control + list(last) + ["echo " + END_MARKER] + body[ends[0]:]) + "\n"
     missing = sorted(set(re.findall(r"\{(\w+)\}", text)) - set(values))
     if missing:
@@ -82,9 +82,9 @@ def render(name, point, params=None, seed=None, first=(), last=()):
     return text
 
 
-def run(name, point, netlist, folder, tools, params=None, seed=None, first=(), last=()):
+def run(name, point, netlist, folder, tools, params=None, seed=None, last=()):
     """Run one bench at one point in a fresh folder and return the path of ngspice's output."""
-    deck = render(name, point, params, seed, first, last)
+    deck = render(name, point, params, seed, last)
     return ngspice.run_deck("%s at %s" % (name, point.name), deck, {NETLIST_NAME: netlist}, folder, tools,
                             END_MARKER)
 
@@ -250,7 +250,7 @@ def post(argv=None):
 # Runs at the corners, for the benches that no row of the specification reads
 def corners_main(argv=None):
     parser = argparse.ArgumentParser(description="Run one bench at every corner of the specification.")
-    parser.add_argument("bench")
+    parser.add_argument("bench", choices=sorted(POSTS))
     parser.add_argument("--netlist", default="build/netlist/amp_classab.spice")
     parser.add_argument("--out", default="build/benches")
     parser.add_argument("--kit", default=KIT)
@@ -268,11 +268,7 @@ def corners_main(argv=None):
             print("running %s at %s" % (options.bench, point.name), flush=True)
             try:
                 run(options.bench, point, text, folder, tools)
-                if options.bench in POSTS:
-                    plot = PLOTS / ("%s_%s.png" % (options.bench, point.name))
-                    figures, notes = POSTS[options.bench](folder, plot)
-                else:
-                    figures, notes = [], []
+                figures, notes = POSTS[options.bench](folder, PLOTS / ("%s_%s.png" % (options.bench, point.name)))
             except ERRORS + (NgspiceError,) as error:
                 failures.append("%s: %s" % (point.name, error))
                 print("  failed: %s" % error, flush=True)

@@ -222,3 +222,11 @@ def test_worst_ratio_of_successive_extrema(deviations, worst):
     print("extrema %s uV: worst ratio %.3f" % ([round(value * 1e6, 1) for value in deviations],
                                                 benches.worst_ratio(extrema)))
     assert benches.worst_ratio(extrema) == pytest.approx(worst)
+
+
+def test_corners_refuse_a_bench_without_a_post(capsys):
+    with pytest.raises(SystemExit) as stop:
+        benches.main(["corners", "supply"])
+    error = capsys.readouterr().err
+    print(error)
+    assert stop.value.code == 2 and "invalid choice: 'supply'" in error
